@@ -4,8 +4,9 @@ cuarzo-ref output noise from 10 Hz to 100 kHz
 .include benches/ldo_load.spice
 
 * SUPPLY
-Vsup src 0 {vdd}
+Vsup src 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 Rsup src vdd 10
+Csup vdd 0 1n  ; local decoupling at the pin, 10 ns with Rsup
 Vldo vldo 0 {vdd}
 Vfb fb 0 1.2
 
@@ -13,9 +14,7 @@ Vfb fb 0 1.2
 XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref
 XLDO vref 0 vldo fb ldo_load
 
-* OPERATING POINT
-* The zero-current state is also a solution of the DC equations, so the solver is started near the working one.
-.nodeset v(vref)=1.2 v(xdut.base)=1.02 v(xdut.ld1)={vdd-1.05} v(xdut.ld2)={vdd-1.05}
+.include benches/op_state.inc
 
 .control
 op

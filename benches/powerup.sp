@@ -2,11 +2,12 @@ cuarzo-ref power-up from a 10 us supply ramp
 
 .include cells/cuarzo_ref.spice
 .include benches/ldo_load.spice
-.option method=gear reltol=1e-4
+.option reltol=1e-4
 
 * SUPPLY
 Vsup src 0 pwl(0 0 10u {vdd})
 Rsup src vdd 10
+Csup vdd 0 1n  ; local decoupling at the pin, 10 ns with Rsup
 Vldo vldo 0 {vdd}
 Vfb fb 0 1.2
 
@@ -18,7 +19,7 @@ XLDO vref 0 vldo fb ldo_load
 .save @n.xdut.xstart.xminj.nsg13_hv_nmos[ids]
 
 .control
-tran 0.2u 400u
+tran 0.2u 400u 0 0.1u
 
 * SETTLED VALUES
 meas tran vref_end avg v(vref) from=380u to=400u

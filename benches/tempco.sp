@@ -4,8 +4,9 @@ cuarzo-ref output over temperature, box method
 .include benches/ldo_load.spice
 
 * SUPPLY
-Vsup src 0 {vdd}
+Vsup src 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsup src vdd 10
+Csup vdd 0 1n  ; local decoupling at the pin, 10 ns with Rsup
 Vldo vldo 0 {vdd}
 Vfb fb 0 1.2
 
@@ -13,21 +14,39 @@ Vfb fb 0 1.2
 XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref
 XLDO vref 0 vldo fb ldo_load
 
-* OPERATING POINT
-* The zero-current state is also a solution of the DC equations, so the solver is started near the working one.
-.nodeset v(vref)=1.2 v(xdut.base)=1.02 v(xdut.ld1)={vdd-1.05} v(xdut.ld2)={vdd-1.05}
+.include benches/op_state.inc
 
 .control
-dc temp -40 125 5
-
-* CORE CHECK
-* Every point must have a tenth of the nominal branch currents, or the sweep has found the zero-current state.
-let branch_total = minimum(v(xdut.xcore.e)) / 0.044
-let branch_two = minimum(v(xdut.xcore.e2) - v(xdut.xcore.e)) / 0.0055
-if branch_total > 1 & branch_two > 1
-  wrdata tempco.txt v(vref)
-else
-  echo "core not conducting over the sweep: no record written"
+* SWEEPS
+* Each sweep starts at the corner's own temperature, where the power-up state is the starting
+* guess, and follows the solution outward one degree at a time. Each is checked on its own:
+* every point must have a tenth of the nominal branch currents, or the sweep has found the
+* zero-current state and is not written, which leaves the record short of the range.
+let t_up = $temp + 1
+if $temp = -40
+  let t_up = $temp
+end
+set t_up = "$&t_up"
+if $temp > -40
+  dc temp $temp -40 -1
+  let branch_total = minimum(v(xdut.xcore.e)) / 0.044
+  let branch_two = minimum(v(xdut.xcore.e2) - v(xdut.xcore.e)) / 0.0055
+  if branch_total > 1 & branch_two > 1
+    wrdata tempco.txt v(vref)
+    set appendwrite
+  else
+    echo "core not conducting below $temp C: no record written"
+  end
+end
+if $temp < 125
+  dc temp $t_up 125 1
+  let branch_total = minimum(v(xdut.xcore.e)) / 0.044
+  let branch_two = minimum(v(xdut.xcore.e2) - v(xdut.xcore.e)) / 0.0055
+  if branch_total > 1 & branch_two > 1
+    wrdata tempco.txt v(vref)
+  else
+    echo "core not conducting above $temp C: no record written"
+  end
 end
 .endc
 

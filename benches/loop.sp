@@ -1,0 +1,75 @@
+cuarzo-ref loop gain, broken at the base node
+
+.include cells/bgr_core.spice
+.include cells/bgr_bias.spice
+.include cells/bgr_amp.spice
+.include cells/bgr_trim.spice
+.include cells/bgr_startup.spice
+.include benches/ldo_load.spice
+
+* REFERENCE WITH THE PROBE
+* The top level again, with the divider tap and the core's bases split by Tian's probe: a
+* series source and a shunt current source, driven in turn. The divider keeps its real load
+* and the bases keep their real drive, so the base-node pole stays in the loop.
+.param probe_v=1 probe_i=0
+.subckt cuarzo_ref_probed vdd vss vref trim0 trim1 trim2 trim3 trim4
+XCORE vdd vss base vcas ld1 ld2 bgr_core
+XBIAS vdd vss ld2 base vcas nbias ncas bgr_bias
+XAMP vdd vss ld1 ld2 vref nbias ncas bgr_amp
+XTRIM vref tap vss trim0 trim1 trim2 trim3 trim4 bgr_trim
+XSTART vdd vss ld1 ld2 nbias bgr_startup
+VPROBE tap base dc 0 ac {probe_v}
+IPROBE vss tap dc 0 ac {probe_i}
+.ends cuarzo_ref_probed
+
+* SUPPLY
+Vsup src 0 dc {vdd} pwl(0 0 10u {vdd})
+Rsup src vdd 10
+Csup vdd 0 1n  ; local decoupling at the pin, 10 ns with Rsup
+Vldo vldo 0 {vdd}
+Vfb fb 0 1.2
+
+* REFERENCE AT CODE 16
+XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref_probed
+XLDO vref 0 vldo fb ldo_load
+
+.include benches/op_state.inc
+
+.control
+* VOLTAGE INJECTION
+op
+let branch_total = v(xdut.xcore.e) / 0.044
+let branch_two = (v(xdut.xcore.e2) - v(xdut.xcore.e)) / 0.0055
+if branch_total > 1 & branch_two > 1
+  ac dec 20 10m 100meg
+  let voltage_ratio = -v(xdut.tap) / v(xdut.base)
+  set voltage_plot = $curplot
+
+  * CURRENT INJECTION
+  alterparam probe_v = 0
+  alterparam probe_i = 1
+  reset
+  op
+  ac dec 20 10m 100meg
+  let current_ratio = (1 - i(v.xdut.vprobe)) / i(v.xdut.vprobe)
+
+  * LOOP GAIN
+  let loop = ({$voltage_plot}.voltage_ratio * current_ratio - 1) / ({$voltage_plot}.voltage_ratio + current_ratio + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac crossing when loop_db=0 fall=1
+  meas ac crossing_deg find loop_deg at=crossing
+  meas ac gain_1k find loop_db at=1k
+  meas ac dc_deg find loop_deg at=10m
+  let pm_deg = 180 + crossing_deg - dc_deg
+  let fc_khz = crossing / 1e3
+  let gain_1k_db = gain_1k
+  echo "pm_deg = $&pm_deg"
+  echo "fc_khz = $&fc_khz"
+  echo "gain_1k_db = $&gain_1k_db"
+else
+  echo "core not conducting: no figure"
+end
+.endc
+
+.end
