@@ -27,8 +27,9 @@ XM9 out nbias vss vss sg13_hv_nmos w=5u l=8u ng=5  ; 0.5 uA
 XM10 tail nbias vss vss sg13_hv_nmos w=4.5u l=8u ng=4  ; 0.4 uA for the pair, 0.05 uA for XM5
 
 * COMPENSATION
-* Cascode Miller capacitor into the source of XM3, 0.66 pF.
-XCC out a1 cap_cmim w=21u l=21u
+* Cascode Miller capacitor into the source of XM3. 0.86 pF puts the crossover at 166 kHz at
+* slow_cold and keeps 62 degrees at fast_hot.
+XCC out a1 cap_cmim w=24u l=24u
 
 * WIRE LOADS
 XCW_tail tail vss cparasitic c=15f

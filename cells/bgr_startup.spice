@@ -1,19 +1,18 @@
-.subckt bgr_startup vdd vss ld1 ld2
+.subckt bgr_startup vdd vss ld1 ld2 nbias
 
 * SENSE
 * The tap copies the Q1 load, because ld2 also carries the injected current and would switch the injector off by itself.
-XMTAP sense ld1 vdd vdd sg13_hv_pmos w=8u l=16u ng=1  ; 1:1 copy of I1, over 3x the pull-down at every corner
+XMTAP sense ld1 vdd vdd sg13_hv_pmos w=8u l=16u ng=1  ; 1:1 copy of I1, ten times the pull-down once the core runs
 
-* WEAK PULL-DOWN
-* Eight long devices in series, gates on vdd: about 50 nA at typical and 110 nA at ff, 3.6 V, -40 C.
-XMPD1 sense vdd pd1 vss sg13_hv_nmos w=0.3u l=200u ng=1
-XMPD2 pd1 vdd pd2 vss sg13_hv_nmos w=0.3u l=200u ng=1
-XMPD3 pd2 vdd pd3 vss sg13_hv_nmos w=0.3u l=200u ng=1
-XMPD4 pd3 vdd pd4 vss sg13_hv_nmos w=0.3u l=200u ng=1
-XMPD5 pd4 vdd pd5 vss sg13_hv_nmos w=0.3u l=200u ng=1
-XMPD6 pd5 vdd pd6 vss sg13_hv_nmos w=0.3u l=200u ng=1
-XMPD7 pd6 vdd pd7 vss sg13_hv_nmos w=0.3u l=200u ng=1
-XMPD8 pd7 vdd vss vss sg13_hv_nmos w=0.3u l=200u ng=1
+* PULL-DOWN
+* A copy of the bias diode's current, which follows I2 and the injected current together, so
+* the tap wins once the core runs and the injector stays on while it does not.
+XMPD sense nbias vss vss sg13_hv_nmos w=1u l=8u ng=1  ; mirrors the 0.1 uA bias diode, a tenth of the tap
+
+* SENSE HOLD
+* Holds sense low through the supply ramp. Without it the tap's leakage lifts sense near 1.2 V,
+* before the pull-down has any strength, and switches the injector off until the supply is high.
+XCS sense vss cap_cmim w=10u l=10u  ; 0.15 pF
 
 * INVERTER
 XMIP gate sense vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1  ; long channel limits crowbar current while sense passes mid-rail
