@@ -87,6 +87,34 @@ def ladder(values, target=TARGET):
     }
 
 
+def read_record(text, label="record"):
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*vref_code(\d+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            raise TrimError(f"{label} line {number} is not 'vref_codeN = number': {line.strip()!r}")
+        code = int(found[1])
+        try:
+            vref = float(found[2])
+        except ValueError:
+            raise TrimError(f"{label} line {number}: {found[2]!r} is not a number") from None
+        if code not in CODES:
+            raise TrimError(f"{label} line {number}: code {code} is outside the ladder")
+        if code in values:
+            raise TrimError(f"{label} line {number}: code {code} appears twice")
+        if not math.isfinite(vref):
+            raise TrimError(f"{label} line {number}: code {code} is {vref}")
+        values[code] = vref
+    if not values:
+        raise TrimError(f"{label} holds no code")
+    missing = [code for code in CODES if code not in values]
+    if missing:
+        raise TrimError(f"{label} lacks codes {', '.join(map(str, missing))}")
+    return [values[code] for code in CODES]
+
+
 # COMMAND BENCH
 
 class Bench:
@@ -155,15 +183,30 @@ def environment(name):
     return value
 
 
+def show(report):
+    for name, value in report.items():
+        print(f"{name} = {value:.6f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cuarzo.trim", description="Trim search on the transistors.")
     parser.add_argument("--all", action="store_true", help="simulate every code and report the ladder")
     parser.add_argument("--body", type=Path, default=BODY, help="bench body with {trim0} to {trim4}")
+    parser.add_argument("--record", type=Path, help="report the ladder from this file of a deck run, under SIGNOFF_DIR")
     args = parser.parse_args(argv)
+
+    if args.record:
+        try:
+            path = Path(environment("SIGNOFF_DIR")) / args.record
+            report = ladder(read_record(path.read_text(), str(path)))
+        except (OSError, TrimError) as error:
+            sys.exit(f"trim: {error}")
+        show(report)
+        return
 
     try:
         corner = os.environ.get("SIGNOFF_CORNER", "no corner")
-        seed = os.environ.get("SIGNOFF_SEED", "no seed")
+        seed = os.environ.get("SIGNOFF_SEED") or "none"
         bench = Bench(
             environment("SIGNOFF_HEADER"),
             environment("SIGNOFF_NETLIST"),
@@ -179,8 +222,7 @@ def main(argv=None):
         sys.exit(f"trim: {error}")
 
     if args.all:
-        for name, value in report.items():
-            print(f"{name} = {value:.6f}" if isinstance(value, float) else f"{name} = {value}")
+        show(report)
     else:
         print(f"vref_v = {vref:.6f}")
         print(f"code = {code}")

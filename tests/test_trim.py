@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from cuarzo.trim import Bench, TrimError, estimate, ladder, nearest, parse, search
+from cuarzo.trim import Bench, TrimError, estimate, ladder, nearest, parse, read_record, search
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -158,6 +158,93 @@ def test_ladder_flat_step():
 def test_ladder_rejects_bad_list(values):
     with pytest.raises(TrimError):
         ladder(values)
+
+
+# LADDER RECORD
+# ladder_rising.txt steps 8.5 mV everywhere but 8.9 mV at the 15 to 16 carry.
+
+RISING = {
+    "step_min_pct": 0.0085 / 1.2 * 100,
+    "step_max_pct": 0.0089 / 1.2 * 100,
+    "vref_code0_v": 1.065,
+    "vref_code31_v": 1.065 + 31 * 0.0085 + 0.0004,
+    "monotonic": 1,
+}
+
+
+@pytest.mark.parametrize("name", ["ladder_rising.txt", "ladder_reversed.txt"])
+def test_record_either_order(name):
+    values = read_record((CASES / name).read_text())
+    assert values[15] == pytest.approx(1.065 + 15 * 0.0085)
+    assert values[16] == pytest.approx(1.065 + 16 * 0.0085 + 0.0004)
+    assert ladder(values) == pytest.approx(RISING, rel=1e-9)
+
+
+def test_record_swapped_codes():
+    report = ladder(read_record((CASES / "ladder_swapped.txt").read_text()))
+    assert report["monotonic"] == 0
+    assert report["step_min_pct"] == pytest.approx(-0.0085 / 1.2 * 100)
+    assert report["step_max_pct"] == pytest.approx(2 * 0.0085 / 1.2 * 100)
+
+
+def test_record_shorted_segment():
+    report = ladder(read_record((CASES / "ladder_short4.txt").read_text()))
+    assert report["monotonic"] == 0
+    assert report["step_min_pct"] == pytest.approx(-3 * 0.0085 / 1.2 * 100)
+    assert report["step_max_pct"] == pytest.approx(5 * 0.0085 / 1.2 * 100)
+    assert report["vref_code31_v"] == pytest.approx(1.065 + 27 * 0.0085)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("ladder_empty.txt", "holds no code"),
+        ("ladder_garbled.txt", "line 13: '1.1670000000e\\+' is not a number"),
+        ("ladder_missing.txt", "lacks codes 30$"),
+    ],
+)
+def test_record_bad_file(name, message):
+    with pytest.raises(TrimError, match=message):
+        read_record((CASES / name).read_text(), name)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("\n\n", "holds no code"),
+        ("code 3 1.09\n", "line 1 is not 'vref_codeN = number'"),
+        ("vref_code3 = 1.09 V\n", "line 1 is not"),
+        ("vref_code32 = 1.33\n", "code 32 is outside the ladder"),
+        ("vref_code3 = 1.09\nvref_code3 = 1.10\n", "line 2: code 3 appears twice"),
+        ("vref_code3 = nan\n", "code 3 is nan"),
+    ],
+)
+def test_record_bad_text(text, message):
+    with pytest.raises(TrimError, match=message):
+        read_record(text)
+
+
+def test_command_record():
+    env = {**os.environ, "SIGNOFF_DIR": str(CASES)}
+    result = command(env, "--record", "ladder_reversed.txt")
+    assert result.returncode == 0, result.stderr
+    report = {name.strip(): float(value) for name, value in (line.split("=") for line in result.stdout.splitlines())}
+    assert report == pytest.approx(RISING, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [("ladder_garbled.txt", "not a number"), ("nothing.txt", "No such file")])
+def test_command_record_fails(name, message):
+    result = command({**os.environ, "SIGNOFF_DIR": str(CASES)}, "--record", name)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_command_record_without_folder():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = command(env, "--record", "ladder_rising.txt")
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR is not set" in result.stderr
 
 
 # LOG PARSING
