@@ -1,0 +1,191 @@
+Directed runs
+=============
+
+These runs answer the findings DR1, DR3, DR7 and DR12 of the design review
+that need a run outside the sign-off benches. Each is a make target that
+writes its run folders and a summary under build/directed. Every figure
+below comes from the schematic, at the three sign-off corners.
+
+Each batch copies the cells and the power-up bench into its own inputs
+folder first and points ngspice's sourcepath at the copy. Every run of a
+batch therefore sees the same circuit, even while the cells are being
+edited. The summary prints a fingerprint of those inputs.
+
+Start-up with amplifier offset (DR3)
+------------------------------------
+
+``make directed-offset`` runs the power-up bench with a copy of bgr_amp in
+which the width of XM1 (the input on ld1) is scaled by 1 + s. The copy is
+written into the run folder, and the product cell is not changed. The deck is
+the power-up bench itself, with the cells included and three figures added:
+ld1 - ld2, the base voltage and vref, each averaged over 380 to 400 us.
+
+We call the offset positive when the loop holds ld1 above ld2. A wider XM1
+gives a negative offset.
+
+The skew is calibrated at each corner by benches/directed/amp_offset.sp. It
+is the amplifier's open-loop deck with bgr_bias, the bench load current and
+a slow servo that holds the output at 1.2 V. An operating point at 15 skews
+from -30% to +30% gives the input offset at balance, less the value at zero
+skew. The skew for each target offset is interpolated from that curve.
+
+==========  ==========  ==========  ==============
+Corner      s for +5    s for -5    Systematic
+                                    offset (uV)
+==========  ==========  ==========  ==============
+typical     -10.9%      +12.7%      -27
+slow_cold   -13.6%      +16.5%      -13
+fast_hot    -7.7%       +8.7%       -83
+==========  ==========  ==========  ==============
+
+The closed loop confirms the calibration. The ld1 - ld2 measured at the end
+of each power-up is within 0.06 mV of its target plus the systematic offset.
+
+make directed-offset, schematic:
+
+==========  ==========  =========  ==========  ==========  =======
+Corner      ld1 - ld2   Vref       Settling    Injector    Core
+            (mV)        (V)        (us)        (nA)        started
+==========  ==========  =========  ==========  ==========  =======
+typical     -0.03       1.19984    11.78       1.5e-7      yes
+typical     +4.96       1.18619    11.71       1.5e-7      yes
+typical     -5.07       1.21364    11.81       1.5e-7      yes
+slow_cold   -0.01       1.20175    15.62       1.4e-11     yes
+slow_cold   +4.93       1.18606    15.69       1.4e-11     yes
+slow_cold   -5.02       1.21765    15.39       1.4e-11     yes
+fast_hot    -0.08       1.20675    11.72       4.4e-4      yes
+fast_hot    +4.88       1.19621    11.69       4.4e-4      yes
+fast_hot    -5.11       1.21742    12.15       4.4e-4      yes
+==========  ==========  =========  ==========  ==========  =======
+
+Both signs start at every corner, settle within 1% in 16 us or less against
+the 200 us allowed, and leave the injector far below the 1 nA goal. DR3
+passes on the schematic. Mismatch is not part of these runs, and the 30
+seeds of the powerup bench cover it.
+
+An earlier batch ran on the previous start-up cell, with eight long
+pull-down devices in series. Both signs started there too, settling in 43
+to 50 us.
+
+Failures and step control
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Some runs stop in the supply ramp with "timestep too small" at the npn array,
+between 3.3 and 7.9 us. With the bench's step control of that time (gear,
+trtol=1, a 0.1 us ceiling) three of the fifteen runs stopped: typical at zero
+offset, and slow_cold and fast_hot at -5 mV. Removing either trtol=1 or the
+ceiling let the typical run through, and with gear and a 1e13 ohm shunt one
+run of fifteen still stopped (slow_cold at -1 mV, at 7.87 us).
+
+Every offset run therefore tries three settings in turn (gear with the shunt,
+gear alone, gear with the shunt and trtol=1), and the summary lists any stop.
+Where two settings both ran, vref differed by 0.11 mV at most. No run of the
+batch above stopped. The stops say nothing about the circuit, but the
+powerup bench can meet the same stop on a mismatch seed.
+
+Offset gain to vref (DR7)
+-------------------------
+
+The same target runs at +1 and -1 mV as well, and the gain is the fall of
+vref per volt that ld1 is held above ld2, taken between the two runs of
+each pair. As a check, ``make directed-ratio`` also drives the core's base
+through an ideal closure with an ideal 1 mV offset in DC (see the next
+section). Its base shift, times the divider ratio vref/Vb of the nominal
+power-up (1.174), gives the last column but one.
+
+make directed-offset and make directed-ratio, schematic:
+
+==========  ==========  ==========  ==========  ==========
+Corner      +5/-5 mV    +1/-1 mV    Core in DC  Plan
+==========  ==========  ==========  ==========  ==========
+typical     2.74        2.74        2.73        5.4
+slow_cold   3.18        3.18        3.17        6.5
+fast_hot    2.12        2.12        2.12        4.1
+==========  ==========  ==========  ==========  ==========
+
+The three methods agree within 0.3%, and the gain is linear over 5 mV. It is
+about half of the gain in the architecture plan (Error budget before trim),
+at every corner. The load nodes move by 0.43 V per volt of base voltage at
+typical, not the 0.2 that the plan assumed, so the core's transconductance
+is about twice as large against the diode loads as the plan expected.
+
+The run therefore does not confirm the plan's 5.4. The budget lines for
+amplifier offset and PMOS load mismatch stay on the safe side: at typical
+they come to about 0.16% and 0.10% of vref instead of 0.32% and 0.20%, and
+the fast_hot total falls accordingly. The error model should take these
+gains per corner.
+
+Core ratio sweep (DR1)
+----------------------
+
+``make directed-ratio`` sweeps the core alone from -40 to 125 C in steps
+of 1 C (benches/directed/core_ratio.sp). bgr_bias sets the cascode gate,
+and a behavioural source drives the base to 1.02 V plus 1e5 times
+(ld1 - ld2), so the load nodes stay within about 1 uV of each other over
+the sweep. R1 stays at 6 units and R2 is stepped over whole units. The core
+generator types out each ratio into the run folder, and bgr_core.spice is
+left as it is. The box temperature coefficient of the base voltage comes
+from cuarzo.boxtc, with the value at 27 C as reference. At each corner the
+process, supply and passives are those of the corner, and the temperature
+is swept over the full range.
+
+make directed-ratio, schematic, box TC of the base voltage in ppm/C:
+
+========  =======  =======  =========  ========  ============
+R2        R2/R1    typical  slow_cold  fast_hot  Vb at 27 C,
+(units)                                          typical (V)
+========  =======  =======  =========  ========  ============
+20        3.333    249.9    238.1      249.6     0.9484
+21        3.500    180.5    170.4      179.1     0.9668
+22        3.667    115.8    107.2      113.3     0.9851
+23        3.833    56.1     49.3       52.8      1.0035
+24        4.000    31.2     41.6       25.3      1.0218
+25        4.167    89.6     103.9      86.5      1.0402
+26        4.333    150.1    164.3      146.7     1.0585
+27        4.500    208.6    222.6      204.9     1.0768
+28        4.667    265.1    278.9      261.1     1.0952
+========  =======  =======  =========  ========  ============
+
+The chosen 24:6 is the best whole count at every corner, at 25 to 42 ppm/C,
+and the failing case of DR1 (212 to 248 ppm/C) is gone. One unit of R2
+(about 8.2 kohm) moves the base voltage by 18.4 mV and the coefficient by
+about 60 ppm/C, close to the 7 ppm/C per kohm of the plan.
+
+The ratio is 4.00 and not the 3.58 of the plan, because the emitter node of
+the sweep sits at 0.440 V at 27 C, so VBE of Q1 is 0.582 V and not the
+0.63 V that the plan assumed. The base voltage of 1.022 V is the plan's.
+
+At 24 units the base rises by 5 mV from 27 to 125 C, and at 23 units it
+falls by 1.5 mV, so the zero-TC ratio lies between the two. Reaching it
+needs a finer step than one unit in six. Note that these figures cover the
+base voltage only. The tempco row is judged on vref, with the base current
+through Ra and the extracted layout, and the 30 ppm/C stretch row at
+typical is missed by the base voltage alone (31.2 ppm/C).
+
+Run time (DR12)
+---------------
+
+``make directed-timing`` times one slow_cold power-up of the bench as it
+stands, on one ngspice thread, and then one
+``signoff sim signoff/cuarzo_ref.toml powerup --corner slow_cold -j 3``,
+which runs the nominal deck and the 30 mismatch samples. The machine has 8
+cores and was shared with other work (load average 7 at the start and 10 at
+the end), so the wall times are upper bounds.
+
+==============================================  =========  ========
+Run                                             Wall (s)   CPU (s)
+==============================================  =========  ========
+one powerup, slow_cold, one thread              6.6        6.6
+signoff sim powerup, slow_cold, 31 decks, 3     89.5       241
+cores
+==============================================  =========  ========
+
+A power-up run costs about 7 to 8 CPU seconds (6.2 to 8.6 s over the
+fifteen offset runs), against the 45 s that DR12 allows. From these figures
+we estimate the 93 power-up runs of the three corners at about 12 CPU
+minutes, or 2 minutes on 8 cores. The CI log's total time is still the
+test of DR12.
+
+The cells were being edited during the signoff run, and it used a version
+of the start-up cell between the two described above. The timing is
+unaffected, and its figures are not used elsewhere in this note.
