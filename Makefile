@@ -1,14 +1,42 @@
 PYTHON ?= python3
 CORNER ?= typical
+BENCHES := powerup tempco psrr loop noise trim ladder
 ROOT := $(CURDIR)
 
-.PHONY: all test block clean
+.PHONY: all setup typical check test signoff bench block directed-offset directed-ratio directed-timing clean
 
-all:
-	signoff run signoff/cuarzo_ref.toml
+all: typical
+
+# SET-UP
+setup:
+	sh .ci/setup
+
+# MAIN JOB
+# Every bench at the typical corner.
+typical:
+	@for bench in $(BENCHES); do \
+		signoff sim signoff/cuarzo_ref.toml $$bench --corner typical || exit 1; \
+	done
+
+# TESTS AND SIGN-OFF
+check: test signoff
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+# ONE BENCH AT ONE CORNER
+# make bench BENCH=loop CORNER=fast_hot
+bench:
+	@test -n "$(BENCH)" || { echo "give BENCH=one of $(BENCHES)"; exit 2; }
+	signoff sim signoff/cuarzo_ref.toml $(BENCH) --corner $(CORNER)
 
 # BLOCK DECKS
 # make block DECK=benches/blocks/amp_open.sp CORNER=slow_cold
@@ -19,6 +47,17 @@ block:
 	cd $$dir && ngspice -b $(ROOT)/$(DECK) > run.log 2>&1; status=$$?; \
 	grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log; \
 	grep -iE 'error|failed|too small' run.log; exit $$status
+
+# DIRECTED RUNS
+# Too long for CI. Results are recorded in doc/notes/directed-runs.rst.
+directed-offset:
+	$(PYTHON) -m cuarzo.directed offset
+
+directed-ratio:
+	$(PYTHON) -m cuarzo.directed ratio
+
+directed-timing:
+	$(PYTHON) -m cuarzo.directed timing
 
 clean:
 	rm -rf build
