@@ -41,6 +41,8 @@ op
 let branch_total = v(xdut.xcore.e) / 0.044
 let branch_two = (v(xdut.xcore.e2) - v(xdut.xcore.e)) / 0.0055
 if branch_total > 1 & branch_two > 1
+  let base_current_na = i(v.xdut.vprobe) * 1e9
+  echo "base_current_na = $&base_current_na"
   ac dec 20 10m 100meg
   let voltage_ratio = -v(xdut.tap) / v(xdut.base)
   set voltage_plot = $curplot

@@ -21,11 +21,25 @@ op
 let branch_total = v(xdut.xcore.e) / 0.044
 let branch_two = (v(xdut.xcore.e2) - v(xdut.xcore.e)) / 0.0055
 if branch_total > 1 & branch_two > 1
+
+  * HEADROOM
+  * Unjudged, for the amplifier's headroom table at 2.4 and 3.6 V.
+  let pair_vds_v = min(v(xdut.xamp.a1), v(xdut.xamp.a2)) - v(xdut.xamp.tail)
+  let amp_cascode_vds_v = min(v(xdut.xamp.x1) - v(xdut.xamp.a1), v(xdut.xamp.x2) - v(xdut.xamp.a2))
+  let amp_tail_vds_v = v(xdut.xamp.tail)
+  let core_cascode_vds_v = min(v(xdut.ld1) - v(xdut.xcore.c1), v(xdut.ld2) - v(xdut.xcore.c2))
+  let vcas_tap_vsd_v = v(vdd) - v(xdut.vcas)
+  let stage2_vsd_v = v(vdd) - v(vref)
+  echo "pair_vds_v = $&pair_vds_v"
+  echo "amp_cascode_vds_v = $&amp_cascode_vds_v"
+  echo "amp_tail_vds_v = $&amp_tail_vds_v"
+  echo "core_cascode_vds_v = $&core_cascode_vds_v"
+  echo "vcas_tap_vsd_v = $&vcas_tap_vsd_v"
+  echo "stage2_vsd_v = $&stage2_vsd_v"
+
   ac dec 20 10 10meg
   let rejection = -vdb(vref)
-  meas ac psrr_1k find rejection at=1k
-  let psrr_db = psrr_1k
-  echo "psrr_db = $&psrr_db"
+  meas ac psrr_db find rejection at=1k
 else
   echo "core not conducting: no figure"
 end

@@ -1,5 +1,3 @@
-"""Kit header for the block decks, at a corner of the specification or a crossing."""
-
 import argparse
 import os
 import sys
@@ -54,7 +52,7 @@ def spiceinit():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m cuarzo.header", description="Kit header for the block decks, at a corner or a crossing.")
     parser.add_argument("corner")
     parser.add_argument("--mismatch", action="store_true")
     parser.add_argument("--seed", type=int, default=1)

@@ -1,0 +1,107 @@
+# cuarzo-ref
+
+cuarzo-ref is a 1.2 V Brokaw bandgap reference for the LDOs of a
+battery-powered power-management chip in IHP SG13G2. It runs from a 2.4 to
+3.6 V rail over -40 to 125 C, draws under 8 uA, and has a 5-bit value trim
+on static pins and its own start-up. Every block is hand-written SPICE on the
+kit's devices, simulated in ngspice 45.
+
+## Block diagram
+
+```
+ vdd ──────┬──────────────────┬──────────────────┬───────────────────┐
+        bgr_core           bgr_bias           bgr_amp            bgr_startup
+  PMOS diode loads ─ld2 taps─▶ nbias, ncas ─▶ tail, 2nd-stage sink    │
+   ld1, ld2 ───────────────────────────────▶ in+ (ld1), in- (ld2)    │ injector on ld2,
+   vcas ◀── cascode gate from the base        out ──▶ vref (pin)     │ sense tap on ld1,
+   NMOS cascodes                                 │                   │ pull-down on nbias
+   Q1 (24 units), Q2 (192 units), R1, R2     bgr_trim                │
+   base ◀──────────────────────────────── tap (Rb, Ra0, 5-bit ladder, Cff)
+ vss ──────┴──────────────────┴──────────────────┴───────────────────┘
+```
+
+The amplifier holds ld1 and ld2 equal, which sets equal collector currents
+in Q1 and Q2, and drives vref. bgr_trim divides vref down to the common base
+node, so vref = Vb (1 + Ra(code) / Rb) + Ib Ra. Code 16 is the untrimmed code.
+
+## Ports
+
+| Pin | Direction | Level |
+|---|---|---|
+| vdd | supply | 2.4 to 3.6 V |
+| vss | ground | 0 V |
+| vref | output | 1.200 V after trim, drives an LDO error amplifier's gates |
+| trim0 to trim4 | input | static, tied to vdd or vss; trim0 is the LSB, code 16 untrimmed |
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), from
+`signoff run signoff/cuarzo_ref.toml` of 2026-12-25, which ended in SIGNOFF OPEN, at code 16 unless it is
+the trimmed value. Corners are typical (tt, 3.0 V, 27 C), slow_cold (ss,
+2.4 V, -40 C, passives and HBT at wcs) and fast_hot (ff, 3.6 V, 125 C, at
+bcs).
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Vref at code 16 | 1.104 to 1.296 V | 1.1998 | 1.2016 | 1.2067 | powerup |
+| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.181 to 1.219 | 1.186 to 1.217 | 1.183 to 1.231 | powerup |
+| Vref after trim (code) | 1.194 to 1.206 V at typical | 1.1998 (16) | 1.2016 (16) | 1.1978 (15) | trim |
+| Temperature coefficient, -40 to 125 C | at most 60 ppm/C | 48.4 | 77.8, missed | 37.0 | tempco |
+| Supply current | at most 8 uA at typical | 3.54 | 1.95 | 7.77 | powerup |
+| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 51.5 | 46.7 | 58.0 | psrr |
+| Settling after a 10 us ramp, within 1% | at most 200 us | 13.6 | 12.5 | 18.2 | powerup |
+| Phase margin | at least 55 deg | 73.4 | 80.4 | 62.2 | loop |
+| Crossover, loop gain at 1 kHz | unjudged | 278 kHz, 49.9 dB | 166 kHz, 44.8 dB | 518 kHz, 56.7 dB | loop |
+| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 159 | 170 | 138 | noise |
+| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 48.4 | | | tempco |
+| Injector current at 400 us (own row) | at most 1 nA | 1.5e-7 | 1.4e-11 | 4.3e-4 | powerup |
+| Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.693 to 0.727 | 0.695 to 0.721 | 0.692 to 0.745 | ladder |
+| Vref at code 0 and code 31 (own rows) | at most 1.111, at least 1.304 V | 1.065, 1.326 | 1.067, 1.328 | 1.071, 1.334 | ladder |
+| Model against transistors | within 2 mV | not built | | | model |
+
+The supply current row is judged at typical only, and the trim row at
+typical only; the other corners are printed. The temperature coefficient and
+supply rejection rows are judged on the extracted core in the specification,
+and on the schematic until the core is drawn.
+
+Open items are listed in signoff/pending, which CI prints.
+
+## Set-up and use
+
+Two commands do the whole set-up on a fresh machine with the kit under
+$PDK_ROOT, ngspice 45 and `signoff` installed. The first runs the main job,
+every bench at the typical corner. The second runs the tests: pytest, then
+`signoff run` whole on each configuration in signoff/, then it prints
+signoff/pending.
+
+```
+make setup typical
+make setup check
+```
+
+`make setup` installs numpy, scipy, matplotlib and pytest from PyPI and
+checks for ngspice, signoff and the kit. `.ci/run` calls `make setup check`
+with an empty HOME. CI took CI_TIME on 8 cores.
+
+`signoff` is the project's sign-off tool and must be installed. Only a last
+line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list.
+
+Other targets:
+
+- `make bench BENCH=loop CORNER=fast_hot` runs one bench at one corner.
+- `make block DECK=benches/blocks/amp_open.sp CORNER=slow_cold` runs a block deck.
+- `make directed-offset`, `make directed-ratio` and `make directed-timing`
+  are the design review's directed runs, too long for CI. Their results are
+  in doc/notes/directed-runs.rst.
+
+## Layout of the project
+
+- cells/: one leaf subcircuit a file and the top level cuarzo_ref.spice.
+  The npn and R1/R2 lines of bgr_core are typed out by cells/gen_bgr_core.py.
+- benches/: one ngspice deck a bench; benches/op_state.inc gives every
+  operating-point deck its starting state from a power-up.
+- cuarzo/: box-method, trim search, corner headers and directed runs.
+- tests/: pytest cases, test inputs in tests/cases, planted faults in
+  tests/faults.
+- doc/: design_review.rst, error_budget.rst and design notes.
