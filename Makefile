@@ -3,7 +3,7 @@ CORNER ?= typical
 BENCHES := powerup tempco psrr loop noise trim ladder
 ROOT := $(CURDIR)
 
-.PHONY: all setup typical check test signoff bench block directed-offset directed-ratio directed-timing clean
+.PHONY: all setup typical check test signoff bench block directed-offset directed-ratio directed-timing crossings clean
 
 all: typical
 
@@ -58,6 +58,15 @@ directed-ratio:
 
 directed-timing:
 	$(PYTHON) -m cuarzo.directed timing
+
+# CROSSINGS
+# The corners of benches/crossings.toml, outside CI. Results are recorded in doc/notes/crossings.rst.
+crossings:
+	@for corner in fast_cold_high slow_cold_high fast_hot_low slow_hot_low; do \
+		for bench in powerup loop psrr; do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
+	done
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ IPROBE vss tap dc 0 ac {probe_i}
 .ends cuarzo_ref_probed
 
 * SUPPLY
-Vsup src 0 dc {vdd} pwl(0 0 10u {vdd})
+Vsup src 0 dc {supply_dc} pwl(0 0 10u {vdd})
 Rsup src vdd 10
 Csup vdd 0 1n  ; local decoupling at the pin, 10 ns with Rsup
 Vldo vldo 0 {vdd}

@@ -6,21 +6,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cuarzo_ref.limits.toml"
-
-# CROSSINGS
-# Combinations the ranges of the specification allow but the three sign-off corners do not reach.
-CROSSINGS = [
-    {"name": "fast_cold_high", "process": "ff", "vdd": 3.6, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
-    {"name": "slow_cold_high", "process": "ss", "vdd": 3.6, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
-    {"name": "fast_hot_low", "process": "ff", "vdd": 2.4, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-    {"name": "slow_hot_low", "process": "ss", "vdd": 2.4, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-]
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 
 
 def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"] + CROSSINGS}
+    found = []
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as handle:
+            found += tomllib.load(handle)["corner"]
+    return {corner["name"]: corner for corner in found}
 
 
 def header(corner, mismatch=False, seed=1):

@@ -9,31 +9,43 @@ What we know
 ------------
 
 - The core alone with ideal closure gives 41.6 ppm/C of base voltage at
-  slow_cold with R2:R1 = 24:6 (make directed-ratio), so the core's own
-  curvature uses most of the limit there. 24 units is the best whole count
-  at every corner, and one unit moves the coefficient by about 60 ppm/C, so
-  the ratio cannot be tuned further with these units.
+  slow_cold with R2:R1 = 24:6 (make directed-ratio). 24 units is the best
+  whole count at every corner, and one unit moves the coefficient by about
+  60 ppm/C, so the ratio cannot be tuned further with these units.
 - In the whole circuit, vref at slow_cold rises by 37 uV/C up to 80 C and then
-  turns up steeply, by about 5 mV from 95 to 125 C. The base node follows it,
-  so the rise is in the core's balance and not in the divider.
-- fast_hot shows the same upturn on a smaller scale (1.2019 V at 100 C,
-  1.2049 V at 120 C).
+  turns up, by about 5 mV from 95 to 125 C, and the base node follows it.
+- The cause is the collector-substrate leakage of the arrays. With the
+  substrate pins of Q1 and Q2 brought out through 0 V sources in a copy of the
+  tempco deck, the 192 units of Q2 leak 16.5 nA at 125 C and the 24 units of
+  Q1 leak 2.1 nA, growing about four times every 15 C above 80 C. The loads
+  carry equal currents, so the difference comes out of Q2's collector and
+  unbalances the branches by about 1.6% at slow_cold.
 
 Attempts
 --------
 
 1. Narrowing the trim switches to rule out their junction leakage: the upturn
-   stayed the same, so the switches are not the cause.
-2. Balancing the collector-substrate leakage of the 192-unit Q2 array with
-   168 off npn13G2 units on c1, which the plan estimates at about 2 mV at
-   125 C: both hook-ups tried (base and emitter on vss, and on the emitter
-   node) stopped the power-up transient at the new units, so no figure came
-   out. Not concluded.
+   stayed, so the switches are not the cause.
+2. 168 off npn13G2 units with their collectors on c1 and base and emitter on
+   c1 as well, so that c1 carries the same collector-substrate leakage as c2:
+   the leakage balanced to 1 pA, and signoff sim tempco gave 38.5 ppm/C at
+   slow_cold and 16.9 ppm/C at typical. The operating point of the psrr
+   bench then failed at typical, because ngspice starts every npn from a
+   forward base-emitter voltage, which these shorted units are far from.
+3. The same 168 units with base and emitter on vss: the psrr bench at
+   typical then ran (51.6 dB), but the operating point failed again at
+   fast_hot and at typical with a nodeset that also held the core's internal
+   nodes, while the same decks without the units converged directly.
+
+The units are taken out again. The row stays open with the figure of the
+circuit without them.
 
 Next
 ----
 
-- Find the current that makes the emitter node rise faster than PTAT above
-  95 C, with the array split into its leakage and base-current parts.
-- The curvature correction the specification names as later work would also
-  take most of the core's own 41.6 ppm/C.
+- A leakage balance that the solver can start, for example the units' own
+  operating point taken from the power-up with every node of the array in the
+  nodeset, or a layout-level dummy whose collector tub is on c1 without an
+  emitter.
+- The curvature correction that the specification names as later work will
+  also take part of the core's own 41.6 ppm/C.
