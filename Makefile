@@ -62,11 +62,13 @@ directed-timing:
 # CROSSINGS
 # The corners of benches/crossings.toml, outside CI. Results are recorded in doc/notes/crossings.rst.
 crossings:
-	@for corner in fast_cold_high slow_cold_high fast_hot_low slow_hot_low; do \
+	@status=0; \
+	for corner in fast_cold_high slow_cold_high fast_hot_low slow_hot_low; do \
 		for bench in powerup loop psrr; do \
-			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 		done; \
-	done
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

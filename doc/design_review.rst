@@ -54,8 +54,9 @@ Findings
      - Sense tap from ld1 against a pull-down mirrored from the bias diode
        (1:10 by geometry), inverter takes the injector gate to vss
      - powerup inject_na at every corner, crossing runs
-     - 1.5e-7, 1.4e-11 and 4.3e-4 nA at the three corners (signoff run).
-       The crossings are not run yet (pending)
+     - 1.5e-7, 1.4e-11 and 4.3e-4 nA at the three corners (signoff run),
+       2.7e-10 and 1.4e-11 nA at the two cold crossings at 3.6 V (make
+       crossings). Met
    * - DR5
      - A stuck injector passes every locked row
      - major
@@ -104,7 +105,8 @@ Findings
      - minor
      - Cascode gate from the base voltage plus a VGS difference
      - powerup prints vce_min_v
-     - Lowest VCE 0.441 V at fast_hot. The VBE range is inherent
+     - Lowest VCE 0.441 V at fast_hot, but 0.348 V at the slow_hot_low
+       crossing (open, see the crossings note). The VBE range is inherent
    * - DR12
      - CI time with 216 npn instances
      - minor
