@@ -11,15 +11,15 @@ cuarzo-ref loop gain, broken at the base node
 * The top level again, with the divider tap and the core's bases split by Tian's probe: a
 * series source and a shunt current source, driven in turn. The divider keeps its real load
 * and the bases keep their real drive, so the base-node pole stays in the loop.
-.param probe_v=1 probe_i=0
+
 .subckt cuarzo_ref_probed vdd vss vref trim0 trim1 trim2 trim3 trim4
 XCORE vdd vss base vcas ld1 ld2 bgr_core
 XBIAS vdd vss ld2 base vcas nbias ncas bgr_bias
 XAMP vdd vss ld1 ld2 vref nbias ncas bgr_amp
 XTRIM vref tap vss trim0 trim1 trim2 trim3 trim4 bgr_trim
 XSTART vdd vss ld1 ld2 nbias bgr_startup
-VPROBE tap base dc 0 ac {probe_v}
-IPROBE vss tap dc 0 ac {probe_i}
+VPROBE tap base dc 0 ac 1
+IPROBE vss tap dc 0 ac 0
 .ends cuarzo_ref_probed
 
 * SUPPLY
@@ -48,10 +48,8 @@ if branch_total > 1 & branch_two > 1
   set voltage_plot = $curplot
 
   * CURRENT INJECTION
-  alterparam probe_v = 0
-  alterparam probe_i = 1
-  reset
-  op
+  alter v.xdut.vprobe acmag = 0
+  alter i.xdut.iprobe acmag = 1
   ac dec 20 10m 100meg
   let current_ratio = (1 - i(v.xdut.vprobe)) / i(v.xdut.vprobe)
 

@@ -74,4 +74,13 @@ alterparam g_e = $&s
 let s = v(xdut.xcore.e2)[last]
 alterparam g_e2 = $&s
 reset
+
+* DUMMIES OFF
+* The core's 168 leakage dummies start Newton with their junctions off, as they are.
+let dummy = 0
+while dummy < 168
+  set unit = "$&dummy"
+  alter @q.xdut.xcore.xqd_{$unit}.qnpn13g2[off] = 1
+  let dummy = dummy + 1
+end
 .endc

@@ -30,15 +30,16 @@ Findings
        3.58 assumed 0.63 V of VBE, the card gives 0.58 V
      - make directed-ratio, tempco bench
      - Core alone 31.2, 41.6 and 25.3 ppm/C (typical, slow_cold, fast_hot);
-       24 is the best whole count at each corner. Vref 48.4, 77.8 and 37.0
-       ppm/C (signoff run, tempco): slow_cold open, see the tempco note
+       24 is the best whole count at each corner. Vref 16.9, 38.5 and 13.3
+       ppm/C (signoff run, tempco) once 168 dummies on c1 balance the
+       collector-substrate leakage (see the tempco note). Met
    * - DR2
      - Trim centred on the wrong base voltage, code 13 gives 1.125 V
      - blocking
      - Fixed Ra0 of 5 units, code 16 gives 1.200 V
      - powerup at every corner, vref_untrimmed over 30 seeds
-     - 1.1998, 1.2016 and 1.2067 V at code 16 without mismatch; 30 seeds
-       within 1.181 to 1.231 V at all corners. Met
+     - 1.1995, 1.2012 and 1.2017 V at code 16 without mismatch; 30 seeds
+       within 1.1805 to 1.2366 V at all corners (signoff run). Met
    * - DR3
      - Injection into both loads has no defined direction
      - blocking
@@ -70,9 +71,9 @@ Findings
      - Cascode Miller into XM3's source; Cc 0.86 pF and 1.3 pF on ld2 set
        the crossover at 166 kHz at slow_cold
      - psrr at 2.4 and 3.6 V, loop at every corner
-     - PSRR 46.7 dB at slow_cold, 51.5 at typical, 58.0 at fast_hot.
-       fc 278, 166 and 518 kHz, gain at 1 kHz 49.9, 44.8 and 56.7 dB,
-       phase margin 73, 80 and 62 degrees. Met
+     - PSRR 46.7 dB at slow_cold, 51.6 at typical, 58.2 at fast_hot.
+       fc 358, 203 and 681 kHz, gain at 1 kHz 49.9, 44.8 and 56.7 dB,
+       phase margin 90, 98 and 74 degrees (signoff run). Met
    * - DR7
      - Offset gain is 5.4, not 2.7
      - major
@@ -92,14 +93,14 @@ Findings
      - major
      - Smaller auxiliary currents
      - idd_ua from powerup at every corner
-     - 3.54, 1.95 and 7.77 uA (signoff run, powerup). Met, 0.23 uA left at
+     - 3.54, 1.95 and 7.74 uA (signoff run, powerup). Met, 0.26 uA left at
        fast_hot
    * - DR10
      - Output noise about 175 uVrms
      - minor
      - None for the binding rows; RC filter on vref planned
      - noise bench
-     - 159, 170 and 138 uVrms (signoff run). Stretch row missed (pending)
+     - 156, 163 and 138 uVrms (signoff run). Stretch row missed (pending)
    * - DR11
      - Q2 below the card's fitted VBE range; low VCE at 125 C
      - minor
@@ -112,8 +113,8 @@ Findings
      - minor
      - Save only needed nodes, aim faults at short benches
      - CI log
-     - One slow_cold power-up takes 6.6 s on one thread. CI time is in the
-       README
+     - One slow_cold power-up takes 6.6 s on one thread (make
+       directed-timing). CI time is in the README
 
 Cases of the second reading
 ---------------------------
@@ -140,13 +141,13 @@ Cases of the second reading
      - The ladder bench runs all 32 codes on the transistors at every
        corner; own rows and goals bound the smallest and largest step, the
        end values and monotonicity
-     - Steps 0.69 to 0.75%, code 0 at 1.065 to 1.071 V, code 31 at 1.326 to
-       1.334 V, monotonic at all corners. The planted fault
+     - Steps 0.69 to 0.75%, code 0 at 1.065 to 1.067 V, code 31 at 1.326 to
+       1.328 V, monotonic at all corners (signoff run). The planted fault
        trim_bit2_always_on fails the step row. Fixed
    * - C3
      - Breaking the loop with an inductor hides the base-node pole
      - The loop bench uses Tian's combined voltage and current injection at
        the base node, with the divider tap and the bases each on their real
        impedance
-     - Phase margin 73, 80 and 62 degrees with the base pole in the loop.
+     - Phase margin 90, 98 and 74 degrees with the base pole in the loop.
        Handled

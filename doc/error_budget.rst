@@ -38,21 +38,22 @@ Before trim
      - 0.3% systematic
      - 4.33 nA at typical (signoff sim loop, through the probe source)
        through 0.70 Mohm at code 16, 0.25%, absorbed by Ra0. 2.52 nA at
-       slow_cold and 7.33 nA at fast_hot
+       slow_cold and 7.29 nA at fast_hot
    * - Process shift of VBE and rhigh
      - 1.5% systematic
-     - Code 16 without mismatch gives 1.1998, 1.2016 and 1.2067 V
-       (signoff run, powerup), at most +0.56%
+     - Code 16 without mismatch gives 1.1995, 1.2012 and 1.2017 V
+       (signoff run, powerup), at most +0.15%
    * - All random terms together
      - 0.59% (1 sigma)
-     - 30 seeds of powerup (signoff run, vref_untrimmed): 0.75% at
-       typical, 0.61% at slow_cold and 0.97% at fast_hot
+     - 30 seeds of powerup (signoff run, vref_untrimmed): 0.78% at
+       typical, 0.64% at slow_cold and 1.01% at fast_hot
    * - Total against 8%
      - 3.5 sigma of 0.59% plus 1.8% = 3.9%
-     - 3.5 sigma of 0.97% plus 0.7% = 4.1% at fast_hot. The 30 seeds lie
-       within 1.181 to 1.231 V
+     - 3.5 sigma of 1.01% plus the seeds' mean shift of 0.3% = 3.8% at
+       fast_hot. The 30 seeds lie
+       within 1.181 to 1.237 V
 
-The 30-seed spread at typical (0.75%) is larger than the plan's 0.59%. The
+The 30-seed spread at typical (0.78%) is larger than the plan's 0.59%. The
 offset gain is half the plan's, so the difference sits in the VBE and
 resistor terms, which the error model will separate.
 
@@ -68,14 +69,13 @@ After trim
      - Simulated
    * - Trim step
      - 8.5 mV, at most 4.3 mV after trim
-     - 0.69% to 0.75% a code over all corners (signoff run, ladder), so
+     - 0.69% to 0.74% a code over all corners (signoff run, ladder), so
        at most 4.5 mV after trim
    * - Range
      - -11.4% to +10.7%
-     - Code 0 at 1.065 to 1.071 V and code 31 at 1.326 to 1.334 V
+     - Code 0 at 1.065 to 1.067 V and code 31 at 1.326 to 1.328 V
        (signoff run, ladder), about -11% to +10.5% of the code-16 value
    * - Switch resistance and ladder error
      - absorbed by the search
-     - The trim search on the transistors picks code 16 at typical and
-       slow_cold and code 15 at fast_hot, 1.1998 V at typical (signoff run,
-       trim)
+     - The trim search on the transistors picks code 16 and gives
+       1.1995 V at typical (signoff run, trim)

@@ -12,19 +12,19 @@ between that diode and the cascodes' VGS as its VDS, at every supply.
 Headroom
 --------
 
-The psrr bench prints these voltages at its operating point (signoff sim
-psrr, schematic, code 16). All are in volts.
+The psrr bench prints these voltages at its operating point (signoff run,
+schematic, code 16). All are in volts.
 
 ==========  ======  =========  ===========  ======  ============  ========  ==========
 Corner      vdd     Pair VDS   Amp casc.    Tail    Core casc.    vcas tap  2nd stage
                                VDS          VDS     VDS           VSD       VSD
 ==========  ======  =========  ===========  ======  ============  ========  ==========
 typical     2.4     0.190      0.534        0.629   0.267         0.363     1.200
-typical     3.6     0.206      0.739        1.604   1.458         1.559     2.400
-slow_cold   2.4     0.158      0.636        0.573   0.284         0.308     1.198
-slow_cold   3.6     0.174      0.844        1.545   1.475         1.504     2.398
-fast_hot    2.4     0.263      0.358        0.611   0.141         0.396     1.193
-fast_hot    3.6     0.280      0.565        1.581   1.313         1.583     2.393
+typical     3.6     0.206      0.739        1.604   1.458         1.559     2.401
+slow_cold   2.4     0.158      0.636        0.573   0.284         0.308     1.199
+slow_cold   3.6     0.174      0.844        1.545   1.476         1.504     2.399
+fast_hot    2.4     0.262      0.359        0.612   0.145         0.400     1.198
+fast_hot    3.6     0.280      0.565        1.582   1.318         1.589     2.398
 ==========  ======  =========  ===========  ======  ============  ========  ==========
 
 - The pair keeps 0.16 to 0.28 V of VDS at both supplies, about eight thermal
@@ -36,5 +36,5 @@ fast_hot    3.6     0.280      0.565        1.581   1.313         1.583     2.39
 - The vcas tap keeps 0.31 V at slow_cold and 2.4 V.
 
 The base current into the core, read through the loop bench's probe source,
-is 4.33 nA at typical, 2.52 nA at slow_cold and 7.33 nA at fast_hot (signoff
-sim loop).
+is 4.33 nA at typical, 2.52 nA at slow_cold and 7.29 nA at fast_hot (signoff
+run, loop).

@@ -30,3 +30,8 @@ Miller / ld2 capacitor          typical    slow_cold    fast_hot   fc at slow_co
 We kept 0.86 pF and 1.35 pF, which holds the crossover at slow_cold above the
 160 kHz the plan sets for supply rejection. PSRR at 1 kHz is now 46.7 dB at
 slow_cold and 2.4 V (signoff sim psrr).
+
+The leakage dummies added later put the collector capacitance of 168 more
+units on c1. With them the phase margin is 90.1, 98.3 and 73.9 degrees and the
+crossover 358, 203 and 681 kHz at typical, slow_cold and fast_hot (signoff
+run). PSRR at 1 kHz is 46.7 dB at slow_cold and 2.4 V.

@@ -32,6 +32,6 @@ Pull-down
   geometry and not by the corner. The crossings have not been simulated yet.
 - A 0.15 pF MIM capacitor holds sense low through the ramp.
 
-With these changes the power-up settles in 13.6 us at typical, 12.5 us at
-slow_cold and 18.2 us at fast_hot (signoff run, powerup, schematic), and the
+With these changes the power-up settles in 13.7 us at typical, 13.1 us at
+slow_cold and 18.1 us at fast_hot (signoff run, powerup, schematic), and the
 injector current at 400 us is 1.5e-7 nA, 1.4e-11 nA and 4.3e-4 nA.

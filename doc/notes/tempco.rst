@@ -1,9 +1,11 @@
 Temperature coefficient at slow_cold
 ====================================
 
-The tempco row is met at typical (48.4 ppm/C) and fast_hot (37.0 ppm/C) and
-missed at slow_cold, where the box method gives 77.8 ppm/C against 60
-(signoff run, schematic, code 16).
+The first circuit met the tempco row at typical (48.4 ppm/C) and fast_hot
+(37.0 ppm/C) and missed it at slow_cold, where the box method gave 77.8 ppm/C
+against 60 (signoff run, schematic, code 16). With the leakage dummies of the
+fourth attempt below it gives 16.9, 38.5 and 13.3 ppm/C at typical,
+slow_cold and fast_hot (signoff run, schematic), and the row is met.
 
 What we know
 ------------
@@ -37,15 +39,13 @@ Attempts
    fast_hot and at typical with a nodeset that also held the core's internal
    nodes, while the same decks without the units converged directly.
 
-The units are taken out again. The row stays open with the figure of the
-circuit without them.
+4. The same 168 units with base and emitter on vss, and the operating-point
+   benches set the units' off flag (alter @q...[off]) after every reset, so
+   Newton starts their junctions at 0 V. Every bench then ran at every
+   corner, the 30 seeds of powerup included, and the row is met. The units'
+   collector capacitance on c1 also raised the phase margin (see the loop
+   note).
 
-Next
-----
-
-- A leakage balance that the solver can start, for example the units' own
-  operating point taken from the power-up with every node of the array in the
-  nodeset, or a layout-level dummy whose collector tub is on c1 without an
-  emitter.
-- The curvature correction that the specification names as later work will
-  also take part of the core's own 41.6 ppm/C.
+The remaining 38.5 ppm/C at slow_cold is mostly the core's own curvature,
+which the curvature correction that the specification names as later work
+would take.

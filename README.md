@@ -43,24 +43,24 @@ bcs).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Vref at code 16 | 1.104 to 1.296 V | 1.1998 | 1.2016 | 1.2067 | powerup |
-| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.181 to 1.219 | 1.186 to 1.217 | 1.183 to 1.231 | powerup |
-| Vref after trim (code) | 1.194 to 1.206 V at typical | 1.1998 (16) | 1.2016 (16) | 1.1978 (15) | trim |
-| Temperature coefficient, -40 to 125 C | at most 60 ppm/C | 48.4 | 77.8, missed | 37.0 | tempco |
-| Supply current | at most 8 uA at typical | 3.54 | 1.95 | 7.77 | powerup |
-| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 51.5 | 46.7 | 58.0 | psrr |
-| Settling after a 10 us ramp, within 1% | at most 200 us | 13.6 | 12.5 | 18.2 | powerup |
-| Phase margin | at least 55 deg | 73.4 | 80.4 | 62.2 | loop |
-| Crossover, loop gain at 1 kHz | unjudged | 278 kHz, 49.9 dB | 166 kHz, 44.8 dB | 518 kHz, 56.7 dB | loop |
-| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 159 | 170 | 138 | noise |
-| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 48.4 | | | tempco |
+| Vref at code 16 | 1.104 to 1.296 V | 1.1995 | 1.2012 | 1.2017 | powerup |
+| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.184 to 1.226 | 1.189 to 1.223 | 1.181 to 1.237 | powerup |
+| Vref after trim (code) | 1.194 to 1.206 V at typical | 1.1995 (16) | | | trim |
+| Temperature coefficient, -40 to 125 C | at most 60 ppm/C | 16.9 | 38.5 | 13.3 | tempco |
+| Supply current | at most 8 uA at typical | 3.54 | 1.95 | 7.74 | powerup |
+| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 51.6 | 46.7 | 58.2 | psrr |
+| Settling after a 10 us ramp, within 1% | at most 200 us | 13.7 | 13.1 | 18.1 | powerup |
+| Phase margin | at least 55 deg | 90.1 | 98.3 | 73.9 | loop |
+| Crossover, loop gain at 1 kHz | unjudged | 358 kHz, 49.9 dB | 203 kHz, 44.8 dB | 681 kHz, 56.7 dB | loop |
+| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 156 | 163 | 138 | noise |
+| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 16.9 | | | tempco |
 | Injector current at 400 us (own row) | at most 1 nA | 1.5e-7 | 1.4e-11 | 4.3e-4 | powerup |
-| Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.693 to 0.727 | 0.695 to 0.721 | 0.692 to 0.745 | ladder |
-| Vref at code 0 and code 31 (own rows) | at most 1.111, at least 1.304 V | 1.065, 1.326 | 1.067, 1.328 | 1.071, 1.334 | ladder |
+| Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.693 to 0.727 | 0.694 to 0.721 | 0.689 to 0.742 | ladder |
+| Vref at code 0 and code 31 (own rows) | at most 1.111, at least 1.304 V | 1.065, 1.326 | 1.066, 1.328 | 1.067, 1.328 | ladder |
 | Model against transistors | within 2 mV | not built | | | model |
 
-The supply current row is judged at typical only, and the trim row at
-typical only; the other corners are printed. The temperature coefficient and
+The supply current and trim rows are judged at typical only, and the
+supply current at the other corners is printed by the same powerup runs. The temperature coefficient and
 supply rejection rows are judged on the extracted core in the specification,
 and on the schematic until the core is drawn.
 
