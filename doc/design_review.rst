@@ -46,7 +46,7 @@ Findings
      - Injector on ld2 only, bias taps on ld2
      - make directed-offset (+5 and -5 mV of amplifier offset), powerup
        over 30 seeds
-     - All six directed runs start, settling in 11.7 to 15.7 us, and the
+     - All six directed runs start, settling in 12.7 to 22.8 us, and the
        30 seeds start at every corner. Met
    * - DR4
      - A bare 3:1 current ratio leaves the injector partly on at the
@@ -79,7 +79,7 @@ Findings
      - major
      - Budget per corner with the corrected gain
      - make directed-offset (1 and 5 mV pairs)
-     - Measured 2.74, 3.18 and 2.12 mV of vref per mV of offset. The load
+     - Measured 2.74, 3.18 and 2.13 mV of vref per mV of offset. The load
        nodes move 0.43 V per volt of base voltage, not the 0.2 of the
        review, so the plan's offset and load lines are about 2 times high
    * - DR8
@@ -106,7 +106,7 @@ Findings
      - minor
      - Cascode gate from the base voltage plus a VGS difference
      - powerup prints vce_min_v
-     - Lowest VCE 0.441 V at fast_hot, but 0.348 V at the slow_hot_low
+     - Lowest VCE 0.441 V at fast_hot, but 0.352 V at the slow_hot_low
        crossing (open, see the crossings note). The VBE range is inherent
    * - DR12
      - CI time with 216 npn instances

@@ -25,7 +25,7 @@ Before trim
        model will split it
    * - Amplifier offset times its gain to vref
      - 0.7 mV x 5.4 = 0.32%
-     - Gain 2.74, 3.18 and 2.12 at typical, slow_cold and fast_hot (make
+     - Gain 2.74, 3.18 and 2.13 at typical, slow_cold and fast_hot (make
        directed-offset), so 0.7 mV gives 0.16%, 0.19% and 0.12%. The offset
        sigma is still the hand number
    * - PMOS load mismatch, same gain

@@ -41,24 +41,25 @@ fast_hot    -7.7%       +8.7%       -83
 The closed loop confirms the calibration. The ld1 - ld2 measured at the end
 of each power-up is within 0.06 mV of its target plus the systematic offset.
 
-make directed-offset, schematic:
+make directed-offset, schematic, on the circuit with the leakage dummies
+(inputs ccc1de86d517):
 
 ==========  ==========  =========  ==========  ==========  =======
 Corner      ld1 - ld2   Vref       Settling    Injector    Core
             (mV)        (V)        (us)        (nA)        started
 ==========  ==========  =========  ==========  ==========  =======
-typical     -0.03       1.19984    11.78       1.5e-7      yes
-typical     +4.96       1.18619    11.71       1.5e-7      yes
-typical     -5.07       1.21364    11.81       1.5e-7      yes
-slow_cold   -0.01       1.20175    15.62       1.4e-11     yes
-slow_cold   +4.93       1.18606    15.69       1.4e-11     yes
-slow_cold   -5.02       1.21765    15.39       1.4e-11     yes
-fast_hot    -0.08       1.20675    11.72       4.4e-4      yes
-fast_hot    +4.88       1.19621    11.69       4.4e-4      yes
-fast_hot    -5.11       1.21742    12.15       4.4e-4      yes
+typical     -0.03       1.19951    13.67       1.5e-7      yes
+typical     +4.96       1.18586    13.74       1.5e-7      yes
+typical     -5.07       1.21331    13.69       1.5e-7      yes
+slow_cold   -0.01       1.20127    13.04       1.4e-11     yes
+slow_cold   +4.93       1.18557    12.72       1.4e-11     yes
+slow_cold   -5.01       1.21718    13.42       1.4e-11     yes
+fast_hot    -0.08       1.20177    18.16       4.4e-4      yes
+fast_hot    +4.88       1.19118    12.87       4.4e-4      yes
+fast_hot    -5.11       1.21248    22.79       4.4e-4      yes
 ==========  ==========  =========  ==========  ==========  =======
 
-Both signs start at every corner, settle within 1% in 16 us or less against
+Both signs start at every corner, settle within 1% in 23 us or less against
 the 200 us allowed, and leave the injector far below the 1 nA goal. DR3
 passes on the schematic. Mismatch is not part of these runs, and the 30
 seeds of the powerup bench cover it.
@@ -100,8 +101,11 @@ Corner      +5/-5 mV    +1/-1 mV    Core in DC  Plan
 ==========  ==========  ==========  ==========  ==========
 typical     2.74        2.74        2.73        5.4
 slow_cold   3.18        3.18        3.17        6.5
-fast_hot    2.12        2.12        2.12        4.1
+fast_hot    2.13        2.14        2.12        4.1
 ==========  ==========  ==========  ==========  ==========
+
+The offset columns are from the batch with the leakage dummies, and the core
+column from the ratio sweep of the circuit before them.
 
 The three methods agree within 0.3%, and the gain is linear over 5 mV. It is
 about half of the gain in the architecture plan (Error budget before trim),

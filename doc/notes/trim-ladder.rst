@@ -103,7 +103,7 @@ slow_hot_low    0.704  0.685  0.756  0.075  1.06584  1.20128  1.32786  643    9.
 
 The ratio at code 16 is 0.8516 at typical (0.8508 to 0.8521 over the corners,
 mostly from the base current). Every step stays within 0.075 LSB of the mean,
-against the limit of 0.2 LSB. Leak is the vref shift at code 31 from the drain
+against our own aim of 0.2 LSB. Leak is the vref shift at code 31 from the drain
 and gate currents of the off switches. It stays under 14 uV.
 
 trim_ac drives vref from 1 kHz to 10 MHz with the tap on bgr_core. A behavioural
