@@ -29,7 +29,7 @@ Findings
      - R2:R1 = 24:6 rhigh units (4.00), chosen by a core sweep. The plan's
        3.58 assumed 0.63 V of VBE, the card gives 0.58 V
      - make directed-ratio, tempco bench
-     - Core alone 31.2, 41.6 and 25.3 ppm/C (typical, slow_cold, fast_hot);
+     - Core alone 4.4, 2.4 and 1.4 ppm/C (typical, slow_cold, fast_hot);
        24 is the best whole count at each corner. Vref 16.9, 38.5 and 13.3
        ppm/C (signoff run, tempco) once 168 dummies on c1 balance the
        collector-substrate leakage (see the tempco note). Met
@@ -113,7 +113,7 @@ Findings
      - minor
      - Save only needed nodes, aim faults at short benches
      - CI log
-     - One slow_cold power-up takes 6.6 s on one thread (make
+     - One slow_cold power-up takes 10.8 s on one thread (make
        directed-timing). CI time is in the README
 
 Cases of the second reading

@@ -133,38 +133,38 @@ from cuarzo.boxtc, with the value at 27 C as reference. At each corner the
 process, supply and passives are those of the corner, and the temperature
 is swept over the full range.
 
-make directed-ratio, schematic, box TC of the base voltage in ppm/C:
+make directed-ratio, schematic, box TC of the base voltage in ppm/C, on the
+core with the leakage dummies (inputs ccc1de86d517):
 
 ========  =======  =======  =========  ========  ============
 R2        R2/R1    typical  slow_cold  fast_hot  Vb at 27 C,
 (units)                                          typical (V)
 ========  =======  =======  =========  ========  ============
-20        3.333    249.9    238.1      249.6     0.9484
-21        3.500    180.5    170.4      179.1     0.9668
-22        3.667    115.8    107.2      113.3     0.9851
-23        3.833    56.1     49.3       52.8      1.0035
-24        4.000    31.2     41.6       25.3      1.0218
-25        4.167    89.6     103.9      86.5      1.0402
-26        4.333    150.1    164.3      146.7     1.0585
-27        4.500    208.6    222.6      204.9     1.0768
-28        4.667    265.1    278.9      261.1     1.0952
+20        3.333    276.8    268.7      271.1     0.9482
+21        3.500    204.8    197.1      199.3     0.9665
+22        3.667    135.5    128.1      130.2     0.9849
+23        3.833    68.8     61.6       63.7      1.0032
+24        4.000    4.4      2.4        1.4       1.0215
+25        4.167    57.6     64.3       62.4      1.0399
+26        4.333    117.6    123.9      122.2     1.0582
+27        4.500    175.5    181.5      179.9     1.0765
+28        4.667    231.4    237.2      235.7     1.0948
 ========  =======  =======  =========  ========  ============
 
-The chosen 24:6 is the best whole count at every corner, at 25 to 42 ppm/C,
-and the failing case of DR1 (212 to 248 ppm/C) is gone. One unit of R2
-(about 8.2 kohm) moves the base voltage by 18.4 mV and the coefficient by
-about 60 ppm/C, close to the 7 ppm/C per kohm of the plan.
+The chosen 24:6 is the best whole count at every corner, and the failing case
+of DR1 (212 to 248 ppm/C) is gone. One unit of R2 (about 8.2 kohm) moves the
+base voltage by 18.4 mV and the coefficient by about 60 ppm/C, close to the
+7 ppm/C per kohm of the plan.
 
 The ratio is 4.00 and not the 3.58 of the plan, because the emitter node of
 the sweep sits at 0.440 V at 27 C, so VBE of Q1 is 0.582 V and not the
 0.63 V that the plan assumed. The base voltage of 1.022 V is the plan's.
 
-At 24 units the base rises by 5 mV from 27 to 125 C, and at 23 units it
-falls by 1.5 mV, so the zero-TC ratio lies between the two. Reaching it
-needs a finer step than one unit in six. Note that these figures cover the
-base voltage only. The tempco row is judged on vref, with the base current
-through Ra and the extracted layout, and the 30 ppm/C stretch row at
-typical is missed by the base voltage alone (31.2 ppm/C).
+Before the dummies the same sweep gave 31.2, 41.6 and 25.3 ppm/C at 24 units,
+because the base rose by 5 mV from 27 to 125 C. That rise was the
+collector-substrate leakage of the 192 Q2 units against the 24 of Q1 (see the
+tempco note). These figures cover the base voltage only. The tempco row is
+judged on vref, which also carries the base current through Ra.
 
 Run time (DR12)
 ---------------
@@ -172,24 +172,19 @@ Run time (DR12)
 ``make directed-timing`` times one slow_cold power-up of the bench as it
 stands, on one ngspice thread, and then one
 ``signoff sim signoff/cuarzo_ref.toml powerup --corner slow_cold -j 3``,
-which runs the nominal deck and the 30 mismatch samples. The machine has 8
-cores and was shared with other work (load average 7 at the start and 10 at
-the end), so the wall times are upper bounds.
+which runs the nominal deck and the 30 mismatch samples. The figures are from
+the circuit with the leakage dummies (inputs ccc1de86d517). The machine has
+8 cores and was shared with other work (load average 3 at the start and 4.7
+at the end), so the wall times are upper bounds.
 
 ==============================================  =========  ========
 Run                                             Wall (s)   CPU (s)
 ==============================================  =========  ========
-one powerup, slow_cold, one thread              6.6        6.6
-signoff sim powerup, slow_cold, 31 decks, 3     89.5       241
+one powerup, slow_cold, one thread              10.8       10.7
+signoff sim powerup, slow_cold, 31 decks, 3     169.7      494
 cores
 ==============================================  =========  ========
 
-A power-up run costs about 7 to 8 CPU seconds (6.2 to 8.6 s over the
-fifteen offset runs), against the 45 s that DR12 allows. From these figures
-we estimate the 93 power-up runs of the three corners at about 12 CPU
-minutes, or 2 minutes on 8 cores. The CI log's total time is still the
-test of DR12.
-
-The cells were being edited during the signoff run, and it used a version
-of the start-up cell between the two described above. The timing is
-unaffected, and its figures are not used elsewhere in this note.
+A power-up run costs about 11 to 16 CPU seconds, against the 45 s that DR12
+allows. The first circuit, without the dummies, took 6.6 s. The whole CI run
+is timed in the README.

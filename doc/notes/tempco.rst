@@ -10,8 +10,8 @@ slow_cold and fast_hot (signoff run, schematic), and the row is met.
 What we know
 ------------
 
-- The core alone with ideal closure gives 41.6 ppm/C of base voltage at
-  slow_cold with R2:R1 = 24:6 (make directed-ratio). 24 units is the best
+- The core alone with ideal closure gave 41.6 ppm/C of base voltage at
+  slow_cold with R2:R1 = 24:6 (make directed-ratio, before the dummies). 24 units is the best
   whole count at every corner, and one unit moves the coefficient by about
   60 ppm/C, so the ratio cannot be tuned further with these units.
 - In the whole circuit, vref at slow_cold rises by 37 uV/C up to 80 C and then
@@ -46,6 +46,7 @@ Attempts
    collector capacitance on c1 also raised the phase margin (see the loop
    note).
 
-The remaining 38.5 ppm/C at slow_cold is mostly the core's own curvature,
-which the curvature correction that the specification names as later work
-would take.
+With the dummies the core alone gives 4.4, 2.4 and 1.4 ppm/C of base
+voltage (make directed-ratio), so most of the remaining 38.5 ppm/C of vref at
+slow_cold comes from outside the core, such as the base current through Ra,
+which rises with temperature.
