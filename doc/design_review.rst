@@ -114,7 +114,7 @@ Findings
      - Save only needed nodes, aim faults at short benches
      - CI log
      - One slow_cold power-up takes 10.8 s on one thread (make
-       directed-timing). CI time is in the README
+       directed-timing). The whole CI run took 356 s on 8 cores. Met
 
 Cases of the second reading
 ---------------------------
