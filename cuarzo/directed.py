@@ -30,18 +30,6 @@ SKEWED_DEVICE = "XM1"
 # RATIO SWEEP
 R2_SPAN = 4  # units each side of the cell's own R2
 
-# STEP CONTROL
-# The bench's own step control stops some of these runs in the supply ramp with a timestep too
-# small at the npn array, and so does every single setting we tried. An offset run that stops is
-# repeated with the next setting, and the stop stays in the table. Where two settings both ran,
-# vref differed by 0.11 mV at most.
-STEP_OPTIONS = [
-    ".option method=gear rshunt=1e13",
-    ".option method=gear",
-    ".option method=gear rshunt=1e13 trtol=1",
-]
-
-
 class RunError(RuntimeError):
     pass
 
@@ -132,8 +120,8 @@ def skewed_amplifier(folder, inputs):
 
 
 def powerup_deck(folder, inputs, amplifier, parameters=""):
-    """Writes run.sp, the power-up bench with its cells included, our parameters and options
-    after the bench's own, and our figures added."""
+    """Writes run.sp, the power-up bench with its cells included, our parameters and our
+    figures added."""
     text = (inputs / "benches" / "powerup.sp").read_text()
     top = ".include cells/cuarzo_ref.spice"
     if text.count(top) != 1 or text.count("\n.control") != 1 or text.count("\n.endc") != 1:
@@ -221,20 +209,13 @@ def offset_powerup(corner, target_mv, skew, inputs):
     folder = BUILD / "offset" / corner / label(target_mv)
     prepare(folder, corner, inputs)
     skewed_amplifier(folder, inputs)
-    for old_log in folder.glob("stopped_*.log"):
-        old_log.unlink()
-    result = {"corner": corner, "target_mv": target_mv, "skew": skew, "stops": []}
-    for attempt, options in enumerate(STEP_OPTIONS):
-        deck = powerup_deck(folder, inputs, "amp_skewed.spice", f".param amp_skew={skew:.6f}\n{options}")
-        try:
-            text, result["wall_s"], result["cpu_s"] = ngspice(folder, deck)
-            break
-        except RunError as error:
-            os.replace(folder / "run.log", folder / f"stopped_{attempt + 1}.log")
-            if "timestep too small" not in str(error) or attempt == len(STEP_OPTIONS) - 1:
-                result["failure"] = str(error)
-                return result
-            result["stops"].append(str(error).split(": ", 1)[1].removeprefix("timestep too small "))
+    result = {"corner": corner, "target_mv": target_mv, "skew": skew}
+    deck = powerup_deck(folder, inputs, "amp_skewed.spice", f".param amp_skew={skew:.6f}")
+    try:
+        text, result["wall_s"], result["cpu_s"] = ngspice(folder, deck)
+    except RunError as error:
+        result["failure"] = str(error)
+        return result
     result.update(figures(text))
     result["started"] = "vref_v" in result
     if not result["started"]:
@@ -272,8 +253,6 @@ def offset_main(args):
             f"{result.get('cpu_s', float('nan')):5.1f}  "
             f"{'yes' if result.get('started') else 'no (' + result.get('failure', '') + ')'}"
         )
-        if result["stops"]:
-            line += f", step control {len(result['stops']) + 1} after stops {', '.join(result['stops'])}"
         lines.append(line)
 
     # GAIN TO VREF

@@ -46,7 +46,7 @@ Findings
      - Injector on ld2 only, bias taps on ld2
      - make directed-offset (+5 and -5 mV of amplifier offset), powerup
        over 30 seeds
-     - All six directed runs start, settling in 12.7 to 22.8 us, and the
+     - All six directed runs start, settling in 12.8 to 22.8 us, and the
        30 seeds start at every corner. Met
    * - DR4
      - A bare 3:1 current ratio leaves the injector partly on at the

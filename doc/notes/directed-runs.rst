@@ -48,15 +48,15 @@ make directed-offset, schematic, on the circuit with the leakage dummies
 Corner      ld1 - ld2   Vref       Settling    Injector    Core
             (mV)        (V)        (us)        (nA)        started
 ==========  ==========  =========  ==========  ==========  =======
-typical     -0.03       1.19951    13.67       1.5e-7      yes
-typical     +4.96       1.18586    13.74       1.5e-7      yes
-typical     -5.07       1.21331    13.69       1.5e-7      yes
-slow_cold   -0.01       1.20127    13.04       1.4e-11     yes
-slow_cold   +4.93       1.18557    12.72       1.4e-11     yes
-slow_cold   -5.01       1.21718    13.42       1.4e-11     yes
-fast_hot    -0.08       1.20177    18.16       4.4e-4      yes
-fast_hot    +4.88       1.19118    12.87       4.4e-4      yes
-fast_hot    -5.11       1.21248    22.79       4.4e-4      yes
+typical     -0.03       1.19946    13.69       1.5e-7      yes
+typical     +4.96       1.18581    13.76       1.5e-7      yes
+typical     -5.07       1.21326    13.71       1.5e-7      yes
+slow_cold   -0.01       1.20121    13.09       1.4e-11     yes
+slow_cold   +4.93       1.18551    12.77       1.4e-11     yes
+slow_cold   -5.01       1.21711    13.45       1.4e-11     yes
+fast_hot    -0.08       1.20174    18.14       4.4e-4      yes
+fast_hot    +4.88       1.19116    12.87       4.4e-4      yes
+fast_hot    -5.11       1.21246    22.79       4.4e-4      yes
 ==========  ==========  =========  ==========  ==========  =======
 
 Both signs start at every corner, settle within 1% in 23 us or less against
@@ -68,21 +68,17 @@ An earlier batch ran on the previous start-up cell, with eight long
 pull-down devices in series. Both signs started there too, settling in 43
 to 50 us.
 
-Failures and step control
-~~~~~~~~~~~~~~~~~~~~~~~~~
+Step control
+~~~~~~~~~~~~
 
-Some runs stop in the supply ramp with "timestep too small" at the npn array,
-between 3.3 and 7.9 us. With the bench's step control of that time (gear,
-trtol=1, a 0.1 us ceiling) three of the fifteen runs stopped: typical at zero
-offset, and slow_cold and fast_hot at -5 mV. Removing either trtol=1 or the
-ceiling let the typical run through, and with gear and a 1e13 ohm shunt one
-run of fifteen still stopped (slow_cold at -1 mV, at 7.87 us).
-
-Every offset run therefore tries three settings in turn (gear with the shunt,
-gear alone, gear with the shunt and trtol=1), and the summary lists any stop.
-Where two settings both ran, vref differed by 0.11 mV at most. No run of the
-batch above stopped. The stops say nothing about the circuit, but the
-powerup bench can meet the same stop on a mismatch seed.
+The runs use the power-up bench's own step control. With the bench's earlier
+setting (gear, trtol=1, a 0.1 us ceiling) some of them stopped in the supply
+ramp with a timestep too small at the npn array, and the script then retried
+each stopped run with other gear settings. Once the bench moved to
+trapezoidal integration with 1 nF at the supply pin and the new start-up
+(see the operating-point note), the retries were taken out. No run of the
+batch above stopped, and its zero-offset runs give the same vref as the
+powerup bench of the sign-off run.
 
 Offset gain to vref (DR7)
 -------------------------
@@ -100,8 +96,8 @@ make directed-offset and make directed-ratio, schematic:
 Corner      +5/-5 mV    +1/-1 mV    Core in DC  Plan
 ==========  ==========  ==========  ==========  ==========
 typical     2.74        2.74        2.73        5.4
-slow_cold   3.18        3.18        3.17        6.5
-fast_hot    2.13        2.14        2.12        4.1
+slow_cold   3.18        3.17        3.17        6.5
+fast_hot    2.13        2.13        2.12        4.1
 ==========  ==========  ==========  ==========  ==========
 
 The offset columns are from the batch with the leakage dummies, and the core
