@@ -50,14 +50,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let bits = floor(bits / 2)
   end
   reset
-  * DUMMIES OFF
-  * The core's 168 leakage dummies start Newton with their junctions off, as they are.
-  let dummy = 0
-  while dummy < 168
-    set unit = "$&dummy"
-    alter @q.xdut.xcore.xqd_{$unit}.qnpn13g2[off] = 1
-    let dummy = dummy + 1
-  end
+  .include cells/bgr_core_dummies.ctl
   op
 
   let branch_total = v(xdut.xcore.e) / 0.044

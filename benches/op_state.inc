@@ -76,11 +76,6 @@ alterparam g_e2 = $&s
 reset
 
 * DUMMIES OFF
-* The core's 168 leakage dummies start Newton with their junctions off, as they are.
-let dummy = 0
-while dummy < 168
-  set unit = "$&dummy"
-  alter @q.xdut.xcore.xqd_{$unit}.qnpn13g2[off] = 1
-  let dummy = dummy + 1
-end
+set core = xdut.xcore
+.include cells/bgr_core_dummies.ctl
 .endc

@@ -19,7 +19,7 @@ BUILD = ROOT / "build" / "directed"
 DECKS = ROOT / "benches" / "directed"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 LEAF_CELLS = ["bgr_core", "bgr_bias", "bgr_amp", "bgr_trim", "bgr_startup"]
-INPUTS = ["cells/*.spice", "cells/gen_bgr_core.py", "benches/powerup.sp", "benches/ldo_load.spice"]
+INPUTS = ["cells/*.spice", "cells/*.ctl", "cells/gen_bgr_core.py", "benches/powerup.sp", "benches/ldo_load.spice"]
 FIGURE = re.compile(r"^([A-Za-z_]\w*) *= *([-+0-9.eE]+)\s*$")
 
 # OFFSET RUNS

@@ -21,13 +21,8 @@ Voffset offset 0 0
 option method=gear reltol=1e-6 rshunt=1e13
 
 * DUMMIES OFF
-* The leakage dummies start Newton with their junctions off, as they are.
-let dummy = 0
-while dummy < 168
-  set unit = "$&dummy"
-  alter @q.xcore.xqd_{$unit}.qnpn13g2[off] = 1
-  let dummy = dummy + 1
-end
+set core = xcore
+.include cells/bgr_core_dummies.ctl
 
 * TEMPERATURE SWEEP
 dc temp -40 125 1

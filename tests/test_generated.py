@@ -1,0 +1,34 @@
+import importlib.util
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def generator():
+    spec = importlib.util.spec_from_file_location("gen_bgr_core", ROOT / "cells" / "gen_bgr_core.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# GENERATED FILES
+
+def test_core_cell_matches_generator():
+    gen = generator()
+    committed = gen.CELL.read_text()
+    assert gen.cell_text(committed) == committed, "bgr_core.spice is stale, run python3 cells/gen_bgr_core.py"
+
+
+def test_dummies_off_matches_generator():
+    gen = generator()
+    assert gen.DUMMIES_OFF.read_text() == gen.dummies_off_text(), "bgr_core_dummies.ctl is stale, run python3 cells/gen_bgr_core.py"
+
+
+def test_dummies_off_names_every_dummy_once():
+    gen = generator()
+    named = re.findall(r"^alter @q\.\{\$core\}\.(\S+)\.qnpn13g2\[off\] = 1$", gen.DUMMIES_OFF.read_text(), re.MULTILINE)
+    dummies = re.findall(r"^(XQD_\d+) c1 vss vss vss npn13G2\b", gen.CELL.read_text(), re.MULTILINE)
+    assert len(dummies) == gen.DUMMY_UNITS
+    assert named == [name.lower() for name in dummies]
+

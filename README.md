@@ -101,7 +101,9 @@ Other targets:
 ## Layout of the project
 
 - cells/: one leaf subcircuit a file and the top level cuarzo_ref.spice.
-  The npn and R1/R2 lines of bgr_core are typed out by cells/gen_bgr_core.py.
+  The npn and R1/R2 lines of bgr_core are typed out by cells/gen_bgr_core.py,
+  which also writes cells/bgr_core_dummies.ctl, the control lines with which
+  every operating-point bench marks the leakage dummies off.
 - benches/: one ngspice deck a bench; benches/op_state.inc gives every
   operating-point deck its starting state from a power-up.
 - cuarzo/: box-method, trim search, corner headers and directed runs.
