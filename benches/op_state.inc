@@ -11,68 +11,36 @@
 .option reltol=1e-4
 
 .param supply_dc=0
-.param g_vref=1.2 g_base=1.022 g_ld1=1.355 g_ld2=1.355 g_vcas=2.04 g_nbias=0.70 g_ncas=1.58
-+ g_a1=0.82 g_a2=0.82 g_tail=0.63 g_x1=1.61 g_x2=1.353 g_copy=1.11 g_shift=0.40
-+ g_sense=2.4 g_gate=0 g_lnb=0.72 g_ltail=0.50
-+ g_c1=1.09 g_c2=1.09 g_e=0.44 g_e2=0.495
-.nodeset v(vref)={g_vref} v(xdut.base)={g_base} v(xdut.ld1)={g_ld1} v(xdut.ld2)={g_ld2}
-+ v(xdut.vcas)={g_vcas} v(xdut.nbias)={g_nbias} v(xdut.ncas)={g_ncas}
-+ v(xdut.xamp.a1)={g_a1} v(xdut.xamp.a2)={g_a2} v(xdut.xamp.tail)={g_tail}
-+ v(xdut.xamp.x1)={g_x1} v(xdut.xamp.x2)={g_x2}
-+ v(xdut.xbias.copy)={g_copy} v(xdut.xbias.shift)={g_shift}
-+ v(xdut.xstart.sense)={g_sense} v(xdut.xstart.gate)={g_gate}
-+ v(xldo.nb)={g_lnb} v(xldo.tail)={g_ltail}
-+ v(xdut.xcore.c1)={g_c1} v(xdut.xcore.c2)={g_c2} v(xdut.xcore.e)={g_e} v(xdut.xcore.e2)={g_e2}
+
+* STARTING GUESS
+* guessN is the guess for the Nth node of the list in the control section below, so the two
+* lists must keep the same order.
+.param guess1=1.2 guess2=1.022 guess3=1.355 guess4=1.355 guess5=2.04 guess6=0.70 guess7=1.58
++ guess8=0.82 guess9=0.82 guess10=0.63 guess11=1.61 guess12=1.353 guess13=1.11 guess14=0.40
++ guess15=2.4 guess16=0 guess17=0.72 guess18=0.50
++ guess19=1.09 guess20=1.09 guess21=0.44 guess22=0.495
+.nodeset v(vref)={guess1} v(xdut.base)={guess2} v(xdut.ld1)={guess3} v(xdut.ld2)={guess4}
++ v(xdut.vcas)={guess5} v(xdut.nbias)={guess6} v(xdut.ncas)={guess7}
++ v(xdut.xamp.a1)={guess8} v(xdut.xamp.a2)={guess9} v(xdut.xamp.tail)={guess10}
++ v(xdut.xamp.x1)={guess11} v(xdut.xamp.x2)={guess12}
++ v(xdut.xbias.copy)={guess13} v(xdut.xbias.shift)={guess14}
++ v(xdut.xstart.sense)={guess15} v(xdut.xstart.gate)={guess16}
++ v(xldo.nb)={guess17} v(xldo.tail)={guess18}
++ v(xdut.xcore.c1)={guess19} v(xdut.xcore.c2)={guess20} v(xdut.xcore.e)={guess21} v(xdut.xcore.e2)={guess22}
 
 .control
 tran 0.2u 300u 0 0.1u
+
+* END STATE AS THE NEXT GUESS
 let last = length(time) - 1
-let s = v(src)[last]
-alterparam supply_dc = $&s
-let s = v(vref)[last]
-alterparam g_vref = $&s
-let s = v(xdut.base)[last]
-alterparam g_base = $&s
-let s = v(xdut.ld1)[last]
-alterparam g_ld1 = $&s
-let s = v(xdut.ld2)[last]
-alterparam g_ld2 = $&s
-let s = v(xdut.vcas)[last]
-alterparam g_vcas = $&s
-let s = v(xdut.nbias)[last]
-alterparam g_nbias = $&s
-let s = v(xdut.ncas)[last]
-alterparam g_ncas = $&s
-let s = v(xdut.xamp.a1)[last]
-alterparam g_a1 = $&s
-let s = v(xdut.xamp.a2)[last]
-alterparam g_a2 = $&s
-let s = v(xdut.xamp.tail)[last]
-alterparam g_tail = $&s
-let s = v(xdut.xamp.x1)[last]
-alterparam g_x1 = $&s
-let s = v(xdut.xamp.x2)[last]
-alterparam g_x2 = $&s
-let s = v(xdut.xbias.copy)[last]
-alterparam g_copy = $&s
-let s = v(xdut.xbias.shift)[last]
-alterparam g_shift = $&s
-let s = v(xdut.xstart.sense)[last]
-alterparam g_sense = $&s
-let s = v(xdut.xstart.gate)[last]
-alterparam g_gate = $&s
-let s = v(xldo.nb)[last]
-alterparam g_lnb = $&s
-let s = v(xldo.tail)[last]
-alterparam g_ltail = $&s
-let s = v(xdut.xcore.c1)[last]
-alterparam g_c1 = $&s
-let s = v(xdut.xcore.c2)[last]
-alterparam g_c2 = $&s
-let s = v(xdut.xcore.e)[last]
-alterparam g_e = $&s
-let s = v(xdut.xcore.e2)[last]
-alterparam g_e2 = $&s
+let final = v(src)[last]
+alterparam supply_dc = $&final
+let index = 0
+foreach node vref xdut.base xdut.ld1 xdut.ld2 xdut.vcas xdut.nbias xdut.ncas xdut.xamp.a1 xdut.xamp.a2 xdut.xamp.tail xdut.xamp.x1 xdut.xamp.x2 xdut.xbias.copy xdut.xbias.shift xdut.xstart.sense xdut.xstart.gate xldo.nb xldo.tail xdut.xcore.c1 xdut.xcore.c2 xdut.xcore.e xdut.xcore.e2
+  let index = index + 1
+  let final = v($node)[last]
+  alterparam guess$&index = $&final
+end
 reset
 
 * DUMMIES OFF

@@ -12,6 +12,10 @@ def generator():
     return module
 
 
+def joined(path):
+    return re.sub(r"\n\+", " ", path.read_text())
+
+
 # GENERATED FILES
 
 def test_core_cell_matches_generator():
@@ -32,3 +36,14 @@ def test_dummies_off_names_every_dummy_once():
     assert len(dummies) == gen.DUMMY_UNITS
     assert named == [name.lower() for name in dummies]
 
+
+# OPERATING-POINT START
+
+def test_guesses_follow_the_node_list():
+    text = joined(ROOT / "benches" / "op_state.inc")
+    nodes = re.search(r"^foreach node (.+)$", text, re.MULTILINE).group(1).split()
+    nodeset = re.search(r"^\.nodeset (.+)$", text, re.MULTILINE).group(1)
+    pairs = re.findall(r"v\(([\w.]+)\)=\{guess(\d+)\}", nodeset)
+    assert pairs == [(node, str(index)) for index, node in enumerate(nodes, 1)]
+    defaults = re.findall(r"\bguess(\d+)=", re.search(r"^\.param (guess.+)$", text, re.MULTILINE).group(1))
+    assert defaults == [str(index) for index in range(1, len(nodes) + 1)]
