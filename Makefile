@@ -1,9 +1,8 @@
 PYTHON ?= python3
 CORNER ?= typical
 BENCHES := powerup tempco psrr loop noise trim ladder
-ROOT := $(CURDIR)
 
-.PHONY: all setup typical check test signoff bench block directed-offset directed-ratio directed-timing crossings clean
+.PHONY: all setup typical check test signoff bench directed-offset directed-ratio directed-timing crossings clean
 
 all: typical
 
@@ -37,16 +36,6 @@ signoff:
 bench:
 	@test -n "$(BENCH)" || { echo "give BENCH=one of $(BENCHES)"; exit 2; }
 	signoff sim signoff/cuarzo_ref.toml $(BENCH) --corner $(CORNER)
-
-# BLOCK DECKS
-# make block DECK=benches/blocks/amp_open.sp CORNER=slow_cold
-block:
-	@test -n "$(DECK)" || { echo "give DECK=benches/blocks/NAME.sp"; exit 2; }
-	@dir=build/blocks/$(basename $(notdir $(DECK)))/$(CORNER); \
-	$(PYTHON) -m cuarzo.header $(CORNER) --into $$dir && \
-	cd $$dir && ngspice -b $(ROOT)/$(DECK) > run.log 2>&1; status=$$?; \
-	grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log; \
-	grep -iE 'error|failed|too small' run.log; exit $$status
 
 # DIRECTED RUNS
 # Too long for CI. Results are recorded in doc/notes/directed-runs.rst.

@@ -46,7 +46,7 @@ def spiceinit():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cuarzo.header", description="Kit header for the block decks, at a corner or a crossing.")
+    parser = argparse.ArgumentParser(prog="python3 -m cuarzo.header", description="Kit header at a corner or a crossing, for decks run outside signoff.")
     parser.add_argument("corner")
     parser.add_argument("--mismatch", action="store_true")
     parser.add_argument("--seed", type=int, default=1)

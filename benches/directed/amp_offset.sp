@@ -7,7 +7,7 @@ bgr_amp input offset against the width skew of XM1, open loop with bgr_bias
 .param amp_skew=0
 
 * SUPPLY AND BENCH CURRENT
-* Same operating point as the amplifier's open-loop block deck.
+* The diode copy carries the core's branch current at the corner, and the base sits at the closed core's voltage.
 Vdd vdd 0 {vdd}
 Bbench ld 0 I = temper < 0 ? 0.55u : (temper > 100 ? 2.3u : 1u)
 XMPD ld ld vdd vdd sg13_hv_pmos w=8u l=16u ng=1

@@ -91,7 +91,6 @@ failed is on the pending list.
 Other targets:
 
 - `make bench BENCH=loop CORNER=fast_hot` runs one bench at one corner.
-- `make block DECK=benches/blocks/amp_open.sp CORNER=slow_cold` runs a block deck.
 - `make directed-offset`, `make directed-ratio` and `make directed-timing`
   are the design review's directed runs, too long for CI. Their results are
   in doc/notes/directed-runs.rst.
