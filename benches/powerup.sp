@@ -1,11 +1,31 @@
-cuarzo-ref power-up from a 10 us supply ramp
+cuarzo-ref power-up from a supply ramp, with an optional brown-out
 
 .include cells/cuarzo_ref.spice
 .include benches/ldo_load.spice
 .option reltol=1e-4
 
+* SUPPLY EVENTS
+* The supply ramps from 0 V to vdd in ramp. With brownout_v below vdd it then falls to brownout_v
+* in 1 us, stays there 20 us and comes back in 1 us, and the settling and the peak refer to that
+* return. Without a brown-out these points lie past the end of the run. The brown-out starts
+* 200 us after the ramp, the longest settling allowed, so the power-up is over by then.
+.param ramp=10u brownout_v={vdd}
+.param brownout={brownout_v < vdd ? 1 : 0}
+.param fall_at={brownout ? ramp + 200u : 1}
+.param event_at={brownout ? fall_at + 21u : 0}
+.param event_end={brownout ? fall_at + 22u : ramp}
+
+* RUN LENGTH AND STEP CEILING
+* The run ends 390 us after the last edge. The step ceiling is a thousandth of the shortest edge,
+* held between 0.1 us and 1 us. The floor keeps the 10 us ramp at the settings of the sign-off
+* rows. The cap keeps the start-up kick resolved, because a slow ramp makes it no longer, and it
+* leaves twenty steps in the 20 us end window.
+.csparam event_at={event_at}
+.csparam run_end={event_end + 390u}
+.csparam ceiling={min(max((brownout ? min(ramp, 1u) : ramp) / 1000, 0.1u), 1u)}
+
 * SUPPLY
-Vsup src 0 pwl(0 0 10u {vdd})
+Vsup src 0 pwl(0 0 {ramp} {vdd} {fall_at} {vdd} {fall_at + 1u} {brownout_v} {fall_at + 21u} {brownout_v} {fall_at + 22u} {vdd})
 Rsup src vdd 10
 Csup vdd 0 1n  ; local decoupling at the pin, 10 ns with Rsup
 Vldo vldo 0 {vdd}
@@ -19,25 +39,33 @@ XLDO vref 0 vldo fb ldo_load
 .save @n.xdut.xstart.xminj.nsg13_hv_nmos[ids]
 
 .control
-tran 0.2u 400u 0 0.1u
+let print_step = 2 * ceiling
+tran $&print_step $&run_end 0 $&ceiling
 
 * SETTLED VALUES
-meas tran vref_end avg v(vref) from=380u to=400u
-meas tran supply_end avg i(Vsup) from=380u to=400u
-meas tran emitter_end avg v(xdut.xcore.e) from=380u to=400u
-meas tran r1_end avg v(xdut.xcore.e2) from=380u to=400u
+let window = run_end - 20u
+meas tran vref_end avg v(vref) from=$&window to=$&run_end
+meas tran supply_end avg i(Vsup) from=$&window to=$&run_end
+meas tran emitter_end avg v(xdut.xcore.e) from=$&window to=$&run_end
+meas tran r1_end avg v(xdut.xcore.e2) from=$&window to=$&run_end
 let injector = @n.xdut.xstart.xminj.nsg13_hv_nmos[ids]
-meas tran inject_end avg injector from=380u to=400u
-let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.e)
-let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.e2)
-meas tran vce1_end find vce1 at=400u
-meas tran vce2_end find vce2 at=400u
+meas tran inject_end avg injector from=$&window to=$&run_end
+let last = length(time) - 1
+let vce1_end = v(xdut.xcore.c1)[last] - v(xdut.xcore.e)[last]
+let vce2_end = v(xdut.xcore.c2)[last] - v(xdut.xcore.e2)[last]
 
-* SETTLING
-* The last crossing of the 1% band is the settling time, and the band must hold over the last 20 us.
+* SETTLING AND PEAK
+* The last crossing of the 1% band after the last event starts is the settling time, and the band
+* must hold over the last 20 us. A brown-out that never takes vref out of the band has settled
+* at once, and the crossing is not searched because the measure would fail.
 let error = abs(v(vref) / vref_end - 1)
-meas tran settle_end max error from=380u to=400u
-meas tran settle_time when error=0.01 cross=last
+meas tran settle_end max error from=$&window to=$&run_end
+meas tran event_error max error from=$&event_at to=$&run_end
+let settle_time = event_at
+if event_error >= 0.01
+  meas tran settle_time when error=0.01 cross=last from=$&event_at
+end
+meas tran peak max v(vref) from=$&event_at to=$&run_end
 
 * CORE CHECK
 * Each branch must carry a tenth of its nominal current (0.44 V across R2, 55 mV across R1) before a figure is printed.
@@ -45,18 +73,22 @@ let branch_total = emitter_end / 0.044
 let branch_two = (r1_end - emitter_end) / 0.0055
 if branch_total > 1 & branch_two > 1 & settle_end < 0.01
   let vref_v = vref_end
-  let settle_us = settle_time * 1e6
+  let settle_us = (settle_time - event_at) * 1e6
   let idd_ua = -supply_end * 1e6
   let inject_na = inject_end * 1e9
   let vce_min_v = vce2_end
   if vce1_end < vce2_end
     let vce_min_v = vce1_end
   end
+  let peak_v = peak
+  let overshoot_pct = 100 * (peak / vref_end - 1)
   echo "vref_v = $&vref_v"
   echo "settle_us = $&settle_us"
   echo "idd_ua = $&idd_ua"
   echo "inject_na = $&inject_na"
   echo "vce_min_v = $&vce_min_v"
+  echo "peak_v = $&peak_v"
+  echo "overshoot_pct = $&overshoot_pct"
 else
   echo "core not conducting or vref not settled: no figure"
 end

@@ -136,9 +136,9 @@ def powerup_deck(folder, inputs, amplifier, parameters=""):
     measures = "\n".join([
         "",
         "* DIRECTED FIGURES",
-        "meas tran ld1_end avg v(xdut.ld1) from=380u to=400u",
-        "meas tran ld2_end avg v(xdut.ld2) from=380u to=400u",
-        "meas tran base_end avg v(xdut.base) from=380u to=400u",
+        "meas tran ld1_end avg v(xdut.ld1) from=$&window to=$&run_end",
+        "meas tran ld2_end avg v(xdut.ld2) from=$&window to=$&run_end",
+        "meas tran base_end avg v(xdut.base) from=$&window to=$&run_end",
         "let offset_mv = 1e3 * (ld1_end - ld2_end)",
         "let base_v = base_end",
         "let vref_end_v = vref_end",
