@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CORNER ?= typical
 BENCHES := powerup tempco psrr loop noise trim ladder
+JOBS ?= 2
 
-.PHONY: all setup typical check test signoff bench directed-offset directed-ratio directed-timing crossings clean
+.PHONY: all setup typical check test signoff bench directed-offset directed-ratio directed-timing crossings ramps clean
 
 all: typical
 
@@ -58,6 +59,12 @@ crossings:
 		done; \
 	done; \
 	exit $$status
+
+# SUPPLY EVENTS
+# Power-up at other ramp times and after a brown-out, at the sign-off corners and the crossings,
+# outside CI. JOBS is the core count of each signoff sim.
+ramps:
+	$(PYTHON) -m cuarzo.ramps --jobs $(JOBS)
 
 clean:
 	rm -rf build

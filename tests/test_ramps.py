@@ -1,0 +1,51 @@
+import math
+
+import pytest
+
+from cuarzo import ramps
+
+OUTPUT = """\
+powerup typical ramp=1m: vref_end=1.1995, settle_time=0.00053576, peak=1.2079, vref_v=1.1995, settle_us=535.76, idd_ua=3.5379, inject_na=1.4725e-07, vce_min_v=0.59816, peak_v=1.2079, overshoot_pct=0.70598
+powerup slow_cold ramp=1m: ngspice: Error: argument out of range for divide; see build/ramps/ramp_1m/spec/powerup/slow_cold_ramp_1m/run.log
+powerup fast_hot ramp=1m: vref_end=1.2017, vref_v=1.2017, settle_us=nan, inject_na=0.00043479, peak_v=1.2, overshoot_pct=0.1
+powerup typical ramp=10m: vref_end=1.1995, vref_v=1.1995, settle_us=5356.4, inject_na=1.4725e-07, peak_v=1.1998, overshoot_pct=0.025345
+row startup, missed on the schematic: 868.197 us (at most 200) at slow_hot_low ramp=1m; 2 values from 535.76 to 868.2, 2 outside
+"""
+
+
+def test_parse_reads_one_case():
+    found, failures = ramps.parse(OUTPUT, "ramp=1m")
+    assert found["typical"]["peak_v"] == 1.2079
+    assert found["typical"]["inject_na"] == 1.4725e-07
+    assert "10m" not in str(found)
+    assert list(failures) == ["slow_cold"] and "argument out of range" in failures["slow_cold"]
+
+
+def test_nan_and_absent_figures_are_missing():
+    found, _ = ramps.parse(OUTPUT, "ramp=1m")
+    assert ramps.missing(found["typical"]) == []
+    assert ramps.missing(found["fast_hot"]) == ["settle_us"]
+    assert ramps.missing({}) == ramps.FIGURES
+    assert math.isnan(found["fast_hot"]["settle_us"])
+
+
+def test_table_marks_every_gap():
+    results = {"ramp=1m": ramps.parse(OUTPUT, "ramp=1m"), "ramp=10m": ramps.parse(OUTPUT, "ramp=10m")}
+    lines, problems = ramps.table(results, ["ramp=1m", "ramp=10m"], ["typical", "slow_cold", "fast_hot"])
+    assert len(lines) == 1 + 6
+    rows = {tuple(line.split()[:2]): line.split()[2:] for line in lines[1:]}
+    assert rows[("ramp=1m", "typical")] == ["1.1995", "1.2079", "0.70598", "535.76", "1.4725e-07"]
+    assert rows[("ramp=1m", "slow_cold")] == ["FAIL"] * 5
+    assert rows[("ramp=1m", "fast_hot")][3] == "FAIL"
+    assert rows[("ramp=10m", "slow_cold")] == ["FAIL"] * 5
+    assert [problem.split(":")[0] for problem in problems] == [
+        "ramp=1m slow_cold", "ramp=1m fast_hot", "ramp=10m slow_cold", "ramp=10m fast_hot",
+    ]
+
+
+def test_table_mode_without_logs_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(ramps, "BUILD", tmp_path)
+    with pytest.raises(SystemExit) as stop:
+        ramps.main(["--table", "--cases", "ramp=1u", "--corners", "typical"])
+    assert stop.value.code == 1
+    assert "FAIL" in capsys.readouterr().out

@@ -96,6 +96,10 @@ Other targets:
   in doc/notes/directed-runs.rst.
 - `make crossings` runs powerup, loop and psrr at the four crossings of
   benches/crossings.toml. The results are in doc/notes/crossings.rst.
+- `make ramps JOBS=2` runs powerup at ramps of 1 us, 100 us, 1 ms and 10 ms and
+  after a 20 us brown-out to 1.0 V, at the three corners and the four
+  crossings, and prints vref, its peak and overshoot, the settling time and
+  the injector current as one table. It fails when a run prints no figure.
 
 ## Layout of the project
 
@@ -105,7 +109,8 @@ Other targets:
   every operating-point bench marks the leakage dummies off.
 - benches/: one ngspice deck a bench; benches/op_state.inc gives every
   operating-point deck its starting state from a power-up.
-- cuarzo/: box-method, trim search, corner headers and directed runs.
+- cuarzo/: box-method, trim search, corner headers, directed runs and the
+  ramps table.
 - tests/: pytest cases, test inputs in tests/cases, planted faults in
   tests/faults.
 - doc/: design_review.rst, error_budget.rst and design notes.
