@@ -61,8 +61,9 @@ let vce2_end = v(xdut.xcore.c2)[last] - v(xdut.xcore.e2)[last]
 let error = abs(v(vref) / vref_end - 1)
 meas tran settle_end max error from=$&window to=$&run_end
 meas tran event_error max error from=$&event_at to=$&run_end
-let settle_time = event_at
-if event_error >= 0.01
+if event_error < 0.01
+  let settle_time = event_at
+else
   meas tran settle_time when error=0.01 cross=last from=$&event_at
 end
 meas tran peak max v(vref) from=$&event_at to=$&run_end
