@@ -20,16 +20,26 @@ XM6 x2 x2 vdd vdd sg13_hv_pmos w=1.5u l=16u ng=1  ; long for offset, no denser t
 XM7 x1 x2 vdd vdd sg13_hv_pmos w=1.5u l=16u ng=1
 
 * SECOND STAGE
-XM8 out x1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1
-XM9 out nbias vss vss sg13_hv_nmos w=5u l=8u ng=5  ; 0.5 uA
+XM8 out x1 lim vdd sg13_hv_pmos w=4u l=2u ng=1
+XM9 out nbias vss vss sg13_hv_nmos w=3u l=8u ng=3  ; 0.3 uA, with the divider still pulling out down
+
+* PULL-UP LIMIT
+* XM11 passes at most six times the ld2 current, so while the core is off or still starting
+* the second stage cannot lift out faster than the core follows. Without it x1 lags a fast
+* supply edge, XM8 turns fully on and out follows vdd. In regulation it sits in triode.
+* Six times, because at two times the limit fell below the divider current during the
+* start at slow_cold and the core slid back. Its gate area also serves as the lead
+* capacitance on ld2, which lets part of the core's common-mode current through as a
+* differential signal above the ld2 pole.
+XM11 lim inn vdd vdd sg13_hv_pmos w=48u l=16u ng=1
 
 * TAIL
 XM10 tail nbias vss vss sg13_hv_nmos w=4.5u l=8u ng=4  ; 0.4 uA for the pair, 0.05 uA for XM5
 
 * COMPENSATION
-* Cascode Miller capacitor into the source of XM3. 0.86 pF puts the crossover at 166 kHz at
-* slow_cold and keeps 62 degrees at fast_hot.
-XCC out a1 cap_cmim w=24u l=24u
+* Cascode Miller capacitor into the source of XM3. It also carries the limiter's
+* feed-forward from ld2 to out, which moves the crossover up at fast_hot.
+XCC out a1 cap_cmim w=26u l=26u  ; 1.0 pF
 
 * WIRE LOADS
 XCW_tail tail vss cparasitic c=15f
@@ -37,5 +47,6 @@ XCW_a1 a1 vss cparasitic c=10f
 XCW_a2 a2 vss cparasitic c=10f
 XCW_x1 x1 vss cparasitic c=10f
 XCW_x2 x2 vss cparasitic c=10f
+XCW_lim lim vss cparasitic c=5f
 
 .ends bgr_amp

@@ -19,11 +19,6 @@ XMN3 copy copy shift vss sg13_hv_nmos w=0.5u l=2u ng=1
 XMN4 vdd base shift vss sg13_hv_nmos w=6u l=2u ng=1
 XMN5 shift nbias vss vss sg13_hv_nmos w=1u l=8u ng=1    ; 0.1 uA, half of it through XMN4
 
-* LD2 LEAD CAPACITOR
-* The slower ld2 node lets part of the core's common-mode current through as differential
-* signal above its pole. That zero returns about 20 degrees of loop phase at fast_hot.
-XCLD ld2 vdd cap_cmim w=30u l=30u  ; 1.35 pF
-
 * WIRE LOADS
 XCW_vcas vcas vss cparasitic c=20f
 XCW_nbias nbias vss cparasitic c=20f

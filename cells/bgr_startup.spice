@@ -2,16 +2,25 @@
 
 * SENSE
 * The tap copies the Q1 load, because ld2 also carries the injected current and would switch the injector off by itself.
-XMTAP sense ld1 vdd vdd sg13_hv_pmos w=8u l=16u ng=1  ; 1:1 copy of I1, ten times the pull-down once the core runs
+XMTAP sense ld1 vdd vdd sg13_hv_pmos w=8u l=16u ng=1  ; 1:1 copy of I1
 
-* PULL-DOWN
-* A copy of the bias diode's current, which follows I2 and the injected current together, so
-* the tap wins once the core runs and the injector stays on while it does not.
+* PULL-DOWN FROM THE BIAS
+* Follows I2 and the injected current together, so the injector stays on while it pulls.
+* After a fast supply fall it re-arms the injector for a moment, which shortens the recovery.
 XMPD sense nbias vss vss sg13_hv_nmos w=1u l=8u ng=1  ; mirrors the 0.1 uA bias diode, a tenth of the tap
 
+* ALWAYS-ON PULL-DOWN
+* With the core off, the tap still copies what ld1 supplies to c1: the arrays'
+* collector-substrate leakage when hot, and subthreshold current when cold. A pull-down
+* that does not depend on the core beats it, so the zero-current state is no equilibrium.
+* The reference is a long PMOS mirrored across, because a long NMOS with its gate on vdd
+* pumps its channel charge into sense during a supply ramp and holds the injector off.
+XMREF aon vss vdd vdd sg13_hv_pmos w=0.3u l=400u ng=1  ; 25 to 120 nA over the corners
+XMRD aon aon vss vss sg13_hv_nmos w=1u l=8u ng=1
+XMAO sense aon vss vss sg13_hv_nmos w=1u l=8u ng=1  ; a third of the tap at the coldest corner
+
 * SENSE HOLD
-* Holds sense low through the supply ramp. Without it the tap's leakage lifts sense near 1.2 V,
-* before the pull-down has any strength, and switches the injector off until the supply is high.
+* Holds sense low through the first part of the supply ramp, before the pull-downs have any strength.
 XCS sense vss cap_cmim w=10u l=10u  ; 0.15 pF
 
 * INVERTER

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "directed"
 DECKS = ROOT / "benches" / "directed"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
-LEAF_CELLS = ["bgr_core", "bgr_bias", "bgr_amp", "bgr_trim", "bgr_startup"]
+LEAF_CELLS = ["bgr_core", "bgr_bias", "bgr_amp", "bgr_trim", "bgr_startup", "bgr_filter"]
 INPUTS = ["cells/*.spice", "cells/*.ctl", "cells/gen_bgr_core.py", "benches/powerup.sp", "benches/ldo_load.spice"]
 FIGURE = re.compile(r"^([A-Za-z_]\w*) *= *([-+0-9.eE]+)\s*$")
 

@@ -1,0 +1,36 @@
+.subckt bgr_filter out vref vss
+
+* Two RC sections between the amplifier and the pin. The pin carries no DC current, because
+* it drives MOS gates only, so the filter adds no error. Two sections of equal time
+* constant halve the pin's response to a fast supply step against one section of the same
+* 1% settling time, and R2 at four times R1 keeps the second section from loading the first.
+
+* FIRST SECTION
+XR1 out mid vss bgr_filter_string7  ; 1.04 Mohm
+XC1_0 mid vss cap_cmim w=40u l=40u
+XC1_1 mid vss cap_cmim w=40u l=40u
+XC1_2 mid vss cap_cmim w=40u l=40u
+XC1_3 mid vss cap_cmim w=40u l=40u  ; 9.6 pF, 10 us with R1
+
+* SECOND SECTION
+XR2_0 mid r2_7 vss bgr_filter_string7
+XR2_1 r2_7 r2_14 vss bgr_filter_string7
+XR2_2 r2_14 r2_21 vss bgr_filter_string7
+XR2_3 r2_21 vref vss bgr_filter_string7  ; 4.14 Mohm
+XC2 vref vss cap_cmim w=40u l=40u  ; 2.4 pF, 10 us with R2
+
+* WIRE LOADS
+XCW_out out vss cparasitic c=20f  ; amplifier output to the divider and the filter
+
+.ends bgr_filter
+
+* UNIT STRING
+.subckt bgr_filter_string7 top bottom vss
+XR0 top r1 vss rhigh w=1u l=100u
+XR1 r1 r2 vss rhigh w=1u l=100u
+XR2 r2 r3 vss rhigh w=1u l=100u
+XR3 r3 r4 vss rhigh w=1u l=100u
+XR4 r4 r5 vss rhigh w=1u l=100u
+XR5 r5 r6 vss rhigh w=1u l=100u
+XR6 r6 bottom vss rhigh w=1u l=100u
+.ends bgr_filter_string7
