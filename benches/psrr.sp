@@ -1,4 +1,4 @@
-cuarzo-ref supply rejection at 1 kHz
+cuarzo-ref supply rejection at 1 kHz and 100 kHz
 
 .include cells/cuarzo_ref.spice
 .include benches/ldo_load.spice
@@ -40,6 +40,7 @@ if branch_total > 1 & branch_two > 1
   ac dec 20 10 10meg
   let rejection = -vdb(vref)
   meas ac psrr_db find rejection at=1k
+  meas ac psrr_100k_db find rejection at=100k
 else
   echo "core not conducting: no figure"
 end
