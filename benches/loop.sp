@@ -10,7 +10,8 @@ cuarzo-ref loop gain, broken at the base node
 * REFERENCE WITH THE PROBE
 * The top level again, with the divider tap and the core's bases split by Tian's probe: a
 * series source and a shunt current source, driven in turn. The divider keeps its real load
-* and the bases keep their real drive, so the base-node pole stays in the loop.
+* and the bases keep their real drive, so the base-node pole stays in the loop. The lines
+* must follow cuarzo_ref line for line, apart from the tap of XTRIM and the two probe sources.
 
 .subckt cuarzo_ref_probed vdd vss vref trim0 trim1 trim2 trim3 trim4
 XCORE vdd vss base vcas ld1 ld2 bgr_core
@@ -32,41 +33,58 @@ Vfb fb 0 1.2
 * REFERENCE AT CODE 16
 XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref_probed
 XLDO vref 0 vldo fb ldo_load
+Croute vref 0 0  ; routing to the LDOs, set in the control section
 
 .include benches/op_state.inc
 
 .control
-* VOLTAGE INJECTION
 op
 let branch_total = v(xdut.xcore.e) / 0.044
 let branch_two = (v(xdut.xcore.e2) - v(xdut.xcore.e)) / 0.0055
 if branch_total > 1 & branch_two > 1
   let base_current_na = i(v.xdut.vprobe) * 1e9
   echo "base_current_na = $&base_current_na"
-  ac dec 20 10m 100meg
-  let voltage_ratio = -v(xdut.tap) / v(xdut.base)
-  set voltage_plot = $curplot
-
-  * CURRENT INJECTION
-  alter v.xdut.vprobe acmag = 0
-  alter i.xdut.iprobe acmag = 1
-  ac dec 20 10m 100meg
-  let current_ratio = (1 - i(v.xdut.vprobe)) / i(v.xdut.vprobe)
 
   * LOOP GAIN
-  let loop = ({$voltage_plot}.voltage_ratio * current_ratio - 1) / ({$voltage_plot}.voltage_ratio + current_ratio + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  meas ac crossing when loop_db=0 fall=1
-  meas ac crossing_deg find loop_deg at=crossing
-  meas ac gain_1k find loop_db at=1k
-  meas ac dc_deg find loop_deg at=10m
-  let pm_deg = 180 + crossing_deg - dc_deg
-  let fc_khz = crossing / 1e3
-  let gain_1k_db = gain_1k
-  echo "pm_deg = $&pm_deg"
-  echo "fc_khz = $&fc_khz"
-  echo "gain_1k_db = $&gain_1k_db"
+  * Once with the pin as it is, then with 10 pF of routing from vref to ground.
+  foreach route 0 10p
+    alter croute = $route
+
+    * VOLTAGE INJECTION
+    alter v.xdut.vprobe acmag = 1
+    alter i.xdut.iprobe acmag = 0
+    ac dec 20 10m 100meg
+    let voltage_ratio = -v(xdut.tap) / v(xdut.base)
+    set voltage_plot = $curplot
+
+    * CURRENT INJECTION
+    alter v.xdut.vprobe acmag = 0
+    alter i.xdut.iprobe acmag = 1
+    ac dec 20 10m 100meg
+    let current_ratio = (1 - i(v.xdut.vprobe)) / i(v.xdut.vprobe)
+
+    * MARGIN
+    let loop = ({$voltage_plot}.voltage_ratio * current_ratio - 1) / ({$voltage_plot}.voltage_ratio + current_ratio + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180 / pi * cph(loop)
+    meas ac crossing when loop_db=0 fall=1
+    meas ac crossing_deg find loop_deg at=crossing
+    meas ac gain_1k find loop_db at=1k
+    meas ac dc_deg find loop_deg at=10m
+    if $route > 0
+      let pm_route_deg = 180 + crossing_deg - dc_deg
+      let fc_route_khz = crossing / 1e3
+      echo "pm_route_deg = $&pm_route_deg"
+      echo "fc_route_khz = $&fc_route_khz"
+    else
+      let pm_deg = 180 + crossing_deg - dc_deg
+      let fc_khz = crossing / 1e3
+      let gain_1k_db = gain_1k
+      echo "pm_deg = $&pm_deg"
+      echo "fc_khz = $&fc_khz"
+      echo "gain_1k_db = $&gain_1k_db"
+    end
+  end
 else
   echo "core not conducting: no figure"
 end
