@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CORNER ?= typical
-BENCHES := powerup tempco psrr loop noise linestep trim ladder
+BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder
 ROOT := $(CURDIR)
 
 .PHONY: all setup typical check test signoff bench block directed-offset directed-ratio directed-timing crossings clean
