@@ -2,8 +2,9 @@ PYTHON ?= python3
 CORNER ?= typical
 BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder
 ROOT := $(CURDIR)
+SEEDS_CORNER ?= fast_hot
 
-.PHONY: all setup typical check test signoff bench block directed-offset directed-ratio directed-timing crossings clean
+.PHONY: all setup typical check test signoff bench block directed-offset directed-ratio directed-timing crossings tempco-seeds clean
 
 all: typical
 
@@ -69,6 +70,12 @@ crossings:
 		done; \
 	done; \
 	exit $$status
+
+# TEMPCO OVER THE SEEDS
+# The 30 mismatch seeds of benches/seeds.toml, outside CI, at fast_hot unless SEEDS_CORNER is given.
+# make tempco-seeds SEEDS_CORNER=slow_cold
+tempco-seeds:
+	signoff sim benches/seeds.toml tempco --corner $(SEEDS_CORNER) --out build/seeds/$(SEEDS_CORNER) -j 2
 
 clean:
 	rm -rf build

@@ -97,6 +97,9 @@ Other targets:
   in doc/notes/directed-runs.rst.
 - `make crossings` runs powerup, loop and psrr at the four crossings of
   benches/crossings.toml. The results are in doc/notes/crossings.rst.
+- `make tempco-seeds` runs tempco over the 30 mismatch seeds of
+  benches/seeds.toml at fast_hot, outside CI. `SEEDS_CORNER=typical` or
+  `SEEDS_CORNER=slow_cold` runs the other corners.
 
 ## Layout of the project
 
