@@ -75,7 +75,14 @@ crossings:
 # The 30 mismatch seeds of benches/seeds.toml, outside CI, at fast_hot unless SEEDS_CORNER is given.
 # make tempco-seeds SEEDS_CORNER=slow_cold
 tempco-seeds:
-	signoff sim benches/seeds.toml tempco --corner $(SEEDS_CORNER) --out build/seeds/$(SEEDS_CORNER) -j 2
+	@signoff sim benches/seeds.toml tempco --corner $(SEEDS_CORNER) --out build/seeds/$(SEEDS_CORNER) -j 2; \
+	status=$$?; \
+	echo "EVERY SEED"; \
+	for run in build/seeds/$(SEEDS_CORNER)/spec/tempco/*_sample_*; do \
+		figure=$$(grep -h '^tc_ppm' $$run/post.log 2>/dev/null); \
+		echo "$$(basename $$run): $${figure:-no figure}"; \
+	done | sort -V; \
+	exit $$status
 
 clean:
 	rm -rf build
