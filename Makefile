@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CORNER ?= typical
-BENCHES := powerup tempco psrr loop noise trim ladder
+BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder
 JOBS ?= 2
+SEEDS_CORNER ?= fast_hot
 
-.PHONY: all setup typical check test signoff bench directed-offset directed-ratio directed-timing crossings ramps clean
+.PHONY: all setup typical check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds clean
 
 all: typical
 
@@ -65,6 +66,19 @@ crossings:
 # outside CI. JOBS is the core count of each signoff sim.
 ramps:
 	$(PYTHON) -m cuarzo.ramps --jobs $(JOBS)
+
+# TEMPCO OVER THE SEEDS
+# The 30 mismatch seeds of benches/seeds.toml, outside CI, at fast_hot unless SEEDS_CORNER is given.
+# make tempco-seeds SEEDS_CORNER=slow_cold
+tempco-seeds:
+	@signoff sim benches/seeds.toml tempco --corner $(SEEDS_CORNER) --out build/seeds/$(SEEDS_CORNER) -j $(JOBS); \
+	status=$$?; \
+	echo "EVERY SEED"; \
+	for run in build/seeds/$(SEEDS_CORNER)/spec/tempco/*_sample_*; do \
+		figure=$$(grep -h '^tc_ppm' $$run/post.log 2>/dev/null); \
+		echo "$$(basename $$run): $${figure:-no figure}"; \
+	done | sort -V; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -100,6 +100,9 @@ Other targets:
   after a 20 us brown-out to 1.0 V, at the three corners and the four
   crossings, and prints vref, its peak and overshoot, the settling time and
   the injector current as one table. It fails when a run prints no figure.
+- `make tempco-seeds` runs tempco over the 30 mismatch seeds of
+  benches/seeds.toml at fast_hot, outside CI. `SEEDS_CORNER=typical` or
+  `SEEDS_CORNER=slow_cold` runs the other corners.
 
 ## Layout of the project
 
