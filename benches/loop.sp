@@ -5,6 +5,7 @@ cuarzo-ref loop gain, broken at the base node
 .include cells/bgr_amp.spice
 .include cells/bgr_trim.spice
 .include cells/bgr_startup.spice
+.include cells/bgr_filter.spice
 .include benches/ldo_load.spice
 
 * REFERENCE WITH THE PROBE
@@ -16,9 +17,10 @@ cuarzo-ref loop gain, broken at the base node
 .subckt cuarzo_ref_probed vdd vss vref trim0 trim1 trim2 trim3 trim4
 XCORE vdd vss base vcas ld1 ld2 bgr_core
 XBIAS vdd vss ld2 base vcas nbias ncas bgr_bias
-XAMP vdd vss ld1 ld2 vref nbias ncas bgr_amp
-XTRIM vref tap vss trim0 trim1 trim2 trim3 trim4 bgr_trim
+XAMP vdd vss ld1 ld2 out nbias ncas bgr_amp
+XTRIM out tap vss trim0 trim1 trim2 trim3 trim4 bgr_trim
 XSTART vdd vss ld1 ld2 nbias bgr_startup
+XFILT out vref vss bgr_filter
 VPROBE tap base dc 0 ac 1
 IPROBE vss tap dc 0 ac 0
 .ends cuarzo_ref_probed

@@ -29,13 +29,15 @@ if branch_total > 1 & branch_two > 1
   let amp_tail_vds_v = v(xdut.xamp.tail)
   let core_cascode_vds_v = min(v(xdut.ld1) - v(xdut.xcore.c1), v(xdut.ld2) - v(xdut.xcore.c2))
   let vcas_tap_vsd_v = v(vdd) - v(xdut.vcas)
-  let stage2_vsd_v = v(vdd) - v(vref)
+  let stage2_vsd_v = v(vdd) - v(xdut.out)
+  let limiter_vsd_v = v(vdd) - v(xdut.xamp.lim)
   echo "pair_vds_v = $&pair_vds_v"
   echo "amp_cascode_vds_v = $&amp_cascode_vds_v"
   echo "amp_tail_vds_v = $&amp_tail_vds_v"
   echo "core_cascode_vds_v = $&core_cascode_vds_v"
   echo "vcas_tap_vsd_v = $&vcas_tap_vsd_v"
   echo "stage2_vsd_v = $&stage2_vsd_v"
+  echo "limiter_vsd_v = $&limiter_vsd_v"
 
   ac dec 20 10 10meg
   let rejection = -vdb(vref)

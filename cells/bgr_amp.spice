@@ -37,9 +37,9 @@ XM11 lim inn vdd vdd sg13_hv_pmos w=48u l=16u ng=1
 XM10 tail nbias vss vss sg13_hv_nmos w=4.5u l=8u ng=4  ; 0.4 uA for the pair, 0.05 uA for XM5
 
 * COMPENSATION
-* Cascode Miller capacitor into the source of XM3. It also carries the limiter's
-* feed-forward from ld2 to out, which moves the crossover up at fast_hot.
-XCC out a1 cap_cmim w=26u l=26u  ; 1.0 pF
+* Cascode Miller capacitor into the source of XM3. Sized with XM11 in place, whose gate on
+* ld2 is a second path to out that moves the crossover up when hot.
+XCC out a1 cap_cmim w=28u l=28u  ; 1.2 pF
 
 * WIRE LOADS
 XCW_tail tail vss cparasitic c=15f

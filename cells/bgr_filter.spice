@@ -1,7 +1,7 @@
 .subckt bgr_filter out vref vss
 
 * Two RC sections between the amplifier and the pin. The pin carries no DC current, because
-* it drives MOS gates only, so the filter adds no error. Two sections of equal time
+* it drives MOS gates only, so the filter adds no error. Two sections of about the same time
 * constant halve the pin's response to a fast supply step against one section of the same
 * 1% settling time, and R2 at four times R1 keeps the second section from loading the first.
 
@@ -10,7 +10,8 @@ XR1 out mid vss bgr_filter_string7  ; 1.04 Mohm
 XC1_0 mid vss cap_cmim w=40u l=40u
 XC1_1 mid vss cap_cmim w=40u l=40u
 XC1_2 mid vss cap_cmim w=40u l=40u
-XC1_3 mid vss cap_cmim w=40u l=40u  ; 9.6 pF, 10 us with R1
+XC1_3 mid vss cap_cmim w=40u l=40u
+XC1_4 mid vss cap_cmim w=40u l=40u  ; 12 pF, 12.5 us with R1
 
 * SECOND SECTION
 XR2_0 mid r2_7 vss bgr_filter_string7

@@ -15,9 +15,9 @@ XMPD sense nbias vss vss sg13_hv_nmos w=1u l=8u ng=1  ; mirrors the 0.1 uA bias 
 * that does not depend on the core beats it, so the zero-current state is no equilibrium.
 * The reference is a long PMOS mirrored across, because a long NMOS with its gate on vdd
 * pumps its channel charge into sense during a supply ramp and holds the injector off.
-XMREF aon vss vdd vdd sg13_hv_pmos w=0.3u l=400u ng=1  ; 25 to 120 nA over the corners
+XMREF aon vss vdd vdd sg13_hv_pmos w=0.3u l=400u ng=1  ; above twice the hot leakage, well under the cold tap
 XMRD aon aon vss vss sg13_hv_nmos w=1u l=8u ng=1
-XMAO sense aon vss vss sg13_hv_nmos w=1u l=8u ng=1  ; a third of the tap at the coldest corner
+XMAO sense aon vss vss sg13_hv_nmos w=1u l=8u ng=1
 
 * SENSE HOLD
 * Holds sense low through the first part of the supply ramp, before the pull-downs have any strength.

@@ -47,3 +47,21 @@ def test_guesses_follow_the_node_list():
     assert pairs == [(node, str(index)) for index, node in enumerate(nodes, 1)]
     defaults = re.findall(r"\bguess(\d+)=", re.search(r"^\.param (guess.+)$", text, re.MULTILINE).group(1))
     assert defaults == [str(index) for index in range(1, len(nodes) + 1)]
+
+
+# LOOP BENCH
+
+def subcircuit(path, name):
+    found = re.search(rf"^\.subckt {name} (.+?)^\.ends {name}$", path.read_text(), re.MULTILINE | re.DOTALL)
+    assert found, f"{path.name} has no subcircuit {name}"
+    return [line.split() for line in found.group(1).splitlines()[1:] if line.strip()]
+
+
+def test_probed_top_follows_the_top_level():
+    top = subcircuit(ROOT / "cells" / "cuarzo_ref.spice", "cuarzo_ref")
+    probed = subcircuit(ROOT / "benches" / "loop.sp", "cuarzo_ref_probed")
+    probes = [line for line in probed if line[0] in ("VPROBE", "IPROBE")]
+    assert [line[:3] for line in probes] == [["VPROBE", "tap", "base"], ["IPROBE", "vss", "tap"]]
+    instances = [line for line in probed if line not in probes]
+    expected = [[("tap" if node == "base" and line[0] == "XTRIM" else node) for node in line] for line in top]
+    assert instances == expected
