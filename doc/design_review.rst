@@ -1,13 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit, and a second reading of the
-plan and the specification added three cases (C1 to C3). This table keeps
-each finding with its failing case, the fix, the run that covers it and the
-status on the first transistor circuit. Figures come from the schematic. A
-"signoff run" figure is from the run whose log is in build/signoff/cuarzo_ref
-and a "signoff sim" figure from one bench at one corner; the directed runs
-are make targets described in the directed-runs note.
+The plan was reviewed before the first circuit, a second reading of the plan
+and the specification added three cases (C1 to C3), and two more rounds
+looked at the drawn core and the error model (DR13 to DR16) and at the first
+circuit at its pin (DR17 to DR21). This table keeps each finding with its
+failing case, the fix, the run that covers it and its status. Figures come
+from the schematic. A "signoff run" figure is from the signoff run of
+signoff/cuarzo_ref.toml of 2026-12-25, which ended in SIGNOFF OPEN. The
+make targets are described in the notes named beside them.
 
 Findings
 --------
@@ -30,31 +31,31 @@ Findings
        3.58 assumed 0.63 V of VBE, the card gives 0.58 V
      - make directed-ratio, tempco bench
      - Core alone 4.4, 2.4 and 1.4 ppm/C (typical, slow_cold, fast_hot);
-       24 is the best whole count at each corner. Vref 16.9, 38.5 and 13.3
-       ppm/C (signoff run, tempco) once 168 dummies on c1 balance the
+       24 is the best whole count at each corner. Vref 17.0, 38.6 and 13.3
+       ppm/C (signoff run, tempco), with 168 dummies on c1 balancing the
        collector-substrate leakage (see the tempco note). Met
    * - DR2
      - Trim centred on the wrong base voltage, code 13 gives 1.125 V
      - blocking
      - Fixed Ra0 of 5 units, code 16 gives 1.200 V
      - powerup at every corner, vref_untrimmed over 30 seeds
-     - 1.1995, 1.2012 and 1.2017 V at code 16 without mismatch; 30 seeds
-       within 1.1805 to 1.2366 V at all corners (signoff run). Met
+     - 1.1995, 1.2012 and 1.2018 V at code 16 without mismatch; 30 seeds
+       within 1.1771 to 1.2374 V at all corners (signoff run). Met
    * - DR3
      - Injection into both loads has no defined direction
      - blocking
      - Injector on ld2 only, bias taps on ld2
      - make directed-offset (+5 and -5 mV of amplifier offset), powerup
        over 30 seeds
-     - All six directed runs start, settling in 12.8 to 22.8 us, and the
-       30 seeds start at every corner. Met
+     - All six directed runs start and settle in 58 to 163 us, mostly the
+       pin filter's settling. The 30 seeds start at every corner. Met
    * - DR4
      - A bare 3:1 current ratio leaves the injector partly on at the
        crossings
      - major
-     - Sense tap from ld1 against a pull-down mirrored from the bias diode
-       (1:10 by geometry), inverter takes the injector gate to vss
-     - powerup inject_na at every corner, crossing runs
+     - Sense tap from ld1 against pull-downs, inverter takes the injector
+       gate to vss
+     - powerup inject_na at every corner, make crossings
      - 1.5e-7, 1.4e-11 and 4.3e-4 nA at the three corners (signoff run),
        2.7e-10 and 1.4e-11 nA at the two cold crossings at 3.6 V (make
        crossings). Met
@@ -68,16 +69,16 @@ Findings
    * - DR6
      - PSRR at slow_cold has no margin with plain Miller compensation
      - major
-     - Cascode Miller into XM3's source; Cc 0.86 pF and 1.3 pF on ld2 set
-       the crossover at 166 kHz at slow_cold
+     - Cascode Miller into XM3's source, now 1.2 pF with the pull-up limit
      - psrr at 2.4 and 3.6 V, loop at every corner
-     - PSRR 46.7 dB at slow_cold, 51.6 at typical, 58.2 at fast_hot.
-       fc 358, 203 and 681 kHz, gain at 1 kHz 49.9, 44.8 and 56.7 dB,
-       phase margin 90, 98 and 74 degrees (signoff run). Met
+     - PSRR at 1 kHz 44.3 dB at slow_cold, 49.0 at typical and 55.6 at
+       fast_hot, the worse of 2.4 and 3.6 V. Crossover 366, 187 and 711
+       kHz, loop gain at 1 kHz 47.3, 42.2 and 54.0 dB, phase margin 92.2,
+       105.1 and 69.5 degrees (signoff run). Met
    * - DR7
      - Offset gain is 5.4, not 2.7
      - major
-     - Budget per corner with the corrected gain
+     - Budget per corner with the measured gain
      - make directed-offset (1 and 5 mV pairs)
      - Measured 2.74, 3.18 and 2.13 mV of vref per mV of offset. The load
        nodes move 0.43 V per volt of base voltage, not the 0.2 of the
@@ -91,30 +92,104 @@ Findings
    * - DR9
      - Supply current over 8 uA at fast_hot
      - major
-     - Smaller auxiliary currents
+     - Smaller auxiliary currents; the second-stage sink is now 0.3 uA
      - idd_ua from powerup at every corner
-     - 3.54, 1.95 and 7.74 uA (signoff run, powerup). Met, 0.26 uA left at
-       fast_hot
+     - 3.46, 1.92 and 7.46 uA without mismatch, 7.16 to 7.65 uA over 30
+       seeds at fast_hot (signoff run). Met
    * - DR10
      - Output noise about 175 uVrms
      - minor
-     - None for the binding rows; RC filter on vref planned
+     - Two-section RC filter on the pin (see DR17)
      - noise bench
-     - 156, 163 and 138 uVrms (signoff run). Stretch row missed (pending)
+     - 68.9, 60.5 and 79.2 uVrms (signoff run). Stretch row met
    * - DR11
      - Q2 below the card's fitted VBE range; low VCE at 125 C
      - minor
      - Cascode gate from the base voltage plus a VGS difference
-     - powerup prints vce_min_v
+     - powerup prints vce_min_v, make crossings
      - Lowest VCE 0.441 V at fast_hot, but 0.352 V at the slow_hot_low
-       crossing (open, see the crossings note). The VBE range is inherent
+       crossing (open in signoff/pending, see the crossings note). The VBE
+       range is inherent
    * - DR12
      - CI time with 216 npn instances
      - minor
      - Save only needed nodes, aim faults at short benches
-     - CI log
-     - One slow_cold power-up takes 10.8 s on one thread (make
-       directed-timing). The whole CI run took 356 s on 8 cores. Met
+     - make directed-timing, CI log
+     - One slow_cold power-up takes 12.6 s on one thread (make
+       directed-timing). The CI time is in the README. Met
+   * - DR13
+     - The dummies' off flag names devices that the extraction renames
+     - blocking
+     - The flag is set from one generated file by instance name; the
+       extraction will be renamed by net before it is used
+     - op_state on the renamed netlist
+     - Not built: comes with the drawn core
+   * - DR14
+     - The extraction drops selft=0
+     - major
+     - Restore selft=0 in the renamed copy of the extraction
+     - the renaming script's test
+     - Not built: comes with the drawn core
+   * - DR15
+     - A layout fault crashes the benches that probe inner nets
+     - minor
+     - Label c1, c2, e and e2 in the core's top cell
+     - the layout fault caught by a failing item
+     - Not built: comes with the drawn core
+   * - DR16
+     - The model leaves out the core's load-pair mismatch
+     - major
+     - Take the load pair's ratio sigma from a mismatch run
+     - the model's sigma against the 30 transistor seeds
+     - Not built: comes with the error model
+   * - DR17
+     - The power-up ramp takes vref to 3.49 V at fast_hot and 2.03 V at
+       typical; 1 us ramps give 2.96 to 3.45 V and a brown-out return
+       about 2.9 V
+     - blocking
+     - Pull-up limit in the second stage (XM11, six times the ld2 current)
+       and a two-section RC filter from the amplifier output to the pin
+       (see the output-stage note)
+     - own row overshoot (powerup, 30 seeds, every corner); make ramps
+     - Overshoot under 0.001% over 30 seeds at every corner (signoff run).
+       1 us ramps and brown-out returns under 0.001% at the corners and
+       crossings (make ramps). 1 ms and 10 ms ramps reach 13 to 19% at the
+       two cold corners while the supply is below 2.4 V, open in
+       signoff/pending (see the supply-events note). Row met
+   * - DR18
+     - A 2.4 to 3.6 V step with 1 us edges moves vref by 580 to 663 mV at
+       slow_cold
+     - major
+     - The same limit and filter
+     - own row line_step (linestep bench), psrr prints 100 kHz
+     - Largest excursion 45.9, 28.5 and 25.6 mV at typical, slow_cold and
+       fast_hot; PSRR at 100 kHz 41.3 to 51.0 dB (signoff run). Met
+   * - DR19
+     - 10 pF more at vref takes the margin to 49.2 degrees at fast_hot
+     - major
+     - The filter isolates the pin from the loop
+     - own row phase_margin_route (loop bench), make crossings
+     - 92.2, 105.1 and 69.5 degrees with 10 pF, the same as without
+       (signoff run); 60.5 at the slow_hot_low crossing (make crossings).
+       Met
+   * - DR20
+     - The value trim leaves the worst seeds over 60 ppm/C
+     - major
+     - Split the spread by source with the model and reduce the largest
+     - the model's coefficient after trim, tempco at the worst seeds
+     - Not built: comes with the error model
+   * - DR21
+     - The zero-current state is a DC equilibrium at fast_hot with mismatch
+     - major
+     - An always-on pull-down on sense, a long PMOS mirrored across, which
+       does not depend on the core current (see the start-up note)
+     - own row dead_start (30 seeds, every corner); Newton from the
+       zero-current nodeset; make tempco-seeds
+     - dead_start met at every corner and seed (signoff run). Newton from
+       the zero-current nodeset finds no zero-current state in 90 runs,
+       against 15 on the first circuit. make tempco-seeds prints 11 of 30
+       seeds, and the other 19 fail in Newton on npn substrate nodes, none
+       in the zero-current state: open in signoff/pending
 
 Cases of the second reading
 ---------------------------
@@ -141,7 +216,7 @@ Cases of the second reading
      - The ladder bench runs all 32 codes on the transistors at every
        corner; own rows and goals bound the smallest and largest step, the
        end values and monotonicity
-     - Steps 0.69 to 0.75%, code 0 at 1.065 to 1.067 V, code 31 at 1.326 to
+     - Steps 0.69 to 0.74%, code 0 at 1.065 to 1.067 V, code 31 at 1.326 to
        1.328 V, monotonic at all corners (signoff run). The planted fault
        trim_bit2_always_on fails the step row. Fixed
    * - C3
@@ -149,5 +224,5 @@ Cases of the second reading
      - The loop bench uses Tian's combined voltage and current injection at
        the base node, with the divider tap and the bases each on their real
        impedance
-     - Phase margin 90, 98 and 74 degrees with the base pole in the loop.
-       Handled
+     - Phase margin 92.2, 105.1 and 69.5 degrees with the base pole in the
+       loop. Handled

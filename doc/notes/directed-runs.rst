@@ -24,7 +24,7 @@ We call the offset positive when the loop holds ld1 above ld2. A wider XM1
 gives a negative offset.
 
 The skew is calibrated at each corner by benches/directed/amp_offset.sp. It
-is the amplifier's open-loop deck with bgr_bias, the bench load current and
+runs bgr_amp open loop with bgr_bias, a typed-in bench load current and
 a slow servo that holds the output at 1.2 V. An operating point at 15 skews
 from -30% to +30% gives the input offset at balance, less the value at zero
 skew. The skew for each target offset is interpolated from that curve.
@@ -41,32 +41,32 @@ fast_hot    -7.7%       +8.7%       -83
 The closed loop confirms the calibration. The ld1 - ld2 measured at the end
 of each power-up is within 0.06 mV of its target plus the systematic offset.
 
-make directed-offset, schematic, on the circuit with the leakage dummies
-(inputs ccc1de86d517):
+make directed-offset of 2026-12-25, schematic, on the circuit with the pin
+filter and the pull-up limit (inputs a47a92ed3fe5):
 
 ==========  ==========  =========  ==========  ==========  =======
 Corner      ld1 - ld2   Vref       Settling    Injector    Core
             (mV)        (V)        (us)        (nA)        started
 ==========  ==========  =========  ==========  ==========  =======
-typical     -0.03       1.19946    13.69       1.5e-7      yes
-typical     +4.96       1.18581    13.76       1.5e-7      yes
-typical     -5.07       1.21326    13.71       1.5e-7      yes
-slow_cold   -0.01       1.20121    13.09       1.4e-11     yes
-slow_cold   +4.93       1.18551    12.77       1.4e-11     yes
-slow_cold   -5.01       1.21711    13.45       1.4e-11     yes
-fast_hot    -0.08       1.20174    18.14       4.4e-4      yes
-fast_hot    +4.88       1.19116    12.87       4.4e-4      yes
-fast_hot    -5.11       1.21246    22.79       4.4e-4      yes
+typical     -0.03       1.19946    103.3       1.5e-7      yes
+typical     +4.96       1.18581    103.1       1.5e-7      yes
+typical     -5.07       1.21326    103.4       1.5e-7      yes
+slow_cold   -0.01       1.20120    162.2       1.4e-11     yes
+slow_cold   +4.93       1.18551    162.1       1.4e-11     yes
+slow_cold   -5.01       1.21711    162.4       1.4e-11     yes
+fast_hot    -0.09       1.20176    58.4        4.4e-4      yes
+fast_hot    +4.87       1.19117    58.1        4.4e-4      yes
+fast_hot    -5.11       1.21247    58.9        4.4e-4      yes
 ==========  ==========  =========  ==========  ==========  =======
 
-Both signs start at every corner, settle within 1% in 23 us or less against
-the 200 us allowed, and leave the injector far below the 1 nA goal. DR3
-passes on the schematic. Mismatch is not part of these runs, and the 30
-seeds of the powerup bench cover it.
+Both signs start at every corner, settle within 1% well inside the 200 us
+allowed, and leave the injector far below the 1 nA goal. DR3 passes on the
+schematic. Most of the settling time is now the pin filter's, and the
+offset changes it by under 0.5 us. Mismatch is not part of these runs, and
+the 30 seeds of the powerup bench cover it.
 
-An earlier batch ran on the previous start-up cell, with eight long
-pull-down devices in series. Both signs started there too, settling in 43
-to 50 us.
+Earlier batches ran on the previous start-up cells. Both signs started
+there too.
 
 Step control
 ~~~~~~~~~~~~
@@ -90,7 +90,7 @@ through an ideal closure with an ideal 1 mV offset in DC (see the next
 section). Its base shift, times the divider ratio vref/Vb of the nominal
 power-up (1.174), gives the last column but one.
 
-make directed-offset and make directed-ratio, schematic:
+make directed-offset of 2026-12-25 and make directed-ratio, schematic:
 
 ==========  ==========  ==========  ==========  ==========
 Corner      +5/-5 mV    +1/-1 mV    Core in DC  Plan
@@ -100,8 +100,9 @@ slow_cold   3.18        3.17        3.17        6.5
 fast_hot    2.13        2.13        2.12        4.1
 ==========  ==========  ==========  ==========  ==========
 
-The offset columns are from the batch with the leakage dummies, and the core
-column from the ratio sweep of the circuit before them.
+The offset columns are from the batch above, and the core column from the
+ratio sweep of the circuit before the leakage dummies. The repairs at the pin
+left the offset gain where it was.
 
 The three methods agree within 0.3%, and the gain is linear over 5 mV. It is
 about half of the gain in the architecture plan (Error budget before trim),
@@ -169,18 +170,18 @@ Run time (DR12)
 stands, on one ngspice thread, and then one
 ``signoff sim signoff/cuarzo_ref.toml powerup --corner slow_cold -j 3``,
 which runs the nominal deck and the 30 mismatch samples. The figures are from
-the circuit with the leakage dummies (inputs ccc1de86d517). The machine has
-8 cores and was shared with other work (load average 3 at the start and 4.7
-at the end), so the wall times are upper bounds.
+make directed-timing of 2026-12-25 on the circuit with the pin filter (inputs
+a47a92ed3fe5). The machine has 8 cores and was shared with other work (load
+average 2.8 at the start and 2.7 at the end), so the wall times are upper
+bounds.
 
 ==============================================  =========  ========
 Run                                             Wall (s)   CPU (s)
 ==============================================  =========  ========
-one powerup, slow_cold, one thread              10.8       10.7
-signoff sim powerup, slow_cold, 31 decks, 3     169.7      494
+one powerup, slow_cold, one thread              12.6       12.6
+signoff sim powerup, slow_cold, 31 decks, 3     159.6      456
 cores
 ==============================================  =========  ========
 
-A power-up run costs about 11 to 16 CPU seconds, against the 45 s that DR12
-allows. The first circuit, without the dummies, took 6.6 s. The whole CI run
-is timed in the README.
+A power-up run costs about 12 to 15 CPU seconds, against the 45 s that DR12
+allows. The whole CI run is timed in the README.

@@ -52,3 +52,23 @@ supply node or the start-up sense node. Three causes were found and removed:
 After these changes the 30 seeds of powerup ran at all three corners
 (signoff sim powerup, each corner). The tool notes' advice of gear did not
 hold for this circuit.
+
+Transient fallback and shunt
+----------------------------
+
+- When Newton, gmin and source stepping all fail, ngspice keeps the end of a
+  10 us transient as the operating point and says nothing more. With the pin
+  filter that state is far from settled. The loop bench at slow_cold printed
+  no figure that way, because its core check failed. benches/op_state.inc
+  now hands the filter, limiter and always-on nodes to Newton too, and
+  switches the fallback off, so a run without an operating point stops with
+  an error.
+- A shunt of 1e14 ohm on every node (the configuration's spice options) lets
+  the power-up transient take its first steps at fast_hot, where it stopped
+  at 2 ns on the circuit with the filter.
+- At fast_hot with mismatch, Newton can end on the power-up state at every
+  node except the substrate nodes of a few npn13G2 units, which alternate
+  between two values microvolts apart, so it never converges. No solver
+  option tried here changed that (see the start-up note). The sign-off
+  benches run their operating points without mismatch, so CI is not
+  affected. The tempco run over the seeds is.

@@ -1,37 +1,101 @@
 Start-up
 ========
 
-The start-up injector pulls current from the ld2 diode only, as the plan
-asks, and its gate is taken to its source by an inverter once the core runs.
-Two things differ from the plan.
+The start-up injector pulls current from the ld2 diode only, so the
+amplifier is driven up and the ld2 taps wake its bias. An inverter takes the
+injector gate to its source once the core runs. The decision is made on the
+node sense, which a PMOS tap copying I1 pulls up, against three pull-downs:
+
+- a copy of the bias diode (nbias), which follows I2 and the injected current
+  together, so the injector stays on while it pulls;
+- an always-on copy of a long PMOS (0.3 um by 400 um, gate on vss), which
+  does not depend on the core current;
+- a 0.15 pF MIM capacitor, which holds sense low through the first part of a
+  supply ramp.
 
 Sense from the ld1 load
 -----------------------
 
-The plan compares a sink mirrored from the core current with a weak pull-up.
 The only place where the core current is available as a gate voltage at
 start-up is a load diode, and ld2 also carries the injected current, so a
-mirror of ld2 would switch the injector off on its own injection. We take the
-sense current from a PMOS tap on ld1 (a 1:1 copy of I1) and compare it with a
-pull-down. Sense is low while the core is off, the inverter holds the
-injector gate high, and once I1 wins the gate goes to vss.
+mirror of ld2 would switch the injector off on its own injection. The tap
+therefore copies the ld1 load.
 
-Pull-down
----------
+Zero-current state (DR21)
+-------------------------
 
-- First cut: eight 0.3 um by 200 um NMOS in series with their gates on vdd,
-  about 50 nA at typical. During the supply ramp the model pushed the floating
-  nodes inside the stack to 5 to 7 V, which stopped the power-up transient on
-  several seeds. The tap's leakage also beat this pull-down near 1.2 V of
-  supply, so the injector was switched off early in the ramp and the core
-  only started later, settling in 43 to 50 us.
-- Now: one NMOS (1 um by 8 um) on nbias, a copy of the 0.1 uA bias diode.
-  nbias follows the ld2 current, so while the injector pulls on ld2 the
-  pull-down is on as well. Once the core runs, the tap carries I1 and the
-  pull-down a tenth of I2 by the ratio of the mirrors, so the margin is set by
-  geometry and not by the corner. The crossings have not been simulated yet.
-- A 0.15 pF MIM capacitor holds sense low through the ramp.
+In the first circuit both sense pull-downs were copies of core currents.
+With the core off, the tap still copies what ld1 supplies to c1: the arrays'
+collector-substrate leakage when hot, or subthreshold current when cold. The
+pull-down then copied a tenth of the same leakage from ld2, so sense went
+high and the injector stayed off, and the zero-current state was an
+equilibrium. The always-on pull-down removes it, because a fixed current
+beats the leakage copy. It is sized below a third of the tap's current at
+the coldest corner and above twice the hot leakage, so the tap overpowers it
+as soon as the core runs.
 
-With these changes the power-up settles in 13.7 us at typical, 13.1 us at
-slow_cold and 18.1 us at fast_hot (signoff run, powerup, schematic), and the
-injector current at 400 us is 1.5e-7 nA, 1.4e-11 nA and 4.3e-4 nA.
+The always-on current is taken from a long PMOS and mirrored across. A long
+NMOS with its gate on vdd was tried first. During a supply ramp its channel
+charge (0.3 um by 1000 um of gate) pumped sense up to vdd and held the
+injector off until well after the ramp, and its current also spread too
+widely over the corners.
+
+A weaker injector, a copy of four times the always-on current, was tried
+as well, to soften the start. At slow_cold it could not move the amplifier,
+the core started only at the second injection, and one variant found a new
+stuck state. The injector is back to the long NMOS with its gate driven to
+vdd. The pull-up limit in the amplifier now softens the start (see the
+output-stage note).
+
+Runs
+----
+
+The dead_start row (deadstart bench) starts a transient at full supply in
+the zero-current state and requires the working state after 400 us, at every
+corner and for 30 seeds. The row passes over every seed and corner (signoff
+run of 2026-12-25, schematic). It shows that the start-up acts with the
+supply already up and no edge to couple through. On its own it does not
+prove that no zero-current equilibrium exists. The circuit before the repair
+also starts from this typed state, because the state is only near its
+equilibrium.
+
+The runs below look for the equilibrium itself. Each starts Newton from the
+zero-current nodeset of the dead_start bench, with gmin and source stepping
+but without ngspice's transient fallback. A run that finds no operating point
+prints nothing, and one that ends with the core off shows a zero-current
+equilibrium. The runs use a deck and a configuration under build/, which are
+not committed. The figures before the repair are from the same deck on the
+first circuit.
+
+==========  ========================  ========================
+Corner      Before the repair         Repaired circuit
+            (working / zero-current   (working / zero-current
+            / no point, of 30)        / no point, of 30)
+==========  ========================  ========================
+typical     1 / 0 / 29                0 / 0 / 30
+slow_cold   0 / 6 / 24                1 / 0 / 29
+fast_hot    10 / 9 / 11               10 / 0 / 20
+==========  ========================  ========================
+
+``make tempco-seeds`` runs the tempco bench over 30 seeds at fast_hot. Before
+the repair, 10 seeds printed a figure, 11 sweeps reached the zero-current
+state and 9 found no operating point. On the repaired circuit 11 seeds print a
+figure (3.5 to 80.9 ppm/C), no sweep reaches the zero-current state, and 19
+find no operating point (make tempco-seeds of 2026-12-25, schematic).
+
+The 19 failures are a solver limit, not a state of the circuit. Newton ends
+on the power-up state at every node except the substrate nodes (s1) of a few
+npn13G2 units, which alternate between 40 nV and about -5 uV, so the
+iteration never converges. It does so at 27, 80, 100, 120 and 125 C, with
+ff and the bcs HBT mismatch models. These changes were tried and did not
+converge:
+
+1. Newton with a longer iteration limit, a larger gmin, a looser vntol or
+   abstol, without the rshunt, or with the KLU solver.
+2. ngspice's transient operating point from Newton's last iterate for
+   200 us, which fails with a timestep too small on most seeds.
+3. A temperature sweep that starts below 125 C and follows the solution up.
+
+Before the repair the same non-convergence sent gmin and source stepping into
+the zero-current state, which is how DR21 first showed. The tempco-over-seeds
+check stays open in signoff/pending with these figures.

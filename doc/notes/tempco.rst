@@ -4,8 +4,10 @@ Temperature coefficient at slow_cold
 The first circuit met the tempco row at typical (48.4 ppm/C) and fast_hot
 (37.0 ppm/C) and missed it at slow_cold, where the box method gave 77.8 ppm/C
 against 60 (signoff run, schematic, code 16). With the leakage dummies of the
-fourth attempt below it gives 16.9, 38.5 and 13.3 ppm/C at typical,
-slow_cold and fast_hot (signoff run, schematic), and the row is met.
+fourth attempt below the row is met. On the circuit with the pin filter the
+bench gives 17.0, 38.6 and 13.3 ppm/C at typical, slow_cold and fast_hot
+(signoff run of 2026-12-25, schematic). The attempts below ran on the first
+circuit.
 
 What we know
 ------------

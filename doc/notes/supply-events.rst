@@ -1,0 +1,58 @@
+Supply events
+=============
+
+``make ramps`` runs the power-up bench with supply ramps of 1 us, 100 us,
+1 ms and 10 ms, and with a return from a 20 us brown-out to 1.0 V (1 us
+edges), at the three sign-off corners and the four crossings, without
+mismatch. Overshoot is the highest vref after the event against the settled
+value. Settling counts from the start of the ramp or of the return edge, so
+it includes the ramp itself. The startup row is written for the 10 us ramp
+and does not apply to these runs. Figures are from make ramps of 2026-12-25,
+schematic, code 16.
+
+Overshoot at the pin, in percent:
+
+==============  ========  ========  ========  ========  =========
+Corner          1 us      100 us    1 ms      10 ms     Brown-out
+==============  ========  ========  ========  ========  =========
+typical         0         0         0.14      0.03      0
+slow_cold       0.0002    0         18.5      18.2      0
+fast_hot        0         0.36      0.08      0.02      0
+fast_cold_high  0.0002    0         0.30      1.31      0
+slow_cold_high  0.0002    0.0001    13.2      19.5      0.0001
+fast_hot_low    0         0         0.04      0.01      0
+slow_hot_low    0         0         0.03      0.01      0
+==============  ========  ========  ========  ========  =========
+
+Settling within 1%, in us:
+
+==============  ========  ========  ========  ========  =========
+Corner          1 us      100 us    1 ms      10 ms     Brown-out
+==============  ========  ========  ========  ========  =========
+typical         97        138       571       5384      73
+slow_cold       155       213       730       6521      101
+fast_hot        53        87        560       5446      43
+fast_cold_high  150       187       485       3848      93
+slow_cold_high  150       191       506       4399      94
+fast_hot_low    57        111       831       8162      40
+slow_hot_low    60        117       884       8697      39
+==============  ========  ========  ========  ========  =========
+
+Every run ends with the injector off (under 5e-4 nA) and vref within 0.1 mV
+of its 10 us value.
+
+Before the repair the 1 us ramps reached 2.0 to 3.6 V at the pin, and the
+brown-out returns 1.3 to 2.9 V (make ramps on the first circuit, the same
+day).
+
+Slow ramps at the cold corners
+------------------------------
+
+With a 1 ms or 10 ms ramp at slow_cold and slow_cold_high, vref rises to
+1.36 to 1.44 V (13 to 19%) before it settles. The circuit before the repair
+did the same (19 to 28%). On a ramp this slow the filter does nothing, and
+vref follows the circuit's DC state while the supply is still below the
+2.4 V minimum. There the cold, slow core has too little headroom, and the
+loop holds out high. The fix would be a supply monitor that holds vref low
+below the operating range. It is not built, and the case is open in
+signoff/pending.

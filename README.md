@@ -13,16 +13,20 @@ kit's devices, simulated in ngspice 45.
         bgr_core           bgr_bias           bgr_amp            bgr_startup
   PMOS diode loads ─ld2 taps─▶ nbias, ncas ─▶ tail, 2nd-stage sink    │
    ld1, ld2 ───────────────────────────────▶ in+ (ld1), in- (ld2)    │ injector on ld2,
-   vcas ◀── cascode gate from the base        out ──▶ vref (pin)     │ sense tap on ld1,
-   NMOS cascodes                                 │                   │ pull-down on nbias
-   Q1 (24), Q2 (192), 168 dummies, R1, R2    bgr_trim                │
+   vcas ◀── cascode gate from the base        out, pull-up limit     │ sense tap on ld1,
+   NMOS cascodes                                 │   bgr_filter      │ pull-downs from nbias
+   Q1 (24), Q2 (192), 168 dummies, R1, R2        ├──▶ RC, RC ──▶ vref │ and always on
+                                              bgr_trim (pin)         │
    base ◀──────────────────────────────── tap (Rb, Ra0, 5-bit ladder, Cff)
  vss ──────┴──────────────────┴──────────────────┴───────────────────┘
 ```
 
 The amplifier holds ld1 and ld2 equal, which sets equal collector currents
-in Q1 and Q2, and drives vref. bgr_trim divides vref down to the common base
-node, so vref = Vb (1 + Ra(code) / Rb) + Ib Ra. Code 16 is the untrimmed code.
+in Q1 and Q2, and drives the internal node out. bgr_trim divides out down to
+the common base node, so out = Vb (1 + Ra(code) / Rb) + Ib Ra. Code 16 is the
+untrimmed code. bgr_filter, two RC sections of about 10 us each, carries out
+to the vref pin, so supply edges and capacitance at the pin stay outside the
+loop.
 
 ## Ports
 
@@ -30,30 +34,35 @@ node, so vref = Vb (1 + Ra(code) / Rb) + Ib Ra. Code 16 is the untrimmed code.
 |---|---|---|
 | vdd | supply | 2.4 to 3.6 V |
 | vss | ground | 0 V |
-| vref | output | 1.200 V after trim, drives an LDO error amplifier's gates |
+| vref | output | 1.200 V after trim; drives MOS gates only (an LDO error amplifier's input pair), since the pin sits behind 5.2 Mohm of filter and 1 nA of DC load moves it by 5.2 mV |
 | trim0 to trim4 | input | static, tied to vdd or vss; trim0 is the LSB, code 16 untrimmed |
 
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from
-`signoff run signoff/cuarzo_ref.toml` of 2026-12-25, which ended in SIGNOFF OPEN, at code 16 unless it is
-the trimmed value. Corners are typical (tt, 3.0 V, 27 C), slow_cold (ss,
-2.4 V, -40 C, passives and HBT at wcs) and fast_hot (ff, 3.6 V, 125 C, at
-bcs).
+`signoff run signoff/cuarzo_ref.toml` of 2026-12-25, which ended in SIGNOFF
+OPEN, at code 16 unless it is the trimmed value. Corners are typical (tt,
+3.0 V, 27 C), slow_cold (ss, 2.4 V, -40 C, passives and HBT at wcs) and
+fast_hot (ff, 3.6 V, 125 C, at bcs).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Vref at code 16 | 1.104 to 1.296 V | 1.1995 | 1.2012 | 1.2017 | powerup |
-| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.184 to 1.226 | 1.189 to 1.223 | 1.181 to 1.237 | powerup |
+| Vref at code 16 | 1.104 to 1.296 V | 1.1995 | 1.2012 | 1.2018 | powerup |
+| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.179 to 1.227 | 1.184 to 1.224 | 1.177 to 1.237 | powerup |
 | Vref after trim (code) | 1.194 to 1.206 V at typical | 1.1995 (16) | | | trim |
-| Temperature coefficient, -40 to 125 C | at most 60 ppm/C | 16.9 | 38.5 | 13.3 | tempco |
-| Supply current | at most 8 uA at typical | 3.54 | 1.95 | 7.74 | powerup |
-| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 51.6 | 46.7 | 58.2 | psrr |
-| Settling after a 10 us ramp, within 1% | at most 200 us | 13.7 | 13.1 | 18.1 | powerup |
-| Phase margin | at least 55 deg | 90.1 | 98.3 | 73.9 | loop |
-| Crossover, loop gain at 1 kHz | unjudged | 358 kHz, 49.9 dB | 203 kHz, 44.8 dB | 681 kHz, 56.7 dB | loop |
-| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 156 | 163 | 138 | noise |
-| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 16.9 | | | tempco |
+| Temperature coefficient, -40 to 125 C | at most 60 ppm/C | 17.0 | 38.6 | 13.3 | tempco |
+| Supply current, 30 seeds | at most 8 uA at typical | 3.31 to 3.56 | 1.83 to 1.99 | 7.16 to 7.65 | powerup |
+| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 49.0 | 44.3 | 55.6 | psrr |
+| PSRR at 100 kHz, worse of 2.4 and 3.6 V | unjudged | 46.0 | 51.0 | 41.3 | psrr |
+| Settling after a 10 us ramp, within 1%, 30 seeds | at most 200 us | 103.4 to 104.0 | 162.5 to 163.4 | 58.5 to 58.8 | powerup |
+| Phase margin | at least 55 deg | 92.2 | 105.1 | 69.5 | loop |
+| Crossover, loop gain at 1 kHz | unjudged | 366 kHz, 47.3 dB | 187 kHz, 42.2 dB | 711 kHz, 54.0 dB | loop |
+| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 68.9 | 60.5 | 79.2 | noise |
+| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 17.0 | | | tempco |
+| Overshoot at power-up, 30 seeds (own row) | at most 5% | 0 | under 0.001 | 0 | powerup |
+| Line step 2.4 to 3.6 V and back, 1 us edges (own row) | at most 60 mV | 45.9 | 28.5 | 25.6 | linestep |
+| Phase margin with 10 pF at vref (own row) | at least 55 deg | 92.2 | 105.1 | 69.5 | loop |
+| Start from the zero-current state, 30 seeds (own row) | 1.104 to 1.296 V | 1.179 to 1.227 | 1.184 to 1.224 | 1.177 to 1.237 | deadstart |
 | Injector current at 400 us (own row) | at most 1 nA | 1.5e-7 | 1.4e-11 | 4.3e-4 | powerup |
 | Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.693 to 0.727 | 0.694 to 0.721 | 0.689 to 0.742 | ladder |
 | Vref at code 0 and code 31 (own rows) | at most 1.111, at least 1.304 V | 1.065, 1.326 | 1.066, 1.328 | 1.067, 1.328 | ladder |
@@ -64,6 +73,12 @@ current at the other corners is printed by the same powerup runs. The
 specification judges the trim, temperature coefficient and supply rejection
 rows on the extracted core. Until the core is drawn, they are judged on the
 schematic.
+
+Runs outside CI on the same circuit, each recorded in its note: make ramps
+(supply-events note), make crossings (crossings note), make directed-offset
+and make directed-timing (directed-runs note), and make tempco-seeds (start-up
+note). Slow supply ramps at the cold corners and the tempco run over the
+seeds at fast_hot stay open.
 
 Open items are listed in signoff/pending, which CI prints.
 
@@ -93,16 +108,18 @@ Other targets:
 - `make bench BENCH=loop CORNER=fast_hot` runs one bench at one corner.
 - `make directed-offset`, `make directed-ratio` and `make directed-timing`
   are the design review's directed runs, too long for CI. Their results are
-  in doc/notes/directed-runs.rst.
+  in the directed-runs note.
 - `make crossings` runs powerup, loop and psrr at the four crossings of
-  benches/crossings.toml. The results are in doc/notes/crossings.rst.
+  benches/crossings.toml. The results are in the crossings note.
 - `make ramps JOBS=2` runs powerup at ramps of 1 us, 100 us, 1 ms and 10 ms and
   after a 20 us brown-out to 1.0 V, at the three corners and the four
   crossings, and prints vref, its peak and overshoot, the settling time and
   the injector current as one table. It fails when a run prints no figure.
+  The results are in the supply-events note.
 - `make tempco-seeds` runs tempco over the 30 mismatch seeds of
   benches/seeds.toml at fast_hot, outside CI. `SEEDS_CORNER=typical` or
-  `SEEDS_CORNER=slow_cold` runs the other corners.
+  `SEEDS_CORNER=slow_cold` runs the other corners. The fast_hot results
+  are in the start-up note.
 
 ## Layout of the project
 
