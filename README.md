@@ -97,7 +97,7 @@ make setup check
 
 `make setup` installs numpy, scipy, matplotlib and pytest from PyPI and
 checks for ngspice, signoff and the kit. `.ci/run` calls `make setup check`
-with an empty HOME. On a clean clone on 2026-12-25, CI took 356 s on 8 cores.
+with an empty HOME. On a clean clone on 2026-12-25, CI took 433 s on 8 cores.
 
 `signoff` is the project's sign-off tool and must be installed. Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
