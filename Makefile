@@ -4,7 +4,7 @@ BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder
 JOBS ?= 2
 SEEDS_CORNER ?= fast_hot
 
-.PHONY: all setup typical check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds clean
+.PHONY: all setup typical check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds zero-current clean
 
 all: typical
 
@@ -79,6 +79,18 @@ tempco-seeds:
 		echo "$$(basename $$run): $${figure:-no figure}"; \
 	done | sort -V; \
 	exit $$status
+
+# ZERO-CURRENT STATE
+# Newton from the zero-current nodeset at the three corners over the 30 seeds, outside CI.
+# Prints each run's state: 1 working, 0 zero-current, or no operating point.
+zero-current:
+	@for corner in typical slow_cold fast_hot; do \
+		signoff sim benches/zero_current.toml zero_current --corner $$corner --out build/zero-current/$$corner -j $(JOBS) > /dev/null; \
+		for run in build/zero-current/$$corner/spec/zero_current/*_sample_*; do \
+			state=$$(grep -h '^core_conducting' $$run/run.log 2>/dev/null | awk '{print $$3}'); \
+			echo "$$(basename $$run): $${state:-no operating point}"; \
+		done | sort -V; \
+	done
 
 clean:
 	rm -rf build

@@ -59,13 +59,14 @@ prove that no zero-current equilibrium exists. The circuit before the repair
 also starts from this typed state, because the state is only near its
 equilibrium.
 
-The runs below look for the equilibrium itself. Each starts Newton from the
-zero-current nodeset of the dead_start bench, with gmin and source stepping
-but without ngspice's transient fallback. A run that finds no operating point
-prints nothing, and one that ends with the core off shows a zero-current
-equilibrium. The runs use a deck and a configuration under build/, which are
-not committed. The figures before the repair are from the same deck on the
-first circuit.
+``make zero-current`` looks for the equilibrium itself
+(benches/zero_current.toml). Each run starts Newton from the zero-current
+nodeset of the dead_start bench, with gmin and source stepping but without
+ngspice's transient fallback. A run that finds no operating point prints
+nothing, and one that ends with the core off shows a zero-current
+equilibrium. The repaired circuit's figures are from make zero-current of
+2026-12-25, and those before the repair from the same check on the first
+circuit, the same day.
 
 ==========  ========================  ========================
 Corner      Before the repair         Repaired circuit
@@ -73,14 +74,14 @@ Corner      Before the repair         Repaired circuit
             / no point, of 30)        / no point, of 30)
 ==========  ========================  ========================
 typical     1 / 0 / 29                0 / 0 / 30
-slow_cold   0 / 6 / 24                1 / 0 / 29
-fast_hot    10 / 9 / 11               10 / 0 / 20
+slow_cold   0 / 6 / 24                2 / 0 / 28
+fast_hot    10 / 9 / 11               11 / 0 / 19
 ==========  ========================  ========================
 
 ``make tempco-seeds`` runs the tempco bench over 30 seeds at fast_hot. Before
 the repair, 10 seeds printed a figure, 11 sweeps reached the zero-current
 state and 9 found no operating point. On the repaired circuit 11 seeds print a
-figure (3.5 to 80.9 ppm/C), no sweep reaches the zero-current state, and 19
+figure (1.3 to 80.9 ppm/C), no sweep reaches the zero-current state, and 19
 find no operating point (make tempco-seeds of 2026-12-25, schematic).
 
 The 19 failures are a solver limit, not a state of the circuit. Newton ends

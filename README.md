@@ -76,8 +76,8 @@ schematic.
 
 Runs outside CI on the same circuit, each recorded in its note: make ramps
 (supply-events note), make crossings (crossings note), make directed-offset
-and make directed-timing (directed-runs note), and make tempco-seeds (start-up
-note). Slow supply ramps at the cold corners and the tempco run over the
+and make directed-timing (directed-runs note), and make tempco-seeds and make zero-current
+(start-up note). Slow supply ramps at the cold corners and the tempco run over the
 seeds at fast_hot stay open.
 
 Open items are listed in signoff/pending, which CI prints.
@@ -120,6 +120,9 @@ Other targets:
   benches/seeds.toml at fast_hot, outside CI. `SEEDS_CORNER=typical` or
   `SEEDS_CORNER=slow_cold` runs the other corners. The fast_hot results
   are in the start-up note.
+- `make zero-current` starts Newton from the zero-current state over the 30
+  seeds at the three corners and prints the state each run ends in. The
+  results are in the start-up note.
 
 ## Layout of the project
 
