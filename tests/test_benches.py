@@ -65,3 +65,15 @@ def test_probed_top_follows_the_top_level():
     instances = [line for line in probed if line not in probes]
     expected = [[("tap" if node == "base" and line[0] == "XTRIM" else node) for node in line] for line in top]
     assert instances == expected
+
+
+# ZERO-CURRENT STATE
+
+def test_zero_current_state_is_used_whole_by_both_decks():
+    names = re.findall(r"\b(zero_\w+)=", joined(ROOT / "benches" / "zero_current_state.inc"))
+    assert len(names) == len(set(names)) > 20
+    for deck in (ROOT / "benches" / "deadstart.sp", ROOT / "benches" / "directed" / "zero_current.sp"):
+        text = joined(deck)
+        assert ".include benches/zero_current_state.inc" in text
+        used = re.findall(r"v\([\w.]+\)=\{(zero_\w+)\}", text)
+        assert sorted(used) == sorted(names), deck.name

@@ -16,17 +16,16 @@ XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref
 XLDO vref 0 vldo fb ldo_load
 
 * ZERO-CURRENT STATE
-* Only leakage sets these nodes, so the values are rounded from the zero-current solution at
-* typical. The loads, the mirror and the start-up sense sit near vdd and are written from it.
-.nodeset v(vref)=0 v(xdut.base)=0 v(xdut.ld1)={vdd-0.45} v(xdut.ld2)={vdd-0.45}
-+ v(xdut.vcas)=0.8 v(xdut.nbias)=0.33 v(xdut.ncas)={vdd-0.35}
-+ v(xdut.xamp.a1)={vdd-1.07} v(xdut.xamp.a2)={vdd-1.07} v(xdut.xamp.tail)={vdd-1.18}
-+ v(xdut.xamp.x1)={vdd-0.28} v(xdut.xamp.x2)={vdd-0.45}
-+ v(xdut.xbias.copy)=0.36 v(xdut.xbias.shift)=0.04
-+ v(xdut.xstart.sense)={vdd} v(xdut.xstart.gate)=0
-+ v(xldo.nb)=0.72 v(xldo.tail)=0.48
-+ v(xdut.xcore.c1)=0.37 v(xdut.xcore.c2)=0.37 v(xdut.xcore.e)=0 v(xdut.xcore.e2)=0
-+ v(xdut.out)=0 v(xdut.xfilt.mid)=0
+.include benches/zero_current_state.inc
+.nodeset v(vref)={zero_vref} v(xdut.base)={zero_base} v(xdut.ld1)={zero_ld1}
++ v(xdut.ld2)={zero_ld2} v(xdut.vcas)={zero_vcas} v(xdut.nbias)={zero_nbias}
++ v(xdut.ncas)={zero_ncas} v(xdut.xamp.a1)={zero_a1} v(xdut.xamp.a2)={zero_a2}
++ v(xdut.xamp.tail)={zero_tail} v(xdut.xamp.x1)={zero_x1} v(xdut.xamp.x2)={zero_x2}
++ v(xdut.xbias.copy)={zero_copy} v(xdut.xbias.shift)={zero_shift}
++ v(xdut.xstart.sense)={zero_sense} v(xdut.xstart.gate)={zero_gate} v(xldo.nb)={zero_ldo_nb}
++ v(xldo.tail)={zero_ldo_tail} v(xdut.xcore.c1)={zero_c1} v(xdut.xcore.c2)={zero_c2}
++ v(xdut.xcore.e)={zero_e} v(xdut.xcore.e2)={zero_e2} v(xdut.out)={zero_out}
++ v(xdut.xfilt.mid)={zero_mid}
 
 .control
 * DUMMIES OFF
