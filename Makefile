@@ -4,7 +4,7 @@ BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder
 JOBS ?= 2
 SEEDS_CORNER ?= fast_hot
 
-.PHONY: all setup typical check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds zero-current clean
+.PHONY: all setup typical check test signoff gds layout-png bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds zero-current clean
 
 all: typical
 
@@ -32,6 +32,15 @@ signoff:
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
 	done
+
+# LAYOUT
+# Plain python3 with the klayout module. The script loads the kit's PCell library SG13_dev itself,
+# so neither the klayout binary nor KLAYOUT_PATH is needed.
+gds:
+	$(PYTHON) layout/bgr_core.py
+
+layout-png: gds
+	$(PYTHON) layout/png.py
 
 # ONE BENCH AT ONE CORNER
 # make bench BENCH=loop CORNER=fast_hot

@@ -1,6 +1,11 @@
 cuarzo-ref output over temperature, box method
 
 .include cells/cuarzo_ref.spice
+.include cells/bgr_bias.spice
+.include cells/bgr_amp.spice
+.include cells/bgr_trim.spice
+.include cells/bgr_startup.spice
+.include cells/bgr_filter.spice
 .include benches/ldo_load.spice
 
 * SUPPLY
