@@ -12,13 +12,17 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 ROWS, COLUMNS = 16, 24
 RING = 2                             # dummy rings around the inner block
 PITCH_X, PITCH_Y = 6.70, 7.11        # npn13G2 bounding boxes abutted
-ORIGIN_X, ORIGIN_Y = 3.35, 3.33      # cell origin inside its bounding box
+BELOW, ABOVE = 3.33, 3.78            # cell origin to the bottom and top of its bounding box
 TIE = 1.0                            # substrate tie row
 ROWS_PER_TIE = 4
 Q1_COLUMNS = (0, 3, 1, 4, 2, 5)      # inner rows 0 to 5, and the same plus half the width
 
+# Odd rows are mirrored, so each pair of rows faces one routing channel. Collectors and Q1 emitters
+# run in the channel on the collector side, bases, Q2 emitters and vss in the one on the base side.
 NETS = {"Q1": ("c1", "base", "e"), "Q2": ("c2", "base", "e2"), "D": ("c1", "vss", "vss")}
-TRACK = {"c1": 1.75, "c2": 2.45, "e": 3.15, "base": -1.85, "vss": -2.55, "e2": -3.25}
+COLLECTOR_SIDE = ("c1", "c2", "e")
+TRACK = {"c1": 0.0, "c2": -1.2, "e": 1.2, "vss": 0.0, "base": -1.0, "e2": 1.0}  # from the channel middle
+STUB = {False: {"C": 0.765, "E": -0.255, "B": -0.765}, True: {"C": -0.765, "E": 0.255, "B": 0.765}}
 WIDTH = COLUMNS * PITCH_X
 HEIGHT = ROWS * PITCH_Y + (ROWS // ROWS_PER_TIE + 1) * TIE
 VERTICAL = {"base": -1.0, "e2": -2.0, "e": -3.0, "c1": WIDTH + 1.0, "c2": WIDTH + 2.0, "vss": WIDTH + 3.0}
@@ -26,13 +30,13 @@ VERTICAL = {"base": -1.0, "e2": -2.0, "e": -3.0, "c1": WIDTH + 1.0, "c2": WIDTH 
 # RESISTORS
 UNIT_PITCH = 2.0
 UNITS = ["D"] + ["R2", "R2", "R1", "R2", "R2"] * 6 + ["D"]
-RESISTOR_X, RESISTOR_Y = -4.0, -8.11
+RESISTOR_X, RESISTOR_Y = -4.0, -7.41
 
 # MIRROR AND CASCODES
 MIRROR = ("D", "A", "B", "B", "A", "D")  # A is XMP1, B is XMP2
 MIRROR_PITCH = 18.0
 MIRROR_X = 20.0
-DEVICE_Y = HEIGHT + 3.45
+DEVICE_Y = HEIGHT + 2.6
 CASCODE_X = WIDTH - 12.0
 CASCODE_PITCH = 4.0
 BUS = {"ld1": 5.5, "ld2": 6.2, "c1": 6.9, "c2": 7.6}
@@ -60,8 +64,24 @@ def placement():
     return roles
 
 
+def bottom(row):
+    return row * PITCH_Y + (row // ROWS_PER_TIE + 1) * TIE
+
+
+def mirrored(row):
+    return row % 2 == 1
+
+
 def origin(row, col):
-    return col * PITCH_X + ORIGIN_X, row * PITCH_Y + (row // ROWS_PER_TIE + 1) * TIE + ORIGIN_Y
+    return col * PITCH_X + PITCH_X / 2, bottom(row) + (ABOVE if mirrored(row) else BELOW)
+
+
+def channel(row, net):
+    """Middle of the routing channel that carries net for this row."""
+    if net in COLLECTOR_SIDE:
+        return bottom(row) if mirrored(row) else bottom(row) + PITCH_Y
+    boundary = row + 1 if mirrored(row) else row
+    return bottom(boundary) - (TIE / 2 if boundary % ROWS_PER_TIE == 0 else 0)
 
 
 def tie_bottom(index):
@@ -98,10 +118,9 @@ def draw(roles):
     layout.technology_name = "sg13g2"
     top = layout.create_cell("bgr_core")
     layer = {name: layout.layer(number, datatype) for name, (number, datatype) in {
-        "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0), "nwell": (31, 0),
+        "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
         "tgo": (44, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
-        "m4": (50, 0), "m1.pin": (8, 2), "m3.pin": (30, 2), "m4.pin": (50, 2),
-        "m1.text": (8, 25), "m3.text": (30, 25), "m4.text": (50, 25)}.items()}
+        "m4": (50, 0), "m1.pin": (8, 2), "m3.pin": (30, 2), "m4.pin": (50, 2), "m4.text": (50, 25)}.items()}
     metal = ["m1", "m2", "m3", "m4"]
 
     def box(name, x1, y1, x2, y2):
@@ -130,7 +149,7 @@ def draw(roles):
             top.shapes(layer[f"{name}.text"]).insert(db.DText(net, x, y))
 
     def place(cell, x, y, mirror=False):
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, mirror, x, y)))
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, x, y)))
 
     # NPN UNITS
     library = db.Layout()
@@ -138,44 +157,41 @@ def draw(roles):
     npn = layout.create_cell("npn13G2")
     npn.copy_tree(library.cell("npn13G2"))
 
-    used = {}
+    tracks = {}
     for (row, col), role in roles.items():
         x, y = origin(row, col)
-        place(npn, x, y)
-        collector, base, emitter = NETS[role]
-        used.setdefault(row, set()).update(NETS[role])
+        flip = mirrored(row)
+        sign = -1 if flip else 1
+        place(npn, x, y, flip)
 
-        square("v1", x + 0.55, y + 1.13, 0.19)
-        vertical("m2", x + 0.55, y + 1.03, y + TRACK[collector] + 0.15)
-        square("v2", x + 0.55, y + TRACK[collector], 0.19)
+        # Pins in the cell's own frame: C bar at 1.13, B bar at -1.14, E on the Metal2 box at 0.
+        for pin, net in zip("CBE", NETS[role]):
+            stub_x = x + STUB[flip][pin]
+            start = {"C": 1.03, "B": -1.03, "E": 0.5 if net in COLLECTOR_SIDE else -0.5}[pin]
+            if pin != "E":
+                square("v1", stub_x, y + sign * (1.13 if pin == "C" else -1.14), 0.19)
+            track_y = channel(row, net) + TRACK[net]
+            end = track_y + 0.15 * (1 if track_y > y + sign * start else -1)
+            vertical("m2", stub_x, y + sign * start, end)
+            square("v2", stub_x, track_y, 0.19)
+            tracks.setdefault((track_y, net), []).append(stub_x)
 
-        square("v1", x - 0.55, y - 1.14, 0.19)
-        vertical("m2", x - 0.55, y - 1.03, y + TRACK[base] - 0.15)
-        square("v2", x - 0.55, y + TRACK[base], 0.19)
-
-        end = TRACK[emitter]
-        vertical("m2", x, y + 0.5 * (1 if end > 0 else -1), y + end + 0.15 * (1 if end > 0 else -1))
-        square("v2", x, y + end, 0.19)
-
-    # ROW TRACKS
-    # Each net of a row runs on Metal3 to its Metal4 vertical at one side of the array.
+    # CHANNEL TRACKS
+    # Each track runs on Metal3 from its last stub to the net's Metal4 vertical at one side.
     reach = {net: [] for net in VERTICAL}
-    for row, nets in used.items():
-        _, y = origin(row, 0)
-        for net in nets:
-            track_y = y + TRACK[net]
-            if VERTICAL[net] < 0:
-                horizontal("m3", VERTICAL[net] - 0.25, WIDTH, track_y)
-            else:
-                horizontal("m3", 0, VERTICAL[net] + 0.25, track_y)
-            square("v3", VERTICAL[net], track_y, 0.19)
-            reach[net].append(track_y)
+    for (track_y, net), stubs in tracks.items():
+        if VERTICAL[net] < 0:
+            horizontal("m3", VERTICAL[net] - 0.25, max(stubs) + 0.15, track_y)
+        else:
+            horizontal("m3", min(stubs) - 0.15, VERTICAL[net] + 0.25, track_y)
+        square("v3", VERTICAL[net], track_y, 0.19)
+        reach[net].append(track_y)
 
     # SUBSTRATE TIES
     for index in range(ROWS // ROWS_PER_TIE + 1):
-        bottom = tie_bottom(index)
-        middle = bottom + TIE / 2
-        box("psd", 0, bottom, WIDTH, bottom + TIE)
+        low = tie_bottom(index)
+        middle = low + TIE / 2
+        box("psd", 0, low, WIDTH, low + TIE)
         box("activ", 0.2, middle - 0.25, WIDTH - 0.2, middle + 0.25)
         horizontal("m1", 0.2, VERTICAL["vss"] + 0.19, middle, 0.28)
         x = 0.6
@@ -285,7 +301,7 @@ def draw(roles):
 
     # CASCODES
     nmos = layout.create_cell("nmosHV", "SG13_dev", {"w": "4u", "l": "2u", "ng": "1"})
-    first_bus = {}
+    strip_x = {}
     for index, (source, drain) in enumerate((("c1", "ld1"), ("c2", "ld2"))):
         x = CASCODE_X + index * CASCODE_PITCH
         place(nmos, x, DEVICE_Y)
@@ -298,7 +314,7 @@ def draw(roles):
             square("v1", x + strip, DEVICE_Y + 4.35, 0.19)
             vertical("m2", x + strip, DEVICE_Y + 4.2, DEVICE_Y + BUS[net] + 0.15)
             square("v2", x + strip, DEVICE_Y + BUS[net], 0.19)
-            first_bus[net] = x + strip
+            strip_x[net] = x + strip
     box("m1", CASCODE_X + 0.41, DEVICE_Y - 0.7, CASCODE_X + CASCODE_PITCH + 2.27, DEVICE_Y - 0.4)
     box("tgo", CASCODE_X - 0.27, DEVICE_Y - 1.1, CASCODE_X + CASCODE_PITCH + 2.95, DEVICE_Y + 4.52)
     label("m1", "vcas", CASCODE_X + 1.34, DEVICE_Y - 0.55, True)
@@ -314,10 +330,10 @@ def draw(roles):
     # Loads to cascode drains, cascode sources to the array verticals.
     for net in ("ld1", "ld2"):
         start = MIRROR_X + MIRROR.index("A" if net == "ld1" else "B") * MIRROR_PITCH + 8.34
-        horizontal("m3", start - 0.15, first_bus[net] + 0.15, DEVICE_Y + BUS[net])
+        horizontal("m3", start - 0.15, strip_x[net] + 0.15, DEVICE_Y + BUS[net])
         label("m3", net, start, DEVICE_Y + BUS[net], True)
     for net in ("c1", "c2"):
-        horizontal("m3", first_bus[net] - 0.15, VERTICAL[net] + 0.25, DEVICE_Y + BUS[net])
+        horizontal("m3", strip_x[net] - 0.15, VERTICAL[net] + 0.25, DEVICE_Y + BUS[net])
         square("v3", VERTICAL[net], DEVICE_Y + BUS[net], 0.19)
         reach[net].append(DEVICE_Y + BUS[net])
 
