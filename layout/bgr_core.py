@@ -248,7 +248,7 @@ def draw(roles):
     horizontal("m4", VERTICAL["e2"] - 0.25, centre(r1[-1]) + 0.19, low, 0.5)
     reach["e2"].append(low)
 
-    # Shorted end units and the tail of R2 on a contacted tie rail.
+    # Shorted end units and R2 tail on a tie rail
     rail = RESISTOR_Y - 1.7
     left, right = RESISTOR_X - 0.6, centre(len(UNITS) - 1) + 1.0
     box("psd", left - 0.2, rail - 0.4, right + 0.2, rail + 0.4)
@@ -280,7 +280,7 @@ def draw(roles):
         x = MIRROR_X + index * MIRROR_PITCH
         place(pmos, x, DEVICE_Y)
 
-        # Gate contacts along the top edge, and the drain (right) tied to them.
+        # Gate contacts on top, drain on the right tied to them
         box("gatpoly", x + 0.34, DEVICE_Y + 4.18, x + 16.34, DEVICE_Y + 4.8)
         contact = x + 0.8
         while contact < x + 16.0:
@@ -319,7 +319,7 @@ def draw(roles):
     box("tgo", CASCODE_X - 0.27, DEVICE_Y - 1.1, CASCODE_X + CASCODE_PITCH + 2.95, DEVICE_Y + 4.52)
     label("m1", "vcas", CASCODE_X + 1.34, DEVICE_Y - 0.55, True)
 
-    # Own tie of the cascodes, joined to the top tie row.
+    # Cascode tie, joined to the top tie row
     tie_x = CASCODE_X + CASCODE_PITCH + 3.8
     box("psd", tie_x - 0.1, DEVICE_Y - 0.1, tie_x + 0.9, DEVICE_Y + 4.1)
     box("activ", tie_x, DEVICE_Y, tie_x + 0.8, DEVICE_Y + 4.0)
@@ -327,7 +327,7 @@ def draw(roles):
     for step in range(8):
         square("cont", tie_x + 0.4, DEVICE_Y + 0.4 + step * 0.46, 0.16)
 
-    # Loads to cascode drains, cascode sources to the array verticals.
+    # Load buses and cascode sources
     for net in ("ld1", "ld2"):
         start = MIRROR_X + MIRROR.index("A" if net == "ld1" else "B") * MIRROR_PITCH + 8.34
         horizontal("m3", start - 0.15, strip_x[net] + 0.15, DEVICE_Y + BUS[net])
