@@ -92,5 +92,11 @@ zero-current:
 		done | sort -V; \
 	done
 
+# OWN LAYOUT RULES
+# LU.b with contacted ties only, and the spacing beside wide metal, on the drawn core.
+.PHONY: rules
+rules:
+	$(PYTHON) -m layout.rules build/gds/bgr_core.gds --cell bgr_core
+
 clean:
 	rm -rf build

@@ -123,6 +123,10 @@ Other targets:
 - `make zero-current` starts Newton from the zero-current state over the 30
   seeds at the three corners and prints the state each run ends in. The
   results are in the start-up note.
+- `make rules` measures LU.b and the spacing beside wide metal on
+  build/gds/bgr_core.gds with layout/rules.py, a second reading beside the
+  kit's DRC deck. It prints the worst case and the violations of each rule and
+  fails on any violation or when a rule finds nothing to measure.
 
 ## Layout of the project
 
