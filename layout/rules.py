@@ -151,6 +151,8 @@ def latchup(top):
     if ties.is_empty():
         return Result("LU.b", rule, "no contacted substrate tie", nplus.count())
 
+    # Every part of an N+ area must be in reach, where the kit's deck passes the whole area
+    # once any part of it is.
     limit = to_dbu(top, LATCHUP_REACH)
     far = nplus - reach(ties, limit)
     covered = far.is_empty()
