@@ -60,7 +60,7 @@ def rename(text, counts=COUNTS):
 
     # FIND THE UNITS
     lines = logical_lines(text)
-    found = {prefix: 0 for prefix in counts}
+    found = dict.fromkeys(COUNTS, 0)
     others = set()
     output = []
     number = 0
@@ -75,7 +75,7 @@ def rename(text, counts=COUNTS):
             continue
         name, nets, model, parameters = unit(first, tokens)
         prefix = ROLES.get(tuple(net.lower() for net in nets))
-        if prefix is None or prefix not in counts:
+        if prefix is None:
             raise NetlistError(f"line {first}: {name} has collector, base, emitter and substrate on {' '.join(nets)}, which is no Q1, Q2 or dummy unit")
 
         # SELF-HEATING OFF
@@ -85,7 +85,7 @@ def rename(text, counts=COUNTS):
         found[prefix] += 1
 
     # CHECKS
-    wrong = [f"{found[prefix]} {KINDS[prefix]} where {count} are drawn" for prefix, count in counts.items() if found[prefix] != count]
+    wrong = [f"{found[prefix]} {KINDS[prefix]} where {counts[prefix]} are drawn" for prefix in COUNTS if found[prefix] != counts[prefix]]
     if wrong:
         raise NetlistError("found " + ", ".join(wrong))
     names = {f"{prefix}_{index}".lower() for prefix in found for index in range(found[prefix])}
