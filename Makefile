@@ -4,7 +4,7 @@ BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder
 JOBS ?= 2
 SEEDS_CORNER ?= fast_hot
 
-.PHONY: all setup typical check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds zero-current clean
+.PHONY: all setup typical extracted check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds zero-current clean
 
 all: typical
 
@@ -14,20 +14,27 @@ setup:
 
 # MAIN JOB
 # Every bench at the typical corner.
-typical:
+typical: extracted
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/cuarzo_ref.toml $$bench --corner typical || exit 1; \
 	done
 
+# EXTRACTED CORE
+# signoff's extraction of the drawn core, then the named copy that every bench simulates.
+extracted: gds
+	signoff extract signoff/bgr_core.toml bgr_core
+	$(PYTHON) -m cuarzo.extracted build/extracted/bgr_core.spice build/extracted/bgr_core_named.spice
+
 # TESTS AND SIGN-OFF
+# The test of the named copy (marker extracted) and every configuration need the extraction first.
 check: test signoff
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 
-test:
+test: extracted
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
@@ -35,7 +42,7 @@ signoff:
 
 # ONE BENCH AT ONE CORNER
 # make bench BENCH=loop CORNER=fast_hot
-bench:
+bench: extracted
 	@test -n "$(BENCH)" || { echo "give BENCH=one of $(BENCHES)"; exit 2; }
 	signoff sim signoff/cuarzo_ref.toml $(BENCH) --corner $(CORNER)
 
@@ -47,12 +54,12 @@ directed-offset:
 directed-ratio:
 	$(PYTHON) -m cuarzo.directed ratio
 
-directed-timing:
+directed-timing: extracted
 	$(PYTHON) -m cuarzo.directed timing
 
 # CROSSINGS
 # The corners of benches/crossings.toml, outside CI. Results are recorded in doc/notes/crossings.rst.
-crossings:
+crossings: extracted
 	@status=0; \
 	for corner in fast_cold_high slow_cold_high fast_hot_low slow_hot_low; do \
 		for bench in powerup loop psrr; do \
@@ -64,13 +71,13 @@ crossings:
 # SUPPLY EVENTS
 # Power-up at other ramp times and after a brown-out, at the sign-off corners and the crossings,
 # outside CI. JOBS is the core count of each signoff sim.
-ramps:
+ramps: extracted
 	$(PYTHON) -m cuarzo.ramps --jobs $(JOBS)
 
 # TEMPCO OVER THE SEEDS
 # The 30 mismatch seeds of benches/seeds.toml, outside CI, at fast_hot unless SEEDS_CORNER is given.
 # make tempco-seeds SEEDS_CORNER=slow_cold
-tempco-seeds:
+tempco-seeds: extracted
 	@signoff sim benches/seeds.toml tempco --corner $(SEEDS_CORNER) --out build/seeds/$(SEEDS_CORNER) -j $(JOBS); \
 	status=$$?; \
 	echo "EVERY SEED"; \
@@ -83,7 +90,7 @@ tempco-seeds:
 # ZERO-CURRENT STATE
 # Newton from the zero-current nodeset at the three corners over the 30 seeds, outside CI.
 # Prints each run's state: 1 working, 0 zero-current, or no operating point.
-zero-current:
+zero-current: extracted
 	@for corner in typical slow_cold fast_hot; do \
 		signoff sim benches/zero_current.toml zero_current --corner $$corner --out build/zero-current/$$corner -j $(JOBS) > /dev/null; \
 		for run in build/zero-current/$$corner/spec/zero_current/*_sample_*; do \
