@@ -103,6 +103,18 @@ with an empty HOME. On a clean clone on 2026-12-25, CI took 433 s on 8 cores.
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
+The benches simulate the drawn core through its extraction. `make extracted`
+runs `signoff extract` on bgr_core and then cuarzo/extracted.py, which writes
+build/extracted/bgr_core_named.spice. In that copy every npn13G2 unit is named
+by its nets (XQ1_k on c1, base and e, XQ2_k on c2, base and e2, XQD_k with the
+collector on c1 and base and emitter on vss) and has selft=0, so the leakage
+dummies are marked off by name as in the schematic. The script writes nothing
+when it meets another connection or a unit count other than the schematic's.
+Every target that simulates makes the copy first, and so does `make test`. The
+test of the copy carries the pytest marker extracted, and
+`python3 -m pytest -q -m "not extracted" tests` runs the others without a
+layout.
+
 Other targets:
 
 - `make bench BENCH=loop CORNER=fast_hot` runs one bench at one corner.
@@ -132,8 +144,8 @@ Other targets:
   every operating-point bench marks the leakage dummies off.
 - benches/: one ngspice deck a bench; benches/op_state.inc gives every
   operating-point deck its starting state from a power-up.
-- cuarzo/: box-method, trim search, corner headers, directed runs and the
-  ramps table.
+- cuarzo/: box-method, trim search, corner headers, directed runs, the
+  ramps table and the named copy of the core's extraction.
 - tests/: pytest cases, test inputs in tests/cases, planted faults in
   tests/faults.
 - doc/: design_review.rst, error_budget.rst and design notes.
