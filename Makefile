@@ -22,7 +22,7 @@ typical: extracted
 # EXTRACTED CORE
 # signoff's extraction of the drawn core, then the named copy that every bench simulates.
 extracted: gds
-	signoff extract signoff/bgr_core.toml bgr_core
+	signoff extract signoff/bgr_core.toml bgr_core -D named=
 	$(PYTHON) -m cuarzo.extracted build/extracted/bgr_core.spice build/extracted/bgr_core_named.spice
 
 # TESTS AND SIGN-OFF
