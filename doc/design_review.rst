@@ -5,9 +5,11 @@ The plan was reviewed before the first circuit, a second reading of the plan
 and the specification added three cases (C1 to C3), and two more rounds
 looked at the drawn core and the error model (DR13 to DR16) and at the first
 circuit at its pin (DR17 to DR21). This table keeps each finding with its
-failing case, the fix, the run that covers it and its status. Figures come
-from the schematic. A "signoff run" figure is from the signoff run of
-signoff/cuarzo_ref.toml of 2026-12-25, which ended in SIGNOFF OPEN. The
+failing case, the fix, the run that covers it and its status. A "signoff
+run" figure is from the signoff run of signoff/cuarzo_ref.toml of
+2026-12-25 on the extracted core, which ended in SIGNOFF OPEN, and a "make
+crossings" figure is from that target's run of the same day on the extracted
+core. Directed runs were made on the schematic, as their notes say. The
 make targets are described in the notes named beside them.
 
 Findings
@@ -40,7 +42,7 @@ Findings
      - Fixed Ra0 of 5 units, code 16 gives 1.200 V
      - powerup at every corner, vref_untrimmed over 30 seeds
      - 1.1995, 1.2012 and 1.2018 V at code 16 without mismatch; 30 seeds
-       within 1.1771 to 1.2374 V at all corners (signoff run). Met
+       within 1.1753 to 1.2223 V at all corners (signoff run). Met
    * - DR3
      - Injection into both loads has no defined direction
      - blocking
@@ -71,10 +73,10 @@ Findings
      - major
      - Cascode Miller into XM3's source, now 1.2 pF with the pull-up limit
      - psrr at 2.4 and 3.6 V, loop at every corner
-     - PSRR at 1 kHz 44.3 dB at slow_cold, 49.0 at typical and 55.6 at
-       fast_hot, the worse of 2.4 and 3.6 V. Crossover 366, 187 and 711
-       kHz, loop gain at 1 kHz 47.3, 42.2 and 54.0 dB, phase margin 92.2,
-       105.1 and 69.5 degrees (signoff run). Met
+     - PSRR at 1 kHz 44.2 dB at slow_cold, 49.0 at typical and 55.6 at
+       fast_hot, the worse of 2.4 and 3.6 V. Crossover 354, 178 and 700
+       kHz, loop gain at 1 kHz 47.2, 42.0 and 54.0 dB, phase margin 93.5,
+       105.5 and 70.5 degrees (signoff run). Met
    * - DR7
      - Offset gain is 5.4, not 2.7
      - major
@@ -94,20 +96,20 @@ Findings
      - major
      - Smaller auxiliary currents; the second-stage sink is now 0.3 uA
      - idd_ua from powerup at every corner
-     - 3.46, 1.92 and 7.46 uA without mismatch, 7.16 to 7.65 uA over 30
+     - 3.45, 1.91 and 7.44 uA without mismatch, 7.09 to 7.52 uA over 30
        seeds at fast_hot (signoff run). Met
    * - DR10
      - Output noise about 175 uVrms
      - minor
      - Two-section RC filter on the pin (see DR17)
      - noise bench
-     - 68.9, 60.5 and 79.2 uVrms (signoff run). Stretch row met
+     - 69.0, 60.7 and 79.4 uVrms (signoff run). Stretch row met
    * - DR11
      - Q2 below the card's fitted VBE range; low VCE at 125 C
      - minor
      - Cascode gate from the base voltage plus a VGS difference
      - powerup prints vce_min_v, make crossings
-     - Lowest VCE 0.441 V at fast_hot, but 0.352 V at the slow_hot_low
+     - Lowest VCE 0.440 V at fast_hot, but 0.353 V at the slow_hot_low
        crossing (open in signoff/pending, see the crossings note). The VBE
        range is inherent
    * - DR12
@@ -120,22 +122,25 @@ Findings
    * - DR13
      - The dummies' off flag names devices that the extraction renames
      - blocking
-     - The flag is set from one generated file by instance name; the
-       extraction will be renamed by net before it is used
-     - op_state on the renamed netlist
-     - Not built: comes with the drawn core
+     - The core signs off on its own copy of the extraction, in which
+       cuarzo/extracted.py names every npn13G2 unit by its nets
+     - tests/test_extracted.py counts 24, 192 and 168 units by their nets;
+       tempco at slow_cold (op_state) on the copy, then every bench
+     - Met: signoff run of both configurations on the extracted core
    * - DR14
      - The extraction drops selft=0
      - major
      - Restore selft=0 in the renamed copy of the extraction
-     - the renaming script's test
-     - Not built: comes with the drawn core
+     - tests/test_extracted.py checks selft=0 on all 384 units; powerup
+       at slow_cold on the extracted core
+     - Met: powerup at slow_cold settles in 162 us
    * - DR15
      - A layout fault crashes the benches that probe inner nets
      - minor
-     - Label c1, c2, e and e2 in the core's top cell
-     - the layout fault caught by a failing item
-     - Not built: comes with the drawn core
+     - Label c1, c2, e and e2 on Metal4 in the core's top cell
+     - the planted layout fault (one Q1 emitter open) caught by lvs; the
+       tempco row runs on the extracted core with the labelled nets probed
+     - Met: signoff run of signoff/bgr_core.toml
    * - DR16
      - The model leaves out the core's load-pair mismatch
      - major
@@ -162,15 +167,15 @@ Findings
      - major
      - The same limit and filter
      - own row line_step (linestep bench), psrr prints 100 kHz
-     - Largest excursion 45.9, 28.5 and 25.6 mV at typical, slow_cold and
-       fast_hot; PSRR at 100 kHz 41.3 to 51.0 dB (signoff run). Met
+     - Largest excursion 45.6, 28.7 and 25.9 mV at typical, slow_cold and
+       fast_hot; PSRR at 100 kHz 41.2 to 50.8 dB (signoff run). Met
    * - DR19
      - 10 pF more at vref takes the margin to 49.2 degrees at fast_hot
      - major
      - The filter isolates the pin from the loop
      - own row phase_margin_route (loop bench), make crossings
-     - 92.2, 105.1 and 69.5 degrees with 10 pF, the same as without
-       (signoff run); 60.5 at the slow_hot_low crossing (make crossings).
+     - 93.5, 105.5 and 70.5 degrees with 10 pF, the same as without
+       (signoff run); 60.7 at the slow_hot_low crossing (make crossings).
        Met
    * - DR20
      - The value trim leaves the worst seeds over 60 ppm/C

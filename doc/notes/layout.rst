@@ -72,9 +72,8 @@ e2     Metal4   text, on its vertical
 Results
 -------
 
-From `signoff run signoff/bgr_core.toml --only drc,lvs` and
-`signoff extract signoff/bgr_core.toml bgr_core` of 2026-12-25, on the drawn
-layout:
+From `signoff run signoff/bgr_core.toml` and `make extracted` of
+2026-12-25, on the drawn layout. The run ended in SIGNOFF PASS.
 
 =============================  ==========================================
 Item                           Result
@@ -82,6 +81,9 @@ Item                           Result
 Cell                           168.85 um by 138.72 um, 23423 um2
 DRC, kit deck                  no violation
 LVS                            420 devices and 6 ports match
+Temperature coefficient        16.97, 38.57 and 13.34 ppm/C at typical,
+                               slow_cold and fast_hot, extracted core
+Planted layout fault           caught by lvs
 Wiring capacitance             base 304 fF, c1 232 fF, c2 205 fF, e 112 fF,
                                e2 375 fF, ld1 35 fF, ld2 35 fF
 =============================  ==========================================
@@ -107,7 +109,19 @@ Findings
   and gives the units nx=1 only, so selft falls back to the kit's default of
   1, and the schematic's instance names (XQD_0 and so on) do not reach the
   drawn units. The net names c1, c2, e and e2 come through from the labels.
+  The core therefore signs off on a copy made by cuarzo/extracted.py (`make
+  extracted`), which names each unit by its nets (XQ1_k, XQ2_k, XQD_k) and
+  sets selft=0 on all 384. It writes nothing when a unit sits on other nets
+  or a count differs from 24, 192 and 168.
 - Magic extracts the body of each rhigh unit as a floating net with about
   1 fF to vss, which signoff ties to ground through 1e15 ohm. The dummy
   PMOS unit next to the ntap rail takes the rail's area as its source area
   (as=48.52p). Both are harmless.
+- The kit's deck checks the spacing beside a wide line with shielding, so a
+  wide line's own edge hides it from a wide neighbour. On a small test
+  layout it flagged a wide line beside a thin one but passed two wide lines
+  0.22 um apart on Metal2. The project's own rule script (layout/rules.py,
+  `make rules`) measures without shielding and catches that case. On the
+  core it finds no line closer than 0.44 um to a wide Metal1 line and 0.48
+  um to a wide Metal2 or Metal4 line, and no N+ area further than 11.97 um
+  from a contacted tie.

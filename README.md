@@ -37,42 +37,70 @@ loop.
 | vref | output | 1.200 V after trim; drives MOS gates only (an LDO error amplifier's input pair), since the pin sits behind 5.2 Mohm of filter and 1 nA of DC load moves it by 5.2 mV |
 | trim0 to trim4 | input | static, tied to vdd or vss; trim0 is the LSB, code 16 untrimmed |
 
+## Core layout
+
+The core, bgr_core, is drawn by layout/bgr_core.py with klayout.db (`make
+gds`, build/gds/bgr_core.gds, never committed). It is 168.85 um by 138.72 um.
+The 384 npn13G2 units stand in a 16 by 24 array of the kit's fixed cell, with
+two outer rings of dummies and Q1 placed in a pattern that a half turn about
+the array's middle leaves unchanged, so the centroids of Q1 and Q2 coincide.
+Contacted ptap rows on vss run between every four array rows. R1 and R2 share
+one row of 30 rhigh units (R2 R2 R1 R2 R2, six times) with a dummy at each
+end, and the PMOS loads stand in ABBA order between dummies. The layout note
+in doc/notes gives the routing, the labels and the findings.
+
+![bgr_core layout](doc/bgr_core_layout.png)
+
+The picture is made by layout/png.py (`make layout-png`).
+
+signoff/bgr_core.toml signs off the core alone: the kit's DRC deck, LVS, the
+extraction, the temperature coefficient row on the extracted core, and a
+planted layout fault (one Q1 emitter left open), which lvs must catch. The
+project's own rule script, layout/rules.py (`make rules`), measures LU.b with
+contacted ties only and the spacing beside wide metal on the same GDS.
+
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from
-`signoff run signoff/cuarzo_ref.toml` of 2026-12-25, which ended in SIGNOFF
-OPEN, at code 16 unless it is the trimmed value. Corners are typical (tt,
-3.0 V, 27 C), slow_cold (ss, 2.4 V, -40 C, passives and HBT at wcs) and
-fast_hot (ff, 3.6 V, 125 C, at bcs).
+Every figure below is from `signoff run signoff/cuarzo_ref.toml` of
+2026-12-25, which ended in SIGNOFF OPEN, at code 16 unless it is the trimmed
+value. Every bench simulated the extracted core (the named copy of `make
+extracted`) with the other five blocks as schematics and their estimated
+wire loads. The temperature coefficient of the core alone, from `signoff run
+signoff/bgr_core.toml` of the same day (SIGNOFF PASS), is the same to 0.01
+ppm/C. Corners are typical (tt, 3.0 V, 27 C), slow_cold (ss, 2.4 V, -40 C,
+passives and HBT at wcs) and fast_hot (ff, 3.6 V, 125 C, at bcs).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Vref at code 16 | 1.104 to 1.296 V | 1.1995 | 1.2012 | 1.2018 | powerup |
-| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.179 to 1.227 | 1.184 to 1.224 | 1.177 to 1.237 | powerup |
+| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.178 to 1.214 | 1.182 to 1.212 | 1.175 to 1.222 | powerup |
 | Vref after trim (code) | 1.194 to 1.206 V at typical | 1.1995 (16) | | | trim |
 | Temperature coefficient, -40 to 125 C | at most 60 ppm/C | 17.0 | 38.6 | 13.3 | tempco |
-| Supply current, 30 seeds | at most 8 uA at typical | 3.31 to 3.56 | 1.83 to 1.99 | 7.16 to 7.65 | powerup |
-| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 49.0 | 44.3 | 55.6 | psrr |
-| PSRR at 100 kHz, worse of 2.4 and 3.6 V | unjudged | 46.0 | 51.0 | 41.3 | psrr |
-| Settling after a 10 us ramp, within 1%, 30 seeds | at most 200 us | 103.4 to 104.0 | 162.5 to 163.4 | 58.5 to 58.8 | powerup |
-| Phase margin | at least 55 deg | 92.2 | 105.1 | 69.5 | loop |
-| Crossover, loop gain at 1 kHz | unjudged | 366 kHz, 47.3 dB | 187 kHz, 42.2 dB | 711 kHz, 54.0 dB | loop |
-| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 68.9 | 60.5 | 79.2 | noise |
+| Supply current, 30 seeds | at most 8 uA at typical | 3.28 to 3.50 | 1.82 to 1.95 | 7.09 to 7.52 | powerup |
+| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 49.0 | 44.2 | 55.6 | psrr |
+| PSRR at 100 kHz, worse of 2.4 and 3.6 V | unjudged | 45.8 | 50.8 | 41.2 | psrr |
+| Settling after a 10 us ramp, within 1%, 30 seeds | at most 200 us | 103.3 to 103.8 | 162.2 to 163.2 | 58.5 to 59.0 | powerup |
+| Phase margin | at least 55 deg | 93.5 | 105.5 | 70.5 | loop |
+| Crossover, loop gain at 1 kHz | unjudged | 354 kHz, 47.2 dB | 178 kHz, 42.0 dB | 700 kHz, 54.0 dB | loop |
+| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 69.0 | 60.7 | 79.4 | noise |
 | Temperature coefficient at typical (stretch) | at most 30 ppm/C | 17.0 | | | tempco |
 | Overshoot at power-up, 30 seeds (own row) | at most 5% | 0 | under 0.001 | 0 | powerup |
-| Line step 2.4 to 3.6 V and back, 1 us edges (own row) | at most 60 mV | 45.9 | 28.5 | 25.6 | linestep |
-| Phase margin with 10 pF at vref (own row) | at least 55 deg | 92.2 | 105.1 | 69.5 | loop |
-| Start from the zero-current state, 30 seeds (own row) | 1.104 to 1.296 V | 1.179 to 1.227 | 1.184 to 1.224 | 1.177 to 1.237 | deadstart |
+| Line step 2.4 to 3.6 V and back, 1 us edges (own row) | at most 60 mV | 45.6 | 28.7 | 25.9 | linestep |
+| Phase margin with 10 pF at vref (own row) | at least 55 deg | 93.5 | 105.5 | 70.5 | loop |
+| Start from the zero-current state, 30 seeds (own row) | 1.104 to 1.296 V | 1.178 to 1.214 | 1.182 to 1.212 | 1.175 to 1.222 | deadstart |
 | Injector current at 400 us (own row) | at most 1 nA | 1.5e-7 | 1.4e-11 | 4.3e-4 | powerup |
-| Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.693 to 0.727 | 0.694 to 0.721 | 0.689 to 0.742 | ladder |
+| Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.693 to 0.727 | 0.695 to 0.721 | 0.689 to 0.742 | ladder |
 | Vref at code 0 and code 31 (own rows) | at most 1.111, at least 1.304 V | 1.065, 1.326 | 1.066, 1.328 | 1.067, 1.328 | ladder |
 | Model against transistors | within 2 mV | not built | | | model |
 
 The supply current and trim rows are judged at typical only, and the supply
 current at the other corners is printed by the same powerup runs. The
 specification judges the trim, temperature coefficient and supply rejection
-rows on the extracted core. Until the core is drawn, they are judged on the
-schematic.
+rows on the extracted core, and they are judged there. The drawn core has its
+PMOS loads as four units and the extraction lists the devices in another
+order, so each seed draws other mismatch values than in the earlier runs on
+the schematic. The seed ranges moved, while the nominal figures stayed within
+1.3 degrees and 0.2 dB of the schematic's.
 
 Runs outside CI on the same circuit, each recorded in its note: make ramps
 (supply-events note), make crossings (crossings note), make directed-offset
@@ -95,7 +123,7 @@ make setup typical
 make setup check
 ```
 
-`make setup` installs numpy, scipy, matplotlib and pytest from PyPI and
+`make setup` installs numpy, scipy, matplotlib, pytest and klayout from PyPI and
 checks for ngspice, signoff and the kit. `.ci/run` calls `make setup check`
 with an empty HOME. On a clean clone on 2026-12-25, CI took 433 s on 8 cores.
 
