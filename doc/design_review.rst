@@ -192,9 +192,10 @@ Findings
        zero-current nodeset; make tempco-seeds
      - dead_start met at every corner and seed (signoff run). Newton from
        the zero-current nodeset finds no zero-current state in 90 runs,
-       against 15 on the first circuit. make tempco-seeds prints 11 of 30
-       seeds, and the other 19 fail in Newton on npn substrate nodes, none
-       in the zero-current state: open in signoff/pending
+       against 15 on the first circuit (schematic). make tempco-seeds prints 8
+       of 30 seeds on the extracted core (11 on the schematic), and the
+       others fail in Newton, none in the zero-current state: open in
+       signoff/pending
 
 Cases of the second reading
 ---------------------------

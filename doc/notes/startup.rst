@@ -82,9 +82,14 @@ fast_hot    10 / 9 / 11               11 / 0 / 19
 the repair, 10 seeds printed a figure, 11 sweeps reached the zero-current
 state and 9 found no operating point. On the repaired circuit 11 seeds print a
 figure (1.3 to 80.9 ppm/C), no sweep reaches the zero-current state, and 19
-find no operating point (make tempco-seeds of 2026-12-25, schematic).
+find no operating point (make tempco-seeds of 2026-12-25, schematic). On the
+extracted core 8 seeds print a figure (2.7 to 38.9 ppm/C) and 22 find no
+operating point in Newton, gmin stepping or source stepping (make
+tempco-seeds of 2026-12-25, extracted core). The seeds draw other mismatch
+values there, because the drawn core lists its devices in another order. We
+did not read the substrate nodes of those 22 runs again.
 
-The 19 failures are a solver limit, not a state of the circuit. Newton ends
+The 19 failures on the schematic are a solver limit, not a state of the circuit. Newton ends
 on the power-up state at every node except the substrate nodes (s1) of a few
 npn13G2 units, which alternate between 40 nV and about -5 uV, so the
 iteration never converges. It does so at 27, 80, 100, 120 and 125 C, with
