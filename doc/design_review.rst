@@ -192,7 +192,8 @@ Findings
        zero-current nodeset; make tempco-seeds
      - dead_start met at every corner and seed (signoff run). Newton from
        the zero-current nodeset finds no zero-current state in 90 runs,
-       against 15 on the first circuit (schematic). make tempco-seeds prints 8
+       against 15 on the first circuit, on the schematic and again on the
+       extracted core. make tempco-seeds prints 8
        of 30 seeds on the extracted core (11 on the schematic), and the
        others fail in Newton, none in the zero-current state: open in
        signoff/pending

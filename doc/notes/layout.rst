@@ -125,3 +125,9 @@ Findings
   core it finds no line closer than 0.44 um to a wide Metal1 line and 0.48
   um to a wide Metal2 or Metal4 line, and no N+ area further than 11.97 um
   from a contacted tie.
+- `signoff extract` reads the whole configuration and stops when the file
+  that `extracted` names does not exist, which is the case on a clean clone
+  before the named copy is made. signoff/bgr_core.toml therefore takes the
+  path from the variable named, and `make extracted` clears it (`-D
+  named=`) for the extraction only, so that run writes signoff's own
+  netlist and every later run signs off on the named copy.

@@ -53,8 +53,9 @@ Runs
 The dead_start row (deadstart bench) starts a transient at full supply in
 the zero-current state and requires the working state after 400 us, at every
 corner and for 30 seeds. The row passes over every seed and corner (signoff
-run of 2026-12-25, schematic). It shows that the start-up acts with the
-supply already up and no edge to couple through. On its own it does not
+run of 2026-12-25, on the schematic and on the extracted core). It shows
+that the start-up acts with the supply already up and no edge to couple
+through. On its own it does not
 prove that no zero-current equilibrium exists. The circuit before the repair
 also starts from this typed state, because the state is only near its
 equilibrium.
@@ -68,15 +69,19 @@ equilibrium. The repaired circuit's figures are from make zero-current of
 2026-12-25, and those before the repair from the same check on the first
 circuit, the same day.
 
-==========  ========================  ========================
-Corner      Before the repair         Repaired circuit
-            (working / zero-current   (working / zero-current
-            / no point, of 30)        / no point, of 30)
-==========  ========================  ========================
-typical     1 / 0 / 29                0 / 0 / 30
-slow_cold   0 / 6 / 24                2 / 0 / 28
-fast_hot    10 / 9 / 11               11 / 0 / 19
-==========  ========================  ========================
+==========  ======================  ======================  ======================
+Corner      Before the repair       Repaired, schematic     Repaired, extracted
+                                                            core
+==========  ======================  ======================  ======================
+typical     1 / 0 / 29              0 / 0 / 30              0 / 0 / 30
+slow_cold   0 / 6 / 24              2 / 0 / 28              0 / 0 / 30
+fast_hot    10 / 9 / 11             11 / 0 / 19             12 / 0 / 18
+==========  ======================  ======================  ======================
+
+Each entry counts the runs, of 30, that end working, in the zero-current
+state, or with no operating point. The last column is from make
+zero-current of 2026-12-25 on the extracted core, whose seeds draw other
+mismatch values than the schematic's.
 
 ``make tempco-seeds`` runs the tempco bench over 30 seeds at fast_hot. Before
 the repair, 10 seeds printed a figure, 11 sweeps reached the zero-current

@@ -102,11 +102,11 @@ order, so each seed draws other mismatch values than in the earlier runs on
 the schematic. The seed ranges moved, while the nominal figures stayed within
 1.3 degrees and 0.2 dB of the schematic's.
 
-Runs outside CI, each recorded in its note: make crossings (crossings note)
-and make tempco-seeds (start-up note) on the extracted core, and make ramps
-(supply-events note), make directed-offset and make directed-timing
-(directed-runs note) and make zero-current (start-up note) on the schematic
-before the core was drawn. Slow supply ramps at the cold corners and the
+Runs outside CI, each recorded in its note: make crossings (crossings note),
+make tempco-seeds and make zero-current (start-up note) on the extracted
+core, and make ramps (supply-events note), make directed-offset and make
+directed-timing (directed-runs note) on the schematic before the core was
+drawn. Slow supply ramps at the cold corners and the
 tempco run over the seeds at fast_hot stay open.
 
 Open items are listed in signoff/pending, which CI prints.
