@@ -122,9 +122,9 @@ Findings
   layout it flagged a wide line beside a thin one but passed two wide lines
   0.22 um apart on Metal2. The project's own rule script (layout/rules.py,
   `make rules`) measures without shielding and catches that case. On the
-  core it finds no line closer than 0.44 um to a wide Metal1 line and 0.48
-  um to a wide Metal2 or Metal4 line, and no N+ area further than 11.97 um
-  from a contacted tie.
+  core (make rules of 2026-12-25) it finds no line closer than 0.44 um to a
+  wide Metal1 line and 0.48 um to a wide Metal2 or Metal4 line, and no N+
+  area further than 10.16 um from a contacted tie.
 - `signoff extract` reads the whole configuration and stops when the file
   that `extracted` names does not exist, which is the case on a clean clone
   before the named copy is made. signoff/bgr_core.toml therefore takes the
