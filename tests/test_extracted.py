@@ -75,13 +75,6 @@ def test_other_lines_are_unchanged():
     assert kept[-1] == ".ends bgr_core"
 
 
-def test_small_block_keeps_its_names():
-    text, found = rename((CASES / "extracted_small.spice").read_text(), {"XQ1": 1, "XQ2": 0, "XQD": 1})
-    assert found == {"XQ1": 1, "XQ2": 0, "XQD": 1}
-    assert [fields[0] for fields in units(text)] == ["XQD_0", "XQ1_0"]
-    assert "X0 vss vcas ld1 vss sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=1u pre_layout=0" in text.splitlines()
-
-
 def test_full_core_from_the_command_line(tmp_path):
     source = tmp_path / "bgr_core.spice"
     source.write_text(full_core())

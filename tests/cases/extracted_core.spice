@@ -1,4 +1,4 @@
-* bgr_core, extracted by Magic
+* Scaled stand-in for the extracted core, typed in the format of signoff extract
 .subckt bgr_core vdd vss base vcas ld1 ld2
 X0 vdd ld1 ld1 vdd sg13_hv_pmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=16u pre_layout=0
 X1 ld2 ld2 vdd vdd sg13_hv_pmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=16u pre_layout=0
