@@ -71,7 +71,7 @@ def test_other_lines_are_unchanged():
     assert len(named) == len(source)
     kept = [line for line in source if "npn13g2" not in line]
     assert [line for line in named if "npn13g2" not in line] == kept
-    assert kept[:2] == ["* bgr_core, extracted by Magic", ".subckt bgr_core vdd vss base vcas ld1 ld2"]
+    assert kept[:2] == ["* Scaled stand-in for the extracted core, typed in the format of signoff extract", ".subckt bgr_core vdd vss base vcas ld1 ld2"]
     assert kept[-1] == ".ends bgr_core"
 
 
