@@ -126,7 +126,8 @@ make setup check
 
 `make setup` installs numpy, scipy, matplotlib, pytest and klayout from PyPI and
 checks for ngspice, signoff and the kit. `.ci/run` calls `make setup check`
-with an empty HOME. On a clean clone on 2026-12-25, CI took 433 s on 8 cores.
+with an empty HOME. On a clean clone of commit a575492 on 2026-12-25, CI took 602 s on 8
+cores, with the drawn core, its extraction and its own sign-off run.
 
 `signoff` is the project's sign-off tool and must be installed. Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
