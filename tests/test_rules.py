@@ -86,40 +86,21 @@ def passing(drawing):
 
 # LU.B
 
-def test_lu_near_tie_passes():
+# Near, far, exactly at the 20 um limit and 5 nm past it
+@pytest.mark.parametrize("left, right, violations, worst", [
+    (10, 12, 0, "10.000"),
+    (30, 32, 1, "30.000"),
+    (10, 22, 0, "20.000"),
+    (10, 22.005, 1, "20.005"),
+])
+def test_lu_distance_from_tie(left, right, violations, worst):
     drawing = Drawing()
     tie(drawing, 0, 0)
-    nplus(drawing, 10, 0, 12, 2)
+    nplus(drawing, left, 0, right, 2)
     result = latchup(drawing.top)
-    assert not result.failed
-    assert "worst 10.000 um" in result.reading
-
-
-def test_lu_far_from_tie_fails():
-    drawing = Drawing()
-    tie(drawing, 0, 0)
-    nplus(drawing, 30, 0, 32, 2)
-    result = latchup(drawing.top)
-    assert result.failed and result.violations == 1
-    assert "worst 30.000 um" in result.reading
-
-
-def test_lu_at_limit_passes():
-    drawing = Drawing()
-    tie(drawing, 0, 0)
-    nplus(drawing, 10, 0, 22, 2)
-    result = latchup(drawing.top)
-    assert not result.failed
-    assert "worst 20.000 um" in result.reading
-
-
-def test_lu_just_past_limit_fails():
-    drawing = Drawing()
-    tie(drawing, 0, 0)
-    nplus(drawing, 10, 0, 22.005, 2)
-    result = latchup(drawing.top)
-    assert result.violations == 1
-    assert "worst 20.005 um" in result.reading
+    assert result.violations == violations
+    assert result.failed == bool(violations)
+    assert f"worst {worst} um" in result.reading
 
 
 def test_lu_distance_is_euclidean():
