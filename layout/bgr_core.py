@@ -141,6 +141,12 @@ def draw(roles):
     def vertical(name, x, y1, y2, width=0.3):
         box(name, x - width / 2, y1, x + width / 2, y2)
 
+    def contacts(start, stop, y, pitch):
+        x = start
+        while x < stop:
+            square("cont", x, y, 0.16)
+            x += pitch
+
     def label(name, net, x, y, port):
         if port:
             square(f"{name}.pin", x, y, 0.2)
@@ -194,10 +200,7 @@ def draw(roles):
         box("psd", 0, low, WIDTH, low + TIE)
         box("activ", 0.2, middle - 0.25, WIDTH - 0.2, middle + 0.25)
         horizontal("m1", 0.2, VERTICAL["vss"] + 0.19, middle, 0.28)
-        x = 0.6
-        while x < WIDTH - 0.4:
-            square("cont", x, middle, 0.16)
-            x += 2.0
+        contacts(0.6, WIDTH - 0.4, middle, 2.0)
         stack(VERTICAL["vss"], middle, 1, 4)
         reach["vss"].append(middle)
 
@@ -254,10 +257,7 @@ def draw(roles):
     box("psd", left - 0.2, rail - 0.4, right + 0.2, rail + 0.4)
     box("activ", left, rail - 0.2, right, rail + 0.2)
     horizontal("m1", left, right, rail, 0.28)
-    x = left + 0.3
-    while x < right - 0.2:
-        square("cont", x, rail, 0.16)
-        x += 2.0
+    contacts(left + 0.3, right - 0.2, rail, 2.0)
     vertical("m1", left + 0.15, rail, high + 0.13)
     for y in (low, high):
         horizontal("m1", left, centre(0) + 0.48, y, 0.26)
@@ -272,20 +272,14 @@ def draw(roles):
     box("tgo", MIRROR_X - 0.62, DEVICE_Y - 1.95, mirror_right + 0.62, DEVICE_Y + 5.0)
     box("activ", MIRROR_X, DEVICE_Y - 1.3, mirror_right, DEVICE_Y - 0.9)
     horizontal("m1", MIRROR_X, mirror_right, DEVICE_Y - 1.1)
-    x = MIRROR_X + 0.3
-    while x < mirror_right - 0.2:
-        square("cont", x, DEVICE_Y - 1.1, 0.16)
-        x += 1.0
+    contacts(MIRROR_X + 0.3, mirror_right - 0.2, DEVICE_Y - 1.1, 1.0)
     for index, role in enumerate(MIRROR):
         x = MIRROR_X + index * MIRROR_PITCH
         place(pmos, x, DEVICE_Y)
 
         # Gate contacts on top, drain on the right tied to them
         box("gatpoly", x + 0.34, DEVICE_Y + 4.18, x + 16.34, DEVICE_Y + 4.8)
-        contact = x + 0.8
-        while contact < x + 16.0:
-            square("cont", contact, DEVICE_Y + 4.55, 0.16)
-            contact += 1.0
+        contacts(x + 0.8, x + 16.0, DEVICE_Y + 4.55, 1.0)
         box("m1", x + (0.07 if role == "D" else 0.41), DEVICE_Y + 4.4, x + 16.61, DEVICE_Y + 4.7)
         box("m1", x + 16.45, DEVICE_Y + 4.0, x + 16.61, DEVICE_Y + 4.7)
         box("m1", x + 0.07, DEVICE_Y - 1.1, x + 0.23, DEVICE_Y)
