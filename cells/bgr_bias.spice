@@ -1,8 +1,8 @@
 .subckt bgr_bias vdd vss ld2 base vcas nbias ncas
 
 * LD2 TAPS
-* Same L as the core load. W is set from the simulated tap current, because a narrow
-* PMOS carries more than its share of W (0.3u gives 0.05 uA against 1 uA in 8u).
+* Same L as the core load. W is not scaled from the load's, because a narrow PMOS carries
+* more than its share of W.
 XMP1 nbias ld2 vdd vdd sg13_hv_pmos w=0.7u l=16u ng=1  ; 0.1 uA
 XMP2 vcas ld2 vdd vdd sg13_hv_pmos w=0.3u l=16u ng=1   ; 0.05 uA
 XMP3 ncas ld2 vdd vdd sg13_hv_pmos w=0.3u l=16u ng=1   ; 0.05 uA

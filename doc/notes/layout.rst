@@ -118,10 +118,9 @@ Findings
   PMOS unit next to the ntap rail takes the rail's area as its source area
   (as=48.52p). Both are harmless.
 - The kit's deck checks the spacing beside a wide line with shielding, so a
-  wide line's own edge hides it from a wide neighbour. On a small test
-  layout it flagged a wide line beside a thin one but passed two wide lines
-  0.22 um apart on Metal2. The project's own rule script (layout/rules.py,
-  `make rules`) measures without shielding and catches that case. On the
+  wide line's own edge hides it from a wide neighbour. The project's own
+  rule script (layout/rules.py, `make rules`) measures without shielding,
+  and its tests hold two wide lines side by side. On the
   core (make rules of 2026-12-25) it finds no line closer than 0.44 um to a
   wide Metal1 line and 0.48 um to a wide Metal2 or Metal4 line, and no N+
   area further than 10.16 um from a contacted tie.

@@ -10,12 +10,8 @@ What we saw
 - Newton from the default start diverged, and gmin stepping, source stepping
   and the transient operating point all failed, often with NaN on every node
   and "singular matrix" in the trim string.
-- A DC sweep of the supply from 0 V follows the saturated low-supply state
-  up to about 1.4 V and stops there. Below the start-up threshold the
-  zero-current state is a solution as well, so the sweep cannot pass the fold.
-- A hand-made .nodeset near the typical state converged at some corners and
-  supplies and not at others. The amplifier's internal nodes move by several
-  hundred millivolts between 2.4 and 3.6 V, so no single set serves.
+- Up to the start-up threshold the zero-current state is a solution as
+  well (see the start-up note), so stepping up from it meets a fold.
 - The LDO load's ideal tail current source drove its tail far below vss while
   the gates were low, which was enough on its own to stop the solver.
 
@@ -66,9 +62,7 @@ Transient fallback and shunt
 - A shunt of 1e14 ohm on every node (the configuration's spice options) lets
   the power-up transient take its first steps at fast_hot, where it stopped
   at 2 ns on the circuit with the filter.
-- At fast_hot with mismatch, Newton can end on the power-up state at every
-  node except the substrate nodes of a few npn13G2 units, which alternate
-  between two values microvolts apart, so it never converges. No solver
-  option tried here changed that (see the start-up note). The sign-off
-  benches run their operating points without mismatch, so CI is not
-  affected. The tempco run over the seeds is.
+- At fast_hot with mismatch, Newton finds no operating point for many seeds
+  (make tempco-seeds, see the start-up note). The sign-off benches run their
+  operating points without mismatch, so CI is not affected. The tempco run
+  over the seeds is.

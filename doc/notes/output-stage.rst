@@ -79,7 +79,7 @@ Failures on the way
 - Once the filter and limiter were in, the power-up transient at fast_hot
   stopped at 2 ns with a timestep too small in the npn arrays. A shunt of
   1e14 ohm on every node (rshunt in the configuration's spice options,
-  36 fA at 3.6 V) lets it start, and moves no figure.
+  36 fA at 3.6 V) lets it start.
 - The operating-point benches (loop, psrr, noise, tempco) found no operating
   point at slow_cold, and ngspice silently kept the end of its 10 us
   transient fallback, where the filter had not settled. The core check

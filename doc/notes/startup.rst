@@ -94,19 +94,7 @@ tempco-seeds of 2026-12-25, extracted core). The seeds draw other mismatch
 values there, because the drawn core lists its devices in another order. We
 did not read the substrate nodes of those 22 runs again.
 
-The 19 failures on the schematic are a solver limit, not a state of the circuit. Newton ends
-on the power-up state at every node except the substrate nodes (s1) of a few
-npn13G2 units, which alternate between 40 nV and about -5 uV, so the
-iteration never converges. It does so at 27, 80, 100, 120 and 125 C, with
-ff and the bcs HBT mismatch models. These changes were tried and did not
-converge:
-
-1. Newton with a longer iteration limit, a larger gmin, a looser vntol or
-   abstol, without the rshunt, or with the KLU solver.
-2. ngspice's transient operating point from Newton's last iterate for
-   200 us, which fails with a timestep too small on most seeds.
-3. A temperature sweep that starts below 125 C and follows the solution up.
-
+None of the 19 failures on the schematic reaches the zero-current state.
 Before the repair the same non-convergence sent gmin and source stepping into
 the zero-current state, which is how DR21 first showed. The tempco-over-seeds
 check stays open in signoff/pending with these figures.

@@ -17,13 +17,13 @@ What we know
   whole count at every corner, and one unit moves the coefficient by about
   60 ppm/C, so the ratio cannot be tuned further with these units.
 - In the whole circuit, vref at slow_cold rises by 37 uV/C up to 80 C and then
-  turns up, by about 5 mV from 95 to 125 C, and the base node follows it.
-- The cause is the collector-substrate leakage of the arrays. With the
-  substrate pins of Q1 and Q2 brought out through 0 V sources in a copy of the
-  tempco deck, the 192 units of Q2 leak 16.5 nA at 125 C and the 24 units of
-  Q1 leak 2.1 nA, growing about four times every 15 C above 80 C. The loads
-  carry equal currents, so the difference comes out of Q2's collector and
-  unbalances the branches by about 1.6% at slow_cold.
+  turns up, by about 5 mV from 95 to 125 C. The base voltage of the core
+  alone rises by 5 mV from 27 to 125 C as well (make directed-ratio, before
+  the dummies).
+- The cause is the collector-substrate leakage of the arrays, which scales
+  with the unit count, so the 192 units of Q2 leak about eight times as much
+  as the 24 of Q1. The loads carry equal currents, so the difference comes
+  out of Q2's collector and unbalances the branches.
 
 Attempts
 --------
@@ -32,8 +32,8 @@ Attempts
    stayed, so the switches are not the cause.
 2. 168 off npn13G2 units with their collectors on c1 and base and emitter on
    c1 as well, so that c1 carries the same collector-substrate leakage as c2:
-   the leakage balanced to 1 pA, and signoff sim tempco gave 38.5 ppm/C at
-   slow_cold and 16.9 ppm/C at typical. The operating point of the psrr
+   signoff sim tempco gave 38.5 ppm/C at slow_cold and 16.9 ppm/C at
+   typical. The operating point of the psrr
    bench then failed at typical, because ngspice starts every npn from a
    forward base-emitter voltage, which these shorted units are far from.
 3. The same 168 units with base and emitter on vss: the psrr bench at

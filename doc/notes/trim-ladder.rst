@@ -40,11 +40,10 @@ cparasitic          6      30 fF tap, 20 fF a node      estimated wire loads
 Rb and the larger segments use a local subcircuit of eight units in series,
 whose instances each draw their own mismatch.
 
-We first tried a unit of 2 um by 47 um. It matches better (0.52% against 0.85%
-per unit for 1 um by 23.5 um, over 20 seeds at typical), but its own
-capacitance to the substrate is 11.1 fF against 3.5 fF. The ratio error
-reaches vref scaled by Ra/(Ra + Rb), about 0.15, so the narrow unit leaves
-about 0.04% (1 sigma) on vref before trim. We kept the narrow unit.
+A wider unit matches better, but it carries more capacitance to the
+substrate, which Cff must cover. The ratio error reaches vref scaled by
+Ra/(Ra + Rb), about 0.15, so the narrow unit's poorer matching costs little,
+and we kept it.
 
 Switches
 --------
@@ -69,11 +68,8 @@ The rhigh strings also carry distributed capacitance, so the transfer is not
 perfectly flat. Cff is fixed while Ra changes with the code, so codes 0 and 31
 move the pole and zero apart.
 
-Checks outside the decks
-------------------------
+Not in the models
+-----------------
 
-- The n-well to substrate junction of the switches is not in the MOS model.
-  As an estimate we used the kit's deep n-well to substrate diode at 7 um by
-  13 um for each well. At 1.33 V and 125 C it leaks 0.21 nA, which moves vref
-  at code 31 by about 0.11 mV. At code 16 the upper wells sit at vref and
-  the effect is negligible.
+The n-well to substrate junction of the switches is not in the MOS model, so
+its leakage is in no bench's figures.
