@@ -45,11 +45,17 @@ meas tran peak_up max away_up from=300u to=600u
 meas tran peak_down max away_down from=600u to=900u
 
 * RECOVERY
-* Time from the start of the edge to the last sample more than 1 mV from the settled value
-* at the end of the hold. Taken from the samples, not by meas, because a step that never
-* leaves the band would fail the measure.
-let outside_up = (abs(v(vref) - vref_high) gt 1m) * (time gt 300u) * (time lt 600u) * (time - 300u)
-let outside_down = (abs(v(vref) - vref_back) gt 1m) * (time gt 600u) * (time lt 900u) * (time - 600u)
+* From the start of each edge, against the settled value at the end of its hold.
+let band_from = 300u
+let band_to = 600u
+let band_value = vref_high
+.include benches/recovery.inc
+let recover_up_us = recover_us
+let band_from = 600u
+let band_to = 900u
+let band_value = vref_back
+.include benches/recovery.inc
+let recover_down_us = recover_us
 
 * CORE CHECK
 * Each branch must carry a tenth of its nominal current (0.44 V across R2, 55 mV across R1)
@@ -63,8 +69,6 @@ if branch_total > 1 & branch_two > 1
   if step_down_mv > step_up_mv
     let step_mv = step_down_mv
   end
-  let recover_up_us = maximum(outside_up) * 1e6
-  let recover_down_us = maximum(outside_down) * 1e6
   echo "step_up_mv = $&step_up_mv"
   echo "step_down_mv = $&step_down_mv"
   echo "step_mv = $&step_mv"

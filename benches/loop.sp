@@ -49,42 +49,21 @@ if branch_total > 1 & branch_two > 1
 
   * LOOP GAIN
   * Once with the pin as it is, then with 10 pF of routing from vref to ground.
+  set probe = xdut
   foreach route 0 10p
     alter croute = $route
-
-    * VOLTAGE INJECTION
-    alter v.xdut.vprobe acmag = 1
-    alter i.xdut.iprobe acmag = 0
-    ac dec 20 10m 100meg
-    let voltage_ratio = -v(xdut.tap) / v(xdut.base)
-    set voltage_plot = $curplot
-
-    * CURRENT INJECTION
-    alter v.xdut.vprobe acmag = 0
-    alter i.xdut.iprobe acmag = 1
-    ac dec 20 10m 100meg
-    let current_ratio = (1 - i(v.xdut.vprobe)) / i(v.xdut.vprobe)
-
-    * MARGIN
-    let loop = ({$voltage_plot}.voltage_ratio * current_ratio - 1) / ({$voltage_plot}.voltage_ratio + current_ratio + 2)
-    let loop_db = db(loop)
-    let loop_deg = 180 / pi * cph(loop)
-    meas ac crossing when loop_db=0 fall=1
-    meas ac crossing_deg find loop_deg at=crossing
-    meas ac gain_1k find loop_db at=1k
-    meas ac dc_deg find loop_deg at=10m
-    if $route > 0
-      let pm_route_deg = 180 + crossing_deg - dc_deg
-      let fc_route_khz = crossing / 1e3
-      echo "pm_route_deg = $&pm_route_deg"
-      echo "fc_route_khz = $&fc_route_khz"
-    else
-      let pm_deg = 180 + crossing_deg - dc_deg
-      let fc_khz = crossing / 1e3
-      let gain_1k_db = gain_1k
-      echo "pm_deg = $&pm_deg"
-      echo "fc_khz = $&fc_khz"
-      echo "gain_1k_db = $&gain_1k_db"
+    .include benches/tian.inc
+    if margin_found
+      if $route > 0
+        let pm_route_deg = pm_deg
+        let fc_route_khz = fc_khz
+        echo "pm_route_deg = $&pm_route_deg"
+        echo "fc_route_khz = $&fc_route_khz"
+      else
+        echo "pm_deg = $&pm_deg"
+        echo "fc_khz = $&fc_khz"
+        echo "gain_1k_db = $&gain_1k_db"
+      end
     end
   end
 else

@@ -55,26 +55,15 @@ let vce1_end = v(xdut.xcore.c1)[last] - v(xdut.xcore.e)[last]
 let vce2_end = v(xdut.xcore.c2)[last] - v(xdut.xcore.e2)[last]
 
 * SETTLING AND PEAK
-* The last crossing of the 1% band after the last event starts is the settling time, and the band
-* must hold over the last 20 us. A brown-out that never takes vref out of the band has settled
-* at once, and the crossing is not searched because the measure would fail.
-let error = abs(v(vref) / vref_end - 1)
-meas tran settle_end max error from=$&window to=$&run_end
-meas tran event_error max error from=$&event_at to=$&run_end
-if event_error < 0.01
-  let settle_time = event_at
-else
-  meas tran settle_time when error=0.01 cross=last from=$&event_at
-end
+.include benches/settling.inc
 meas tran peak max v(vref) from=$&event_at to=$&run_end
 
 * CORE CHECK
 * Each branch must carry a tenth of its nominal current (0.44 V across R2, 55 mV across R1) before a figure is printed.
 let branch_total = emitter_end / 0.044
 let branch_two = (r1_end - emitter_end) / 0.0055
-if branch_total > 1 & branch_two > 1 & settle_end < 0.01
+if branch_total > 1 & branch_two > 1 & settled
   let vref_v = vref_end
-  let settle_us = (settle_time - event_at) * 1e6
   let idd_ua = -supply_end * 1e6
   let inject_na = inject_end * 1e9
   let vce_min_v = vce2_end
