@@ -11,7 +11,7 @@ What we saw
   and the transient operating point all failed, often with NaN on every node
   and "singular matrix" in the trim string.
 - Up to the start-up threshold the zero-current state is a solution as
-  well (see the start-up note), so stepping up from it meets a fold.
+  well (see the start-up note), so source stepping from 0 V meets a fold.
 - The LDO load's ideal tail current source drove its tail far below vss while
   the gates were low, which was enough on its own to stop the solver.
 

@@ -33,9 +33,9 @@ Attempts
 2. 168 off npn13G2 units with their collectors on c1 and base and emitter on
    c1 as well, so that c1 carries the same collector-substrate leakage as c2:
    signoff sim tempco gave 38.5 ppm/C at slow_cold and 16.9 ppm/C at
-   typical. The operating point of the psrr
-   bench then failed at typical, because ngspice starts every npn from a
-   forward base-emitter voltage, which these shorted units are far from.
+   typical. The operating point of the psrr bench then failed at typical,
+   because ngspice starts every npn from a forward base-emitter voltage,
+   which these shorted units are far from.
 3. The same 168 units with base and emitter on vss: the psrr bench at
    typical then ran (51.6 dB), but the operating point failed again at
    fast_hot and at typical with a nodeset that also held the core's internal
