@@ -65,7 +65,7 @@ let branch_two = (r1_end - emitter_end) / 0.0055
 if branch_total > 1 & branch_two > 1 & settled
   let vref_v = vref_end
   let idd_ua = -supply_end * 1e6
-  let inject_na = inject_end * 1e9
+  let inject_na = abs(inject_end) * 1e9
   let vce_min_v = vce2_end
   if vce1_end < vce2_end
     let vce_min_v = vce1_end
