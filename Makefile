@@ -4,7 +4,7 @@ BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder
 JOBS ?= 2
 SEEDS_CORNER ?= fast_hot
 
-.PHONY: all setup typical gds extracted layout-png rules check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds zero-current clean
+.PHONY: all setup typical gds extracted layout-png rules check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds tempco-worst zero-current clean
 
 all: typical
 
@@ -95,6 +95,12 @@ tempco-seeds: extracted
 		echo "$$(basename $$run): $${figure:-no figure}"; \
 	done | sort -V; \
 	exit $$status
+
+# TEMPCO AFTER TRIM AT THE WORST SEEDS
+# Trims the three seeds of make tempco-seeds with the largest coefficient and sweeps them again
+# at their code. Run make tempco-seeds at the same SEEDS_CORNER first.
+tempco-worst: extracted
+	signoff sim benches/worst_seeds.toml worst_seeds --corner $(SEEDS_CORNER) --out build/worst/$(SEEDS_CORNER) -j 1
 
 # ZERO-CURRENT STATE
 # Newton from the zero-current nodeset at the three corners over the 30 seeds, outside CI.

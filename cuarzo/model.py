@@ -397,7 +397,7 @@ def statistics(devices, parts, corner_temp):
 
 # COMMAND BENCH
 
-MISMATCH_LIBRARIES = re.compile(r"^(\.lib\s+\S*/(?:cornerMOShv|cornerMOSlv|cornerRES|cornerHBT)\.lib\s+)(\w+?)(_mismatch)?\s*$", re.IGNORECASE | re.MULTILINE)
+MISMATCH_LIBRARIES = re.compile(r"^(\.lib\s+\S*/(?:cornerMOShv|cornerMOSlv|cornerRES|cornerCAP|cornerHBT)\.lib\s+)(\w+?)(_mismatch)?\s*$", re.IGNORECASE | re.MULTILINE)
 ECHO = re.compile(r"^(\w+) (-?\d+(?:\.\d+)?) (\S+)\s*$", re.MULTILINE)
 
 
@@ -405,7 +405,7 @@ def mismatch_header(text, seed):
     """The corner's header with the kit's mismatch sections in place of the plain ones, at a seed."""
     swapped, count = MISMATCH_LIBRARIES.subn(lambda found: f"{found[1]}{found[2]}_mismatch", text)
     if count < 3:
-        raise ModelError(f"the header names {count} of the MOS, resistor and HBT libraries, expected three or four")
+        raise ModelError(f"the header names {count} of the MOS, resistor, capacitor and HBT libraries, expected three to five")
     swapped, seeds = re.subn(r"\bseed=\d+", f"seed={seed}", swapped)
     if seeds == 0:
         swapped += f".option seed={seed}\n"
@@ -539,15 +539,12 @@ class Bench:
             ]
         body = (DECKS / "amplifier.sp").read_text().replace("@STEPS@", "\n".join(steps))
         log = self.run("amplifier", body)
-        offsets = echoed(log, "offset")
+        offsets = read_offsets(self.folder / "amplifier.log", devices.temps)
         out_errors = echoed(log, "out_error")
-        missing = [temp for temp in devices.temps if temp not in offsets]
-        if missing:
-            raise ModelError(f"amplifier: no offset at {', '.join(f'{temp:g}' for temp in missing)} C")
         worst = max(abs(value) for value in out_errors.values())
         if worst > 1e-3:
             raise ModelError(f"amplifier: the servo left out {worst * 1e3:.2f} mV from 1.2 V")
-        return np.array([offsets[temp] for temp in devices.temps])
+        return offsets
 
     # MISMATCH RUN
     # Ten decks of ten copies at their own seeds, because one deck of a hundred copies takes
@@ -614,6 +611,38 @@ def write_curves(folder, temps, circuit, model, trimmed):
             handle.write(f"{temp:g} " + " ".join(f"{value:.7f}" for value in values) + "\n")
 
 
+def write_spreads(folder, spreads):
+    text = "".join(f"{name} = {value!r}\n" for name, value in vars(spreads).items())
+    (folder / "spreads.txt").write_text(text)
+
+
+def read_spreads(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such record")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            raise ModelError(f"{path.name}:{number}: not 'name = number': {line.strip()!r}")
+        try:
+            values[found[1]] = float(found[2])
+        except ValueError:
+            raise ModelError(f"{path.name}:{number}: {found[2]!r} is not a number") from None
+    names = [name for name in Spreads.__dataclass_fields__]
+    if sorted(values) != sorted(names):
+        raise ModelError(f"{path.name} holds {', '.join(sorted(values))}, expected {', '.join(names)}")
+    return Spreads(**values)
+
+
+def read_offsets(path, temps):
+    offsets = echoed(Path(path).read_text(), "offset")
+    missing = [temp for temp in temps if temp not in offsets]
+    if missing:
+        raise ModelError(f"{Path(path).name}: no offset at {', '.join(f'{temp:g}' for temp in missing)} C")
+    return np.array([offsets[temp] for temp in temps])
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -640,6 +669,7 @@ def main(argv=None):
         sys.exit(f"model: {error}")
 
     write_curves(folder, devices.temps, circuit, model, found["trimmed"][:, :SAVED_PARTS])
+    write_spreads(folder, spreads)
     report = {
         "vref_error_mv": 1e3 * float(np.max(np.abs(model - circuit))),
         "vref_model_v": float(model[devices.at(bench.temp)]),

@@ -209,7 +209,8 @@ def test_mismatch_header_swaps_sections():
     assert "cornerMOShv.lib mos_ss_mismatch" in swapped
     assert "cornerRES.lib res_wcs_mismatch" in swapped
     assert "cornerHBT.lib hbt_wcs_mismatch" in swapped
-    assert "cornerCAP.lib cap_wcs\n" in swapped
+    assert "cornerCAP.lib cap_wcs_mismatch" in swapped
+    assert "cornerDIO" not in swapped
     assert "seed=105 rshunt=1e14" in swapped
 
 
