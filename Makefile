@@ -56,15 +56,16 @@ bench: extracted
 	signoff sim signoff/cuarzo_ref.toml $(BENCH) --corner $(CORNER)
 
 # DIRECTED RUNS
-# Too long for CI. Results are recorded in doc/notes/directed-runs.rst.
-directed-offset:
-	$(PYTHON) -m cuarzo.directed offset
+# The benches of benches/directed/directed.toml through signoff sim, outside CI. The results are in
+# the directed-runs note. JOBS is the core count of each signoff sim.
+directed-offset: extracted
+	$(PYTHON) -m cuarzo.directed --jobs $(JOBS) offset
 
-directed-ratio:
-	$(PYTHON) -m cuarzo.directed ratio
+directed-ratio: extracted
+	$(PYTHON) -m cuarzo.directed --jobs $(JOBS) ratio
 
 directed-timing: extracted
-	$(PYTHON) -m cuarzo.directed timing
+	$(PYTHON) -m cuarzo.directed --jobs $(JOBS) timing
 
 # CROSSINGS
 # The corners of benches/crossings.toml, outside CI. Results are recorded in doc/notes/crossings.rst.

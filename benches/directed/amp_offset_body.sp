@@ -1,9 +1,3 @@
-bgr_amp input offset against the width skew of XM1, open loop with bgr_bias
-.include corner.inc
-.include cells/bgr_bias.spice
-.include cells/bgr_trim.spice
-.include amp_skewed.spice
-
 .param amp_skew=0
 
 * SUPPLY AND BENCH CURRENT

@@ -1,8 +1,3 @@
-bgr_core over temperature with an ideal loop, R2 set by the run folder
-.include corner.inc
-.include bgr_core_ratio.spice
-.include cells/bgr_bias.spice
-
 Vdd vdd 0 {vdd}
 
 * BLOCKS
@@ -29,23 +24,23 @@ dc temp -40 125 1
 let branch_total = minimum(v(xcore.e)) / 0.044
 let branch_two = minimum(v(xcore.e2) - v(xcore.e)) / 0.0055
 let balance_uv = 1e6 * maximum(abs(v(ld1) - v(ld2)))
-echo "balance_uv = $&balance_uv"
 if branch_total > 1 & branch_two > 1
   wrdata base.txt v(base)
   meas dc base_cold_v find v(base) at=-40
   meas dc base_room_v find v(base) at=27
   meas dc base_hot_v find v(base) at=125
   meas dc emitter_room_v find v(xcore.e) at=27
+  echo "balance_uv = $&balance_uv"
+
+  * OFFSET GAIN
+  * Base shift per volt of load-node offset at the corner temperature, the core's share of the
+  * offset gain to vref.
+  dc Voffset 0 1m 1m
+  let base_per_offset = (v(base)[0] - v(base)[1]) / 1e-3
+  echo "base_per_offset = $&base_per_offset"
 else
   echo "core not conducting over the sweep: no record written"
 end
-
-* OFFSET GAIN
-* Base shift per volt of load-node offset at the corner temperature, the core's share of the
-* offset gain to vref.
-dc Voffset 0 1m 1m
-let base_per_offset = (v(base)[0] - v(base)[1]) / 1e-3
-echo "base_per_offset = $&base_per_offset"
 quit 0
 .endc
 .end
