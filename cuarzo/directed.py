@@ -17,7 +17,7 @@ from cuarzo.header import ROOT
 
 CONFIG = "benches/directed/directed.toml"
 BUILD = ROOT / "build" / "directed"
-DECKS = ROOT / "benches" / "directed"
+BODIES = ROOT / "benches" / "directed"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 FIGURE = re.compile(r"^([A-Za-z_]\w*) *= *([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|undefined parameter|unable to open|no such vector", re.IGNORECASE)
@@ -185,7 +185,7 @@ def offset_bench():
     cells = folder / "cells_skewed.spice"
     cells.write_text(skewed_amplifier(netlist.read_text()))
 
-    body = (DECKS / "amp_offset_body.sp").read_text()
+    body = (BODIES / "amp_offset_body.sp").read_text()
     write_deck(folder, "calibration", f"bgr_amp offset against the skew of {SKEWED_DEVICE} at {corner}", cells, body)
     calibrated = calibration(ngspice(folder, "calibration"))
     skew = skew_for(calibrated, target_mv) if target_mv else 0.0
@@ -198,7 +198,10 @@ def offset_bench():
     if "vref_v" not in found:
         print("core not conducting or vref not settled at the end of the power-up", file=sys.stderr)
         return 0
-    show({name: found[name] for name in ("ld_offset_mv", "base_v", "vref_v", "settle_us", "inject_na", "overshoot_pct")})
+    names = ["ld_offset_mv", "base_v", "vref_v", "settle_us", "inject_na", "overshoot_pct"]
+    if missing := [name for name in names if name not in found]:
+        raise RunError(f"powerup: no {', '.join(missing)} beside vref_v")
+    show({name: found[name] for name in names})
     return 0
 
 
@@ -207,7 +210,7 @@ def offset_bench():
 def ratio_bench():
     folder, netlist = Path(need("SIGNOFF_DIR")), Path(need("SIGNOFF_NETLIST"))
     corner = os.environ.get("SIGNOFF_CORNER", "no corner")
-    title = f"bgr_core over temperature at {corner} with an ideal loop, drawn R1 and R2"
+    title = f"bgr_core over temperature at {corner} with an ideal loop, its own R1 and R2"
     if os.environ.get("SIGNOFF_R2_UNITS"):
         generator = core_generator()
         r1_units = whole("r1_units", os.environ.get("SIGNOFF_R1_UNITS") or generator.R1_UNITS)
@@ -219,7 +222,7 @@ def ratio_bench():
 
     record = folder / "base.txt"
     record.unlink(missing_ok=True)
-    write_deck(folder, "core_ratio", title, netlist, (DECKS / "core_ratio_body.sp").read_text())
+    write_deck(folder, "core_ratio", title, netlist, (BODIES / "core_ratio_body.sp").read_text())
     found = figures(ngspice(folder, "core_ratio"))
     if "base_room_v" not in found:
         print("core not conducting over the sweep", file=sys.stderr)
@@ -246,6 +249,8 @@ class Batch:
         self.text, self.status, self.wall = "", None, math.nan
 
     def run(self):
+        # signoff leaves the folder as it was when it cannot read the configuration.
+        (self.out / "spec" / "values.csv").unlink(missing_ok=True)
         start = time.perf_counter()
         try:
             done = subprocess.run(self.command, cwd=ROOT, capture_output=True, text=True)
