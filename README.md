@@ -102,12 +102,12 @@ order, so each seed draws other mismatch values than in the earlier runs on
 the schematic. The seed ranges moved, while the nominal figures stayed within
 1.3 degrees and 0.2 dB of the schematic's.
 
-Runs outside CI, each recorded in its note: make crossings (crossings note),
-make tempco-seeds and make zero-current (start-up note) on the extracted
-core, and make ramps (supply-events note), make directed-offset and make
-directed-timing (directed-runs note) on the schematic before the core was
-drawn. Slow supply ramps at the cold corners and the
-tempco run over the seeds at fast_hot stay open.
+Runs outside CI, each recorded in its note, all on the extracted core: make
+crossings (crossings note), make tempco-seeds and make zero-current (start-up
+note), make ramps (supply-events note), and make directed-offset, make
+directed-ratio and make directed-timing (directed-runs note). The ratio sweep
+steps R2 on the schematic beside the drawn core. Slow supply ramps at the
+cold corners and the tempco run over the seeds at fast_hot stay open.
 
 Open items are listed in signoff/pending, which CI prints.
 
@@ -178,8 +178,8 @@ Other targets:
   every operating-point bench marks the leakage dummies off.
 - benches/: one ngspice deck a bench; benches/op_state.inc gives every
   operating-point deck its starting state from a power-up.
-- cuarzo/: box-method, trim search, corner headers, directed runs, the
-  ramps table and the named copy of the core's extraction.
+- cuarzo/: box-method, trim search, the directed runs and their bench
+  commands, the ramps table and the named copy of the core's extraction.
 - tests/: pytest cases, test inputs in tests/cases, planted faults in
   tests/faults.
 - doc/: design_review.rst, error_budget.rst and design notes.
