@@ -4,7 +4,7 @@ BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder
 JOBS ?= 2
 SEEDS_CORNER ?= fast_hot
 
-.PHONY: all setup typical gds extracted layout-png rules check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds tempco-worst zero-current clean
+.PHONY: all setup typical gds extracted layout-png rules check test signoff budget bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds tempco-worst zero-current clean
 
 all: typical
 
@@ -27,7 +27,7 @@ extracted: gds
 
 # TESTS AND SIGN-OFF
 # The test of the named copy (marker extracted) and every configuration need the extraction first.
-check: test rules signoff
+check: test rules signoff budget
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 
@@ -39,6 +39,12 @@ signoff: extracted
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
 	done
+
+# ERROR BUDGET
+# The spread of Vref split by source and the model's sigma against the transistor seeds, read
+# from the last signoff run of cuarzo_ref.
+budget:
+	$(PYTHON) -m cuarzo.budget build/signoff/cuarzo_ref
 
 # LAYOUT
 # Plain python3 with the klayout module. The script loads the kit's PCell library SG13_dev itself,

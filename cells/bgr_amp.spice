@@ -1,7 +1,7 @@
 .subckt bgr_amp vdd vss inp inn out nbias ncas
 
 * INPUT PAIR
-* Weak inversion. The area sets 0.64 mV of the offset sigma and keeps the gate load on
+* Weak inversion. The area keeps the offset sigma under a millivolt and the gate load on
 * the core load nodes near 0.4 pF.
 XM1 a1 inp tail vss sg13_hv_nmos w=24u l=10u ng=1
 XM2 a2 inn tail vss sg13_hv_nmos w=24u l=10u ng=1

@@ -104,6 +104,7 @@ class Devices:
     ic: np.ndarray  # A, collector terminal current of one npn13G2 unit, [temp, vbe]
     ie: np.ndarray  # A, emitter current
     ib: np.ndarray  # A, base current
+    isub: np.ndarray  # A, collector-substrate leakage, part of ic
     idummy: np.ndarray  # A, collector leakage of one dummy, [temp]
     r6: np.ndarray  # ohm, rhigh 1u x 6u, [temp]
     r22: np.ndarray  # ohm, rhigh 1u x 22.5u
@@ -150,6 +151,7 @@ class Devices:
             ic=np.array([block["ic"] for block in blocks]),
             ie=np.array([block["ie"] for block in blocks]),
             ib=np.array([block["ib"] for block in blocks]),
+            isub=np.array([block["isub"] for block in blocks]),
             idummy=first("idummy"),
             r6=first("r6"),
             r22=first("r22"),
