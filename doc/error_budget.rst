@@ -2,80 +2,178 @@ Error budget
 ============
 
 Vref = Vb (1 + Ra(code) / Rb) + Ib Ra. Before trim every random and process
-term below adds to the error, and the trim removes the value part of it.
-The trim does not touch the temperature coefficient.
+term below adds to the error, and the trim removes the value part of it. The
+trim does not touch the temperature coefficient, so a spread that grows with
+temperature stays after trim.
 
 The plan's column holds the hand numbers of the architecture plan (1 sigma at
-27 C). The simulated column is refilled from this circuit on the schematic,
-and each figure names its run.
+27 C). The simulated figures are refilled from the error model (cuarzo/model.py)
+and from the transistors. Unless a line says otherwise they come from
+``make budget`` on the model bench runs of ``signoff sim`` of 2026-12-26
+(cuarzo_ref, all three corners, extracted core), with the 30 transistor seeds
+of the powerup bench from the signoff run of 2026-12-25. The split is the
+model's own 1000 parts (numpy seed 20261226), drawn again with one source at
+a time.
+
+Block spreads
+-------------
+
+Each block's spread comes from the mismatch run inside the model bench (ten
+decks of ten copies at seeds 101 to 110, see the error model note):
+
+============================  =========  =========  =========
+Spread (1 sigma)              typical    slow_cold  fast_hot
+============================  =========  =========  =========
+npn13G2 unit area             9.50%      9.49%      9.51%
+rhigh 1u x 6u (R1, R2)        2.07%      2.07%      2.06%
+rhigh 1u x 22.5u (Ra, Rb)     1.12%      1.12%      1.12%
+Amplifier offset              0.73 mV    0.74 mV    0.72 mV
+Core load pair ratio          0.29%      0.42%      0.18%
+============================  =========  =========  =========
 
 Before trim
 -----------
 
+Sigma of Vref at code 16 at each corner's own temperature, each source alone:
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 22 48
+   :widths: 34 22 14 15 15
 
    * - Source
      - Plan
-     - Simulated
-   * - VBE spread, 24 and 192 units at 10% area each
-     - 0.44% (0.58% at 125 C)
-     - Not separated yet. It is inside the 30-seed spread below; the error
-       model will split it
+     - typical
+     - slow_cold
+     - fast_hot
+   * - HBT arrays, 24 and 192 units
+     - 0.44%
+     - 0.487%
+     - 0.374%
+     - 0.657%
+   * - R1:R2 units
+     - 0.10% with Ra:Rb
+     - 0.394%
+     - 0.303%
+     - 0.527%
+   * - Ra:Rb units
+     -
+     - 0.039%
+     - 0.039%
+     - 0.039%
    * - Amplifier offset times its gain to vref
-     - 0.7 mV x 5.4 = 0.32%
-     - Gain 2.74, 3.18 and 2.13 at typical, slow_cold and fast_hot (make
-       directed-offset), so 0.7 mV gives 0.16%, 0.19% and 0.12%. The offset
-       sigma is still the hand number
-   * - PMOS load mismatch, same gain
+     - 0.32%
+     - 0.165%
+     - 0.195%
+     - 0.127%
+   * - Core load pair (DR16)
      - 0.20%
-     - About 0.10% with the measured gain, hand number for the mismatch
-   * - R2/R1 and Ra/Rb ratio mismatch
-     - 0.10%
-     - Not separated yet
-   * - Base current through Ra
-     - 0.3% systematic
-     - 4.33 nA at typical (signoff sim loop, through the probe source)
-       through 0.70 Mohm at code 16, 0.25%, absorbed by Ra0. 2.52 nA at
-       slow_cold and 7.29 nA at fast_hot
-   * - Process shift of VBE and rhigh
-     - 1.5% systematic
-     - Code 16 without mismatch gives 1.1995, 1.2012 and 1.2017 V
-       (signoff run, powerup), at most +0.15%
-   * - All random terms together
-     - 0.59% (1 sigma)
-     - 30 seeds of powerup (signoff run, vref_untrimmed): 0.78% at
-       typical, 0.64% at slow_cold and 1.01% at fast_hot
-   * - Total against 8%
-     - 3.5 sigma of 0.59% plus 1.8% = 3.9%
-     - 3.5 sigma of 1.01% plus the seeds' mean shift of 0.3% = 3.8% at
-       fast_hot. The 30 seeds lie
-       within 1.181 to 1.237 V
+     - 0.131%
+     - 0.147%
+     - 0.111%
+   * - All together, model
+     - 0.59%
+     - 0.671%
+     - 0.551%
+     - 0.868%
+   * - 30 transistor seeds (powerup, vref_untrimmed)
+     -
+     - 0.674%
+     - 0.534%
+     - 0.899%
 
-The 30-seed spread at typical (0.78%) is larger than the plan's 0.59%. The
-offset gain is half the plan's, so the difference sits in the VBE and
-resistor terms, which the error model will separate.
+The model's sigma lies within 4% of the seeds' at every corner, well inside
+the 13% by which the sigma of 30 seeds is itself uncertain. ``make check``
+fails if the ratio leaves 0.75 to 1.33. Without the load pair the model would
+read 0.658% at typical.
+
+The plan expected the R1:R2 ratio to matter little. It is the second source,
+because a 1u x 6u rhigh unit spreads by 2.07%, and the ratio of 6 to 24 units
+keeps 0.95% of it. The amplifier and load terms are about half the plan's,
+because the offset gain is 2.75, 3.19 and 2.14 mV of vref per mV (make
+directed-offset, extracted core), not 5.4.
+
+Systematic terms at code 16, from the model with and without each term, at
+typical (the other corners are in the error model note and the output of
+``make budget``):
+
+===================================  =======  =======  =======
+Term (mV)                            -40 C    27 C     125 C
+===================================  =======  =======  =======
+Base current through Ra              1.56     3.05     5.47
+Collector leakage after the dummies  -0.23    -0.21    -0.35
+Trim switch on-resistance            0.36     0.44     0.61
+Amplifier systematic offset          0.05     0.08     0.17
+===================================  =======  =======  =======
+
+The process shift of the whole is small. Code 16 without mismatch gives
+1.1995, 1.2012 and 1.2017 V (signoff run of 2026-12-25, powerup), at most
++0.15%, and the 30 seeds lie within 1.175 to 1.222 V against the 8% window.
 
 After trim
 ----------
 
+Every model part picks the code nearest 1.200 V at 27 C. The trimmed yield
+(within 6 mV) is 100% at every corner, as the trim step of 0.69% to 0.74% a
+code (signoff run, ladder) allows at most 4.5 mV after trim.
+
+The trim scales Vb, so a PTAT-like error stays a slope after trim. The box
+coefficient over -40 to 125 C after trim, mean plus three sigma and the worst
+of the 1000 parts, in ppm/C:
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 22 48
+   :widths: 40 20 20 20
 
-   * - Source
-     - Plan
-     - Simulated
-   * - Trim step
-     - 8.5 mV, at most 4.3 mV after trim
-     - 0.69% to 0.74% a code over all corners (signoff run, ladder), so
-       at most 4.5 mV after trim
-   * - Range
-     - -11.4% to +10.7%
-     - Code 0 at 1.065 to 1.067 V and code 31 at 1.326 to 1.328 V
-       (signoff run, ladder), about -11% to +10.5% of the code-16 value
-   * - Switch resistance and ladder error
-     - absorbed by the search
-     - The trim search on the transistors picks code 16 and gives
-       1.1995 V at typical (signoff run, trim)
+   * - Source (with the nominal curve)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - None (the tempco row, no mismatch)
+     - 17.0
+     - 38.6
+     - 13.3
+   * - HBT arrays
+     - 58.0 / 72.3
+     - 84.0 / 91.4
+     - 52.8 / 68.8
+   * - R1:R2 units
+     - 49.9 / 52.2
+     - 74.3 / 72.1
+     - 44.4 / 48.4
+   * - Ra:Rb units
+     - 15.8 / 15.8
+     - 37.9 / 37.5
+     - 12.1 / 12.1
+   * - Amplifier offset
+     - 22.1 / 23.0
+     - 45.7 / 44.7
+     - 17.7 / 18.4
+   * - Core load pair
+     - 29.8 / 34.7
+     - 55.2 / 64.4
+     - 20.9 / 24.9
+   * - All (tc_after_trim_3sigma_ppm of the model bench)
+     - 69.2 / 85.3
+     - 98.9 / 105.9
+     - 63.9 / 81.6
+   * - Parts over 60 ppm/C after trim
+     - 2.6%
+     - 13.9%
+     - 1.3%
+
+What the spread costs
+---------------------
+
+The HBT arrays are the largest source at every corner, and the R1:R2 units
+come second. Neither can be reduced without redrawing the core. The kit gives
+every npn13G2 instance 10% of area spread whatever its size, so only more
+instances help. Twice as many units in both arrays would take the typical
+figure from 69.2 to 61.7 ppm/C, and R1 and R2 units of four times the area
+(2u x 12u, half the spread) to 62.2 ppm/C (``make budget``, same runs). Either
+costs a new core layout and a new sign-off, and neither alone brings the three
+sigma figure under 60 ppm/C at any corner but fast_hot. We leave the core as
+drawn. The trimmed part meets 60 ppm/C with its nominal curve at every corner,
+and after trim 2.6% of parts at typical, 13.9% at slow_cold and 1.3% at
+fast_hot exceed it, by the model. A value trim at one temperature cannot
+remove a slope; that would take a second trim of R1 at a second temperature.
+signoff/pending keeps the reduction open.
