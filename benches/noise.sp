@@ -22,6 +22,7 @@ let branch_total = v(xdut.xcore.e) / 0.044
 let branch_two = (v(xdut.xcore.e2) - v(xdut.xcore.e)) / 0.0055
 if branch_total > 1 & branch_two > 1
   noise v(vref) Vsup dec 20 10 100k
+  wrdata noise_spectrum.txt noise1.onoise_spectrum
   setplot noise2
   let vn_uvrms = onoise_total * 1e6
   echo "vn_uvrms = $&vn_uvrms"

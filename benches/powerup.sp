@@ -35,7 +35,7 @@ Vfb fb 0 1.2
 XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref
 XLDO vref 0 vldo fb ldo_load
 
-.save v(vref) i(Vsup) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
+.save v(vdd) v(vref) i(Vsup) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 .save @n.xdut.xstart.xminj.nsg13_hv_nmos[ids]
 
 .control
@@ -83,6 +83,7 @@ if branch_total > 1 & branch_two > 1 & settle_end < 0.01
   end
   let peak_v = peak
   let overshoot_pct = 100 * (peak / vref_end - 1)
+  wrdata powerup_wave.txt v(vdd) v(vref)
   echo "vref_v = $&vref_v"
   echo "settle_us = $&settle_us"
   echo "idd_ua = $&idd_ua"

@@ -43,6 +43,7 @@ if branch_total > 1 & branch_two > 1
   let rejection = -vdb(vref)
   meas ac psrr_db find rejection at=1k
   meas ac psrr_100k_db find rejection at=100k
+  wrdata psrr_curve.txt rejection
 else
   echo "core not conducting: no figure"
 end
