@@ -2,9 +2,10 @@ PYTHON ?= python3
 CORNER ?= typical
 BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder
 JOBS ?= 2
+VALUES ?= build/signoff/cuarzo_ref/spec/values.csv
 SEEDS_CORNER ?= fast_hot
 
-.PHONY: all setup typical gds extracted layout-png rules check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds zero-current clean
+.PHONY: all setup typical gds extracted layout-png rules check test signoff bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds zero-current datasheet clean
 
 all: typical
 
@@ -112,6 +113,12 @@ zero-current: extracted
 # LU.b with contacted ties only, and the spacing beside wide metal, on the drawn core.
 rules: gds
 	$(PYTHON) -m layout.rules build/gds/bgr_core.gds --cell bgr_core
+
+# DATASHEET
+# Curves from fresh runs at the three corners into doc/datasheet, and the characteristics table
+# from a run's spec/values.csv. make datasheet VALUES=build/datasheet/signoff/spec/values.csv
+datasheet: extracted
+	$(PYTHON) -m cuarzo.datasheet --values $(VALUES) --jobs $(JOBS)
 
 clean:
 	rm -rf build
