@@ -27,9 +27,7 @@ def test_white():
 
 
 def test_white_wider_sweep_is_cut_at_the_band():
-    freqs = np.array([1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6])
-    freqs = np.sort(np.concatenate((freqs, np.geomspace(10, 1e5, 41))))
-    freqs = np.unique(freqs)
+    freqs = np.unique(np.concatenate(([1.0, 2.0, 5e5, 1e6], np.geomspace(10, 1e5, 41))))
     assert band_rms(freqs, np.full(freqs.size, 100e-9)) == pytest.approx(31.62120e-6, rel=1e-6)
 
 
