@@ -51,6 +51,14 @@ def test_orders_agree():
     assert band_rms(*up) == band_rms(*down)
 
 
+def test_band_edges_between_points():
+    # A squared density linear in f has an exact trapezoid, also on the interpolated edges:
+    # 1e-14 (f + f^2 / 2e5) from 10 Hz to 100 kHz is 1e-14 (99990 + 49999.9995) V^2.
+    freqs = np.geomspace(7, 1.3e5, 200)
+    power = 1e-14 * (1 + freqs / 1e5)
+    assert band_rms(freqs, np.sqrt(power)) == pytest.approx(math.sqrt(1e-14 * 149989.9995), rel=1e-9)
+
+
 def test_edge_rounded_by_wrdata():
     freqs = np.geomspace(10, 1e5, 81)
     freqs[-1] = 9.9999999999e4
