@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CORNER ?= typical
-BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder
+BENCHES := powerup tempco psrr loop noise linestep deadstart trim ladder model
 JOBS ?= 2
 VALUES ?= build/signoff/cuarzo_ref/spec/values.csv
 SEEDS_CORNER ?= fast_hot
