@@ -17,9 +17,8 @@ XLDO vref 0 vldo fb ldo_load
 
 * ZERO-CURRENT STATE
 * The initial state of a transient at full supply, so the start-up has to act with the supply
-* already up and no edge to couple through. Newton started from these values diverges on this
-* circuit, and at fast_hot with mismatch it also cycles on npn substrate nodes from the
-* working state, so the check is made in the time domain.
+* already up and no edge to couple through. Newton started from these values does not find a
+* working state on this circuit (make zero-current), so the check is made in the time domain.
 .include benches/zero_current_state.inc
 .ic v(vdd)={vdd} v(vref)={zero_vref} v(xdut.base)={zero_base} v(xdut.ld1)={zero_ld1}
 + v(xdut.ld2)={zero_ld2} v(xdut.vcas)={zero_vcas} v(xdut.nbias)={zero_nbias}

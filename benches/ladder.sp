@@ -34,9 +34,8 @@ XLDO vref 0 vldo fb ldo_load
 set numdgt=10
 
 * CODES
-* Each code is solved after a reset, from the power-up state. Solved straight after the previous
-* code, the op at fast_hot kept 1 pS shunts on the gates and settled up to 0.7 mV away from a
-* power-up at that code.
+* Each code is solved after a reset, from the power-up state, so that no code starts from the
+* previous code's solution and the shunts that Newton left on it.
 * A code that fails the core check is left out of ladder.txt, so the post script fails on the gap.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let high = @vsup[dc]

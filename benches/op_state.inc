@@ -1,7 +1,7 @@
 * OPERATING POINT FROM A POWER-UP
-* Newton started from nothing does not find the working state of this circuit: below about
-* 1.4 V the core saturates, and up to the start-up threshold the zero-current state is a
-* solution too, so gmin and source stepping stop at a fold (see the operating-point note in
+* Newton started from nothing does not find the working state of this circuit: at low supply
+* the core saturates, and up to the start-up threshold the zero-current state is a solution
+* too, so gmin and source stepping stop at a fold (see the operating-point note in
 * doc/notes). The power-up transient passes the fold as the circuit does. Its end state is
 * handed to Newton as the starting guess, and the operating point is then solved in DC.
 * Needs a supply source Vsup from node src with dc {supply_dc} and a pwl ramp to {vdd}. The

@@ -9,8 +9,9 @@ failing case, the fix, the run that covers it and its status. A "signoff
 run" figure is from the signoff run of signoff/cuarzo_ref.toml of
 2026-12-25 on the extracted core, which ended in SIGNOFF OPEN, and a "make
 crossings" figure is from that target's run of the same day on the extracted
-core. Directed runs were made on the schematic, as their notes say. The
-make targets are described in the notes named beside them.
+core. The directed runs and the error model's runs of 2026-12-26 are on the
+extracted core too, as their notes say. The make targets are described in
+the notes named beside them.
 
 Findings
 --------
@@ -82,15 +83,17 @@ Findings
      - major
      - Budget per corner with the measured gain
      - make directed-offset (1 and 5 mV pairs)
-     - Measured 2.74, 3.18 and 2.13 mV of vref per mV of offset. The load
-       nodes move 0.43 V per volt of base voltage, not the 0.2 of the
-       review, so the plan's offset and load lines are about 2 times high
+     - Measured 2.75, 3.19 and 2.14 mV of vref per mV of offset on the
+       extracted core (make directed-offset of 2026-12-26). The load nodes
+       move 0.43 V per volt of base voltage, not the 0.2 of the review, so
+       the plan's offset and load lines are about 2 times high. The error
+       model takes the gain from the circuit itself (see DR16). Met
    * - DR8
      - TC over mismatch is not seen by the tempco row
      - major
      - Arrays of 24 and 192 units
-     - the model's TC over the seeds, one tempco run at the worst seed
-     - Not built: the model is pending
+     - the model's TC over the seeds, make tempco-worst
+     - Built with DR20, which holds the figures
    * - DR9
      - Supply current over 8 uA at fast_hot
      - major
@@ -117,8 +120,9 @@ Findings
      - minor
      - Save only needed nodes, aim faults at short benches
      - make directed-timing, CI log
-     - One slow_cold power-up takes 12.6 s on one thread (make
-       directed-timing). The CI time is in the README. Met
+     - One slow_cold power-up takes 20.5 s on one thread on the extracted
+       core, under a load average of 6.8 (make directed-timing of
+       2026-12-26). The CI time is in the README. Met
    * - DR13
      - The dummies' off flag names devices that the extraction renames
      - blocking
@@ -145,8 +149,14 @@ Findings
      - The model leaves out the core's load-pair mismatch
      - major
      - Take the load pair's ratio sigma from a mismatch run
-     - the model's sigma against the 30 transistor seeds
-     - Not built: comes with the error model
+     - the model's sigma against the 30 transistor seeds (make budget, in
+       make check, fails outside 0.75 to 1.33 times the seeds')
+     - The mismatch run of the load pair gives 0.29%, 0.42% and 0.18% of
+       ratio (1 sigma) at typical, slow_cold and fast_hot, and the pair
+       adds 0.131%, 0.147% and 0.111% of vref. The model's sigma is 0.671%,
+       0.551% and 0.868% against 0.674%, 0.534% and 0.899% from the seeds
+       (model bench of signoff sim of 2026-12-26, seeds of the signoff run).
+       Met
    * - DR17
      - The power-up ramp takes vref to 3.49 V at fast_hot and 2.03 V at
        typical; 1 us ramps give 2.96 to 3.45 V and a brown-out return
@@ -231,5 +241,7 @@ Cases of the second reading
      - The loop bench uses Tian's combined voltage and current injection at
        the base node, with the divider tap and the bases each on their real
        impedance
-     - Phase margin 92.2, 105.1 and 69.5 degrees with the base pole in the
-       loop. Handled
+     - Phase margin 93.5, 105.5 and 70.5 degrees with the base pole in the
+       loop (signoff run). The known-answer tests of the probe on a two-pole
+       loop (tests/test_measures.py) give the hand margin within 0.01
+       degrees. Handled
