@@ -191,8 +191,16 @@ Findings
      - The value trim leaves the worst seeds over 60 ppm/C
      - major
      - Split the spread by source with the model and reduce the largest
-     - the model's coefficient after trim, tempco at the worst seeds
-     - Not built: comes with the error model
+     - the model's coefficient after trim (model bench), make
+       tempco-worst at the three worst seeds, make budget
+     - The model splits the spread by source. The HBT arrays lead at every
+       corner (0.487% of vref at typical) ahead of the R1:R2 units
+       (0.394%). After trim the model gives 69.2, 98.9 and 63.9 ppm/C (mean
+       plus three sigma), and the worst transistor seed at typical trims
+       from 66.1 to 63.9 ppm/C (make tempco-worst of 2026-12-26). Neither
+       leading source can be reduced without redrawing the core, so the
+       reduction stays open in signoff/pending and the error budget states
+       what the spread costs
    * - DR21
      - The zero-current state is a DC equilibrium at fast_hot with mismatch
      - major

@@ -161,6 +161,29 @@ of the 1000 parts, in ppm/C:
      - 13.9%
      - 1.3%
 
+Against the transistors
+-----------------------
+
+``make tempco-seeds SEEDS_CORNER=typical`` of 2026-12-26 (extracted core)
+gives 5.0 to 66.1 ppm/C over the 30 seeds at code 16, a mean of 28.1 and a
+sigma of 15.8, so mean plus three sigma is 75.5 ppm/C against the model's
+71.6. One seed of 30 lies over 60 ppm/C, where the model puts 2.6% of its
+parts after trim. ``make tempco-worst SEEDS_CORNER=typical`` of the same day
+trims the three worst seeds and sweeps them again at their code:
+
+======  ===============  ======  =============  ===============
+Seed    Code 16 (ppm/C)  Code    Trimmed (V)    Trimmed (ppm/C)
+======  ===============  ======  =============  ===============
+13      66.1             14      1.1960         63.9
+22      59.2             15      1.2003         57.4
+15      56.0             15      1.2033         54.4
+======  ===============  ======  =============  ===============
+
+The trim takes each of them 2 to 3 ppm/C lower, as the model predicts for a
+slope that the value trim scales. The worst seed stays over 60 ppm/C after
+trim, and its figure lies inside the model's spread after trim (mean plus
+three sigma 69.2, worst part 85.3 ppm/C).
+
 What the spread costs
 ---------------------
 
