@@ -13,23 +13,28 @@ class RecordError(ValueError):
     pass
 
 
-def read_record(path):
-    temps = []
-    volts = []
+def read_pairs(path, labels=("a temperature", "a voltage"), error=RecordError):
+    """Two numbers a line, blank lines skipped."""
+    first = []
+    second = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
             try:
-                temp, volt = (float(field) for field in fields)
+                left, right = (float(field) for field in fields)
             except ValueError:
-                raise RecordError(f"{path}:{number}: expected a temperature and a voltage, got {line.strip()!r}") from None
-            temps.append(temp)
-            volts.append(volt)
-    if not temps:
-        raise RecordError(f"{path}: no data")
-    return np.array(temps), np.array(volts)
+                raise error(f"{path}:{number}: expected {labels[0]} and {labels[1]}, got {line.strip()!r}") from None
+            first.append(left)
+            second.append(right)
+    if not first:
+        raise error(f"{path}: no data")
+    return np.array(first), np.array(second)
+
+
+def read_record(path):
+    return read_pairs(path)
 
 
 def box_tc(temps, volts, reference=None, span=SPAN):

@@ -319,26 +319,26 @@ def save(figure, path):
     return path
 
 
+def finish(figure, axes, xlabel, ylabel, title, bench, path, fontsize=8, ncol=1, netlist=TRANSISTORS):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize=fontsize, ncol=ncol)
+    titled(axes, title, bench, netlist)
+    return save(figure, path)
+
+
 def plot_tempco(curves, path):
     figure, axes = pyplot().subplots(figsize=SIZE)
     for corner, (temps, volts) in curves.items():
         axes.plot(temps, volts, color=COLORS.get(corner), label=corner)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("Vref (V)")
-    axes.legend(fontsize=8)
-    titled(axes, "Vref over temperature at code 16", "tempco")
-    return save(figure, path)
+    return finish(figure, axes, "temperature (C)", "Vref (V)", "Vref over temperature at code 16", "tempco", path)
 
 
 def plot_ladder(curves, path):
     figure, axes = pyplot().subplots(figsize=SIZE)
     for (corner, values), marker in zip(curves.items(), "os^"):
         axes.plot(range(len(values)), values, marker=marker, markersize=3, linewidth=0.8, color=COLORS.get(corner), label=corner)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("Vref (V)")
-    axes.legend(fontsize=8)
-    titled(axes, "Vref over the trim code", "ladder")
-    return save(figure, path)
+    return finish(figure, axes, "trim code", "Vref (V)", "Vref over the trim code", "ladder", path)
 
 
 def plot_psrr(curves, path):
@@ -346,22 +346,14 @@ def plot_psrr(curves, path):
     for (corner, label), (freqs, rejection) in curves.items():
         style = "--" if label.endswith("3.6 V") else "-"
         axes.semilogx(freqs, rejection, style, color=COLORS.get(corner), label=f"{corner}{label}")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
-    axes.legend(fontsize=8)
-    titled(axes, "Supply rejection at code 16", "psrr")
-    return save(figure, path)
+    return finish(figure, axes, "frequency (Hz)", "PSRR (dB)", "Supply rejection at code 16", "psrr", path)
 
 
 def plot_noise(curves, path):
     figure, axes = pyplot().subplots(figsize=SIZE)
     for corner, (freqs, densities) in curves.items():
         axes.loglog(freqs, densities * 1e9, color=COLORS.get(corner), label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output noise (nV/sqrt(Hz))")
-    axes.legend(fontsize=8)
-    titled(axes, "Output noise density at vref", "noise")
-    return save(figure, path)
+    return finish(figure, axes, "frequency (Hz)", "output noise (nV/sqrt(Hz))", "Output noise density at vref", "noise", path)
 
 
 def plot_powerup(curves, path):
@@ -369,11 +361,7 @@ def plot_powerup(curves, path):
     for corner, (times, vdd, vref) in curves.items():
         axes.plot(times * 1e6, vdd, ":", color=COLORS.get(corner), label=f"{corner} vdd")
         axes.plot(times * 1e6, vref, color=COLORS.get(corner), label=f"{corner} vref")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("voltage (V)")
-    axes.legend(fontsize=7, ncol=3)
-    titled(axes, "Power-up from a 10 us supply ramp", "powerup")
-    return save(figure, path)
+    return finish(figure, axes, "time (us)", "voltage (V)", "Power-up from a 10 us supply ramp", "powerup", path, fontsize=7, ncol=3)
 
 
 def plot_model_trimmed(temps, parts, path):
@@ -389,11 +377,7 @@ def plot_model_vref(temps, transistors, model, path):
     figure, axes = pyplot().subplots(figsize=SIZE)
     axes.plot(temps, transistors, color="tab:blue", label=f"transistors ({TRANSISTORS})")
     axes.plot(temps, model, "--", color="tab:orange", label="error model")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("Vref (V)")
-    axes.legend(fontsize=8)
-    titled(axes, "Error model against the transistors", "model", "model and transistors")
-    return save(figure, path)
+    return finish(figure, axes, "temperature (C)", "Vref (V)", "Error model against the transistors", "model", path, netlist="model and transistors")
 
 
 def plot_blocks(path):
@@ -449,11 +433,28 @@ def step_blocks(args, notes):
     plot_blocks(ROOT / FIGURES / "blocks.png")
 
 
+def corner_curves(args, notes, bench, record, reader, plotter, png, caption, samples=None):
+    run = simulate(bench, jobs=args.jobs, samples=samples)
+    curves = {corner: reader(run.folders(corner)[0] / record) for corner in CORNERS}
+    plotter(curves, ROOT / FIGURES / png)
+    notes.append(figure_rst(png, caption, run, TRANSISTORS))
+
+
 def step_tempco(args, notes):
-    run = simulate("tempco", jobs=args.jobs)
-    curves = {corner: read_tempco(run.folders(corner)[0] / "tempco.txt") for corner in CORNERS}
-    plot_tempco(curves, ROOT / FIGURES / "tempco.png")
-    notes.append(figure_rst("tempco.png", "Vref over temperature at code 16", run, TRANSISTORS))
+    corner_curves(args, notes, "tempco", "tempco.txt", read_tempco, plot_tempco, "tempco.png", "Vref over temperature at code 16")
+
+
+def step_ladder(args, notes):
+    corner_curves(args, notes, "ladder", "ladder.txt", read_ladder, plot_ladder, "ladder.png", "Vref over the trim code")
+
+
+def step_noise(args, notes):
+    corner_curves(args, notes, "noise", "noise_spectrum.txt", read_noise, plot_noise, "noise.png", "Output noise density")
+
+
+def step_powerup(args, notes):
+    # Without mismatch: the seeds of the sampled rows would add 90 runs and no curve.
+    corner_curves(args, notes, "powerup", "powerup_wave.txt", read_wave, plot_powerup, "powerup.png", "Power-up from a 10 us supply ramp, vdd dotted", samples=0)
 
 
 def step_model(args, notes):
@@ -467,13 +468,6 @@ def step_model(args, notes):
     notes.append(figure_rst("model_vref.png", "Error model against the transistors at code 16", run, f"{MODEL} and transistors ({TRANSISTORS})"))
 
 
-def step_ladder(args, notes):
-    run = simulate("ladder", jobs=args.jobs)
-    curves = {corner: read_ladder(run.folders(corner)[0] / "ladder.txt") for corner in CORNERS}
-    plot_ladder(curves, ROOT / FIGURES / "ladder.png")
-    notes.append(figure_rst("ladder.png", "Vref over the trim code", run, TRANSISTORS))
-
-
 def step_psrr(args, notes):
     run = simulate("psrr", jobs=args.jobs)
     curves = {}
@@ -482,21 +476,6 @@ def step_psrr(args, notes):
             curves[corner, supply_label(folder)] = read_psrr(folder / "psrr_curve.txt")
     plot_psrr(curves, ROOT / FIGURES / "psrr.png")
     notes.append(figure_rst("psrr.png", "Supply rejection at 2.4 V (solid) and 3.6 V (dashed)", run, TRANSISTORS))
-
-
-def step_noise(args, notes):
-    run = simulate("noise", jobs=args.jobs)
-    curves = {corner: read_noise(run.folders(corner)[0] / "noise_spectrum.txt") for corner in CORNERS}
-    plot_noise(curves, ROOT / FIGURES / "noise.png")
-    notes.append(figure_rst("noise.png", "Output noise density", run, TRANSISTORS))
-
-
-def step_powerup(args, notes):
-    # Without mismatch: the seeds of the sampled rows would add 90 runs and no curve.
-    run = simulate("powerup", jobs=args.jobs, samples=0)
-    curves = {corner: read_wave(run.folders(corner)[0] / "powerup_wave.txt") for corner in CORNERS}
-    plot_powerup(curves, ROOT / FIGURES / "powerup.png")
-    notes.append(figure_rst("powerup.png", "Power-up from a 10 us supply ramp, vdd dotted", run, TRANSISTORS))
 
 
 def step_characteristics(args, notes):

@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -466,17 +466,14 @@ def mismatch_body(gate, vbe, current, base):
             f"XR22_{unit} r22top r22_{unit} 0 rhigh w=1u l=22.5u",
             f"Vr22_{unit} r22_{unit} rbottom 0",
         ]
-    control = [".control", "option method=gear rshunt=1e13", "op"]
+    readings = []
     for copy in range(COPIES):
-        control += [
-            f"let x = v(inp{copy}) - v(ld{copy})",
-            f'echo "offset {copy} $&x"',
-            f"let x = i(Vload1_{copy}) / i(Vload2_{copy}) - 1",
-            f'echo "load {copy} $&x"',
-        ]
+        readings += [("offset", copy, f"v(inp{copy}) - v(ld{copy})"), ("load", copy, f"i(Vload1_{copy}) / i(Vload2_{copy}) - 1")]
     for unit in range(2 * COPIES):
-        for name, source in (("emitter", f"Vemit{unit}"), ("r6", f"Vr6_{unit}"), ("r22", f"Vr22_{unit}")):
-            control += [f"let x = i({source})", f'echo "{name} {unit} $&x"']
+        readings += [("emitter", unit, f"i(Vemit{unit})"), ("r6", unit, f"i(Vr6_{unit})"), ("r22", unit, f"i(Vr22_{unit})")]
+    control = [".control", "option method=gear rshunt=1e13", "op"]
+    for name, number, expression in readings:
+        control += [f"let x = {expression}", f'echo "{name} {number} $&x"']
     control.append(".endc")
     return "\n".join(lines + [".nodeset"] + nodesets + control)
 

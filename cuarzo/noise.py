@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from cuarzo import boxtc
+
 BAND = (10.0, 100e3)  # Hz
 POINTS_PER_DECADE = 10  # the bench writes 20
 EDGE_TOLERANCE = 1e-9  # wrdata prints 11 digits, so 100 kHz can come back as 9.9999999999e+04
@@ -16,22 +18,7 @@ class SpectrumError(ValueError):
 
 
 def read_spectrum(path):
-    freqs = []
-    densities = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                freq, density = (float(field) for field in fields)
-            except ValueError:
-                raise SpectrumError(f"{path}:{number}: expected a frequency and a noise density, got {line.strip()!r}") from None
-            freqs.append(freq)
-            densities.append(density)
-    if not freqs:
-        raise SpectrumError(f"{path}: no data")
-    return np.array(freqs), np.array(densities)
+    return boxtc.read_pairs(path, ("a frequency", "a noise density"), SpectrumError)
 
 
 def band_rms(freqs, densities, band=BAND):
