@@ -24,7 +24,7 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) ab
 
 # OFFSET RUNS
 OFFSET_TARGETS_MV = [0.0, 5.0, -5.0, 1.0, -1.0]
-PLAN_GAIN = {"typical": 5.4, "slow_cold": 6.5, "fast_hot": 4.1}  # vref per volt of offset
+FIRST_BUDGET_GAIN = {"typical": 5.4, "slow_cold": 6.5, "fast_hot": 4.1}  # vref per volt of offset
 SKEWED_DEVICE = "XM1"
 
 # RATIO SWEEP
@@ -365,7 +365,7 @@ def offset_main(args):
                 failures.append(f"{corner} {label(target)}: {messages.get(key, 'signoff printed nothing for this run')}")
 
     # GAIN TO VREF
-    lines += ["", "corner     systematic_mv  gain_5mv  gain_1mv  plan"]
+    lines += ["", "corner     systematic_mv  gain_5mv  gain_1mv  first_budget"]
     for corner in args.corners:
         runs = {target: values.get((corner, (("target_mv", target),)), {}) for target in OFFSET_TARGETS_MV}
         gains = []
@@ -373,7 +373,7 @@ def offset_main(args):
             plus, minus = runs[size], runs[-size]
             ran = all("vref_v" in run and "ld_offset_mv" in run for run in (plus, minus))
             gains.append(f"{offset_gain(plus, minus):6.3f}" if ran else "  none")
-        lines.append(f"{corner:<10} {number(runs[0.0], 'systematic_mv', '+10.4f'):>10}     {gains[0]}    {gains[1]}    {PLAN_GAIN[corner]:.1f}")
+        lines.append(f"{corner:<10} {number(runs[0.0], 'systematic_mv', '+10.4f'):>10}     {gains[0]}    {gains[1]}    {FIRST_BUDGET_GAIN[corner]:.1f}")
 
     lines += ["", f"{len(args.corners) * len(OFFSET_TARGETS_MV)} runs in {batch.wall:.0f} s with -j {args.jobs}, signoff exit {batch.status}"]
     report(BUILD / "offset" / "summary.txt", lines + [""] + failures if failures else lines)

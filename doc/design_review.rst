@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit, a second reading of the plan
-and the specification added three cases (C1 to C3), and two more rounds
+The first design was reviewed before the first circuit, a second reading of
+it and of the specification added three cases (C1 to C3), and two more rounds
 looked at the drawn core and the error model (DR13 to DR16) and at the first
 circuit at its pin (DR17 to DR21). This table keeps each finding with its
 failing case, the fix, the run that covers it and its status. A "signoff
@@ -30,8 +30,8 @@ Findings
      - R2/R1 of 232/54.8 is not zero-TC on npn13G2 (TNF, rhigh TC1); 212 to
        248 ppm/C at every corner
      - blocking
-     - R2:R1 = 24:6 rhigh units (4.00), chosen by a core sweep. The plan's
-       3.58 assumed 0.63 V of VBE, the card gives 0.58 V
+     - R2:R1 = 24:6 rhigh units (4.00), chosen by a core sweep. The first
+       sizing's 3.58 assumed 0.63 V of VBE, the card gives 0.58 V
      - make directed-ratio, tempco bench
      - Core alone 4.4, 2.4 and 1.4 ppm/C (typical, slow_cold, fast_hot);
        24 is the best whole count at each corner. Vref 17.0, 38.6 and 13.3
@@ -86,7 +86,7 @@ Findings
      - Measured 2.75, 3.19 and 2.14 mV of vref per mV of offset on the
        extracted core (make directed-offset of 2026-12-26). The load nodes
        move 0.43 V per volt of base voltage, not the 0.2 of the review, so
-       the plan's offset and load lines are about 2 times high. The error
+       the first budget's offset and load lines are about 2 times high. The error
        model takes the gain from the circuit itself (see DR16). Met
    * - DR8
      - TC over mismatch is not seen by the tempco row

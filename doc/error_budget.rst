@@ -6,8 +6,8 @@ term below adds to the error, and the trim removes the value part of it. The
 trim does not touch the temperature coefficient, so a spread that grows with
 temperature stays after trim.
 
-The plan's column holds the hand numbers of the architecture plan (1 sigma at
-27 C). The simulated figures are refilled from the error model (cuarzo/model.py)
+The first budget column holds the hand numbers written before the first
+circuit (1 sigma at 27 C). The simulated figures are refilled from the error model (cuarzo/model.py)
 and from the transistors. Unless a line says otherwise they come from
 ``make budget`` on the model bench runs of ``signoff sim`` of 2026-12-26
 (cuarzo_ref, all three corners, extracted core), with the 30 transistor seeds
@@ -41,7 +41,7 @@ Sigma of Vref at code 16 at each corner's own temperature, each source alone:
    :widths: 34 22 14 15 15
 
    * - Source
-     - Plan
+     - First budget
      - typical
      - slow_cold
      - fast_hot
@@ -86,9 +86,9 @@ the 13% by which the sigma of 30 seeds is itself uncertain. ``make check``
 fails if the ratio leaves 0.75 to 1.33. Without the load pair the model would
 read 0.658% at typical.
 
-The plan expected the R1:R2 ratio to matter little. It is the second source,
+The first budget expected the R1:R2 ratio to matter little. It is the second source,
 because a 1u x 6u rhigh unit spreads by 2.07%, and the ratio of 6 to 24 units
-keeps 0.95% of it. The amplifier and load terms are about half the plan's,
+keeps 0.95% of it. The amplifier and load terms are about half the first budget's,
 because the offset gain is 2.75, 3.19 and 2.14 mV of vref per mV (make
 directed-offset, extracted core), not 5.4.
 

@@ -87,13 +87,13 @@ gives the core column.
 make directed-offset and make directed-ratio of 2026-12-26,
 benches/directed/directed.toml, extracted core:
 
-==========  ==========  ==========  ==========  ==========
-Corner      +5/-5 mV    +1/-1 mV    Core in DC  Plan
-==========  ==========  ==========  ==========  ==========
+==========  ==========  ==========  ==========  ============
+Corner      +5/-5 mV    +1/-1 mV    Core in DC  First budget
+==========  ==========  ==========  ==========  ============
 typical     2.754       2.752       2.750       5.4
 slow_cold   3.197       3.194       3.191       6.5
 fast_hot    2.144       2.144       2.143       4.1
-==========  ==========  ==========  ==========  ==========
+==========  ==========  ==========  ==========  ============
 
 The three methods agree within 0.2%, and the gain is linear over 5 mV. The
 gains are 0.5 to 0.7% above those of the earlier batch on the schematic
@@ -104,13 +104,12 @@ extracted core's gains to 0.001, so the drawing does not move them. Since that b
 are now two units of 4/16 each in place of one of 8/16 and whose wire loads
 were taken out. Only the split loads act in DC, so they moved the gain.
 
-The gain is about half of the gain in the architecture plan (Error budget
-before trim), at every corner. The load nodes move by 0.43 V per volt of base
-voltage at typical, not the 0.2 that the plan assumed, so the core's
-transconductance is about twice as large against the diode loads as the plan
-expected.
+The gain is about half of the gain in the first error budget, at every
+corner. The load nodes move by 0.43 V per volt of base voltage at typical, not
+the 0.2 that the first budget assumed, so the core's transconductance is
+about twice as large against the diode loads as it expected.
 
-The run therefore does not confirm the plan's 5.4. The budget lines for
+The run therefore does not confirm the first budget's 5.4. The budget lines for
 amplifier offset and PMOS load mismatch stay on the safe side: at typical
 they come to about 0.16% and 0.10% of vref instead of 0.32% and 0.20%, and
 the fast_hot total falls accordingly. The error model should take these
@@ -162,11 +161,12 @@ the earlier sweep on the schematic only R2 = 25 at slow_cold moved, by
 The chosen 24:6 is the best whole count at every corner, and the failing case
 of DR1 (212 to 248 ppm/C) is gone. One unit of R2 (about 8.2 kohm) moves the
 base voltage by 18.4 mV and the coefficient by about 60 ppm/C, close to the
-7 ppm/C per kohm of the plan.
+7 ppm/C per kohm of the first sizing.
 
-The ratio is 4.00 and not the 3.58 of the plan, because the emitter node of
+The ratio is 4.00 and not the 3.58 of the first sizing, because the emitter node of
 the sweep sits at 0.440 V at 27 C, so VBE of Q1 is 0.582 V and not the
-0.63 V that the plan assumed. The base voltage of 1.022 V is the plan's.
+0.63 V that the first sizing assumed. The base voltage of 1.022 V is the first
+sizing's.
 
 Before the leakage dummies the same sweep gave 31.2, 41.6 and 25.3 ppm/C at
 24 units, because the base rose by 5 mV from 27 to 125 C. That rise was the

@@ -14,8 +14,8 @@ Phase margin at fast_hot
 
 The first amplifier (0.66 pF Miller capacitor, 0.60 pF on ld2) missed the row
 at fast_hot, and more Miller and ld2 capacitance (0.86 pF and 1.35 pF) brought
-it back while holding the crossover at slow_cold above the 160 kHz that the
-plan sets for supply rejection.
+it back while holding the crossover at slow_cold above 160 kHz, which the
+supply rejection needs.
 
 The repairs at the pin changed the loop in three ways (see the output-stage
 note). The pull-up limit XM11 puts its gate area on ld2, which replaces the

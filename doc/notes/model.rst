@@ -67,7 +67,7 @@ fast_hot   0.054           1.2018        -89.0
 The model and the transistors agree to about a fortieth of the 2 mV that the
 specification allows. The error grows slowly towards 125 C at each corner.
 
-The four terms that earlier plans left outside the equation are inside it
+The four terms that the first budget left outside the equation are inside it
 here. ``make budget`` prints their share of Vref at code 16 as the difference
 between the model with and without each term. On the same runs at typical:
 

@@ -46,8 +46,8 @@ supply node or the start-up sense node. Three causes were found and removed:
   seed that gear had stopped on.
 
 After these changes the 30 seeds of powerup ran at all three corners
-(signoff sim powerup, each corner). The tool notes' advice of gear did not
-hold for this circuit.
+(signoff sim powerup, each corner). Gear, the usual advice for stiff circuits,
+did not hold for this one.
 
 Transient fallback and shunt
 ----------------------------

@@ -59,6 +59,22 @@ planted layout fault (one Q1 emitter left open), which lvs must catch. The
 project's own rule script, layout/rules.py (`make rules`), measures LU.b with
 contacted ties only and the spacing beside wide metal on the same GDS.
 
+## Error model
+
+cuarzo/model.py computes Vref(T, code) from the design's equations, with the
+unit counts, the resistor ratios and the ladder as constants and the device
+behaviour from simulations at each corner: the Gummel table of one npn13G2
+unit, the leakage of a dummy, both rhigh unit sizes, a trim switch, a core
+load, the amplifier's systematic offset, and a mismatch run of the amplifier,
+the load pair, the npn units and the rhigh units. The model bench of
+signoff/cuarzo_ref.toml runs all of it on the extracted core, runs the whole
+circuit over temperature at code 16, and prints the largest difference
+(model_agreement), the trimmed yield and the coefficient after trim over the
+model's 1000 parts. `make budget` splits the spread by source and holds the
+model's sigma against the 30 transistor seeds. The error model note and the
+error budget in doc give the method and the figures, and doc/datasheet.rst
+gives every figure of the reference with its source.
+
 ## Results
 
 Every figure below is from `signoff run signoff/cuarzo_ref.toml` of
@@ -91,7 +107,11 @@ passives and HBT at wcs) and fast_hot (ff, 3.6 V, 125 C, at bcs).
 | Injector current at 400 us (own row) | at most 1 nA | 1.5e-7 | 1.4e-11 | 4.3e-4 | powerup |
 | Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.693 to 0.727 | 0.695 to 0.721 | 0.689 to 0.742 | ladder |
 | Vref at code 0 and code 31 (own rows) | at most 1.111, at least 1.304 V | 1.065, 1.326 | 1.066, 1.328 | 1.067, 1.328 | ladder |
-| Model against transistors | within 2 mV | not built | | | model |
+| Model against transistors, -40 to 125 C | at most 2 mV | 0.045 | 0.047 | 0.054 | model |
+| Trimmed yield of the model's 1000 parts (stretch) | unjudged | 100% | 100% | 100% | model |
+| Coefficient after trim, model, mean plus 3 sigma | unjudged | 69.2 | 98.9 | 63.9 | model |
+| Sigma of Vref at code 16, model and 30 seeds | unjudged | 0.671%, 0.674% | 0.551%, 0.534% | 0.868%, 0.899% | model, powerup |
+| Noise by the model's integral of the spectrum | unjudged | 69.1 | 60.8 | 79.5 | noise |
 
 The supply current and trim rows are judged at typical only, and the supply
 current at the other corners is printed by the same powerup runs. The
@@ -165,6 +185,17 @@ Other targets:
 - `make zero-current` starts Newton from the zero-current state over the 30
   seeds at the three corners and prints the state each run ends in. The
   results are in the start-up note.
+- `make budget` prints the spread of Vref split by source, the terms inside
+  the model's equation and the model's sigma against the 30 transistor seeds,
+  from the last signoff run of cuarzo_ref. `make check` runs it, and it fails
+  when the model's sigma leaves 0.75 to 1.33 times the seeds'.
+- `make tempco-worst SEEDS_CORNER=typical` trims the three seeds of the last
+  `make tempco-seeds` at that corner with the largest coefficient and sweeps
+  them again at their code. The results are in the error budget.
+- `make datasheet VALUES=build/signoff/cuarzo_ref/spec/values.csv` runs the
+  curve benches at the three corners, writes the PNGs and the
+  characteristics table into doc/datasheet (generated, committed with the
+  script), and reads the table from the values of a signoff run.
 - `make rules` measures LU.b and the spacing beside wide metal on
   build/gds/bgr_core.gds with layout/rules.py, a second reading beside the
   kit's DRC deck. It prints the worst case and the violations of each rule and
@@ -178,8 +209,12 @@ Other targets:
   every operating-point bench marks the leakage dummies off.
 - benches/: one ngspice deck a bench; benches/op_state.inc gives every
   operating-point deck its starting state from a power-up.
-- cuarzo/: box-method, trim search, the directed runs and their bench
-  commands, the ramps table and the named copy of the core's extraction.
+- cuarzo/: the error model and its bench (model.py), the error budget
+  (budget.py), the worst-seed runs (seeds.py), the noise integral
+  (noise.py), the datasheet curves (datasheet.py), box-method, trim search,
+  the directed runs and their bench commands, the ramps table and the named
+  copy of the core's extraction.
 - tests/: pytest cases, test inputs in tests/cases, planted faults in
   tests/faults.
-- doc/: design_review.rst, error_budget.rst and design notes.
+- doc/: datasheet.rst with its generated curves and table in doc/datasheet,
+  design_review.rst, error_budget.rst and design notes.
