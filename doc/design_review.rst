@@ -6,8 +6,9 @@ it and of the specification added three cases (C1 to C3), and two more rounds
 looked at the drawn core and the error model (DR13 to DR16) and at the first
 circuit at its pin (DR17 to DR21). This table keeps each finding with its
 failing case, the fix, the run that covers it and its status. A "signoff
-run" figure is from the signoff run of signoff/cuarzo_ref.toml of
-2026-12-25 on the extracted core, which ended in SIGNOFF OPEN, and a "make
+run" figure is from ``signoff run signoff/cuarzo_ref.toml --release`` of
+2026-12-26 on the extracted core, which ended in SIGNOFF PASS and gave the
+same figures as the signoff run of 2026-12-25, and a "make
 crossings" figure is from that target's run of the same day on the extracted
 core. The directed runs and the error model's runs of 2026-12-26 are on the
 extracted core too, as their notes say. The make targets are described in
@@ -155,7 +156,7 @@ Findings
        ratio (1 sigma) at typical, slow_cold and fast_hot, and the pair
        adds 0.131%, 0.147% and 0.111% of vref. The model's sigma is 0.671%,
        0.551% and 0.868% against 0.674%, 0.534% and 0.899% from the seeds
-       (model bench of signoff sim of 2026-12-26, seeds of the signoff run).
+       (model bench and seeds of the signoff run, make budget).
        Met
    * - DR17
      - The power-up ramp takes vref to 3.49 V at fast_hot and 2.03 V at

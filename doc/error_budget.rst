@@ -9,9 +9,9 @@ temperature stays after trim.
 The first budget column holds the hand numbers written before the first
 circuit (1 sigma at 27 C). The simulated figures are refilled from the error model (cuarzo/model.py)
 and from the transistors. Unless a line says otherwise they come from
-``make budget`` on the model bench runs of ``signoff sim`` of 2026-12-26
-(cuarzo_ref, all three corners, extracted core), with the 30 transistor seeds
-of the powerup bench from the signoff run of 2026-12-25. The split is the
+``make budget`` on ``signoff run signoff/cuarzo_ref.toml --release`` of
+2026-12-26 (extracted core), whose model bench ran at all three corners and
+whose powerup bench gave the 30 transistor seeds. The split is the
 model's own 1000 parts (numpy seed 20261226), drawn again with one source at
 a time.
 
@@ -106,7 +106,7 @@ Amplifier systematic offset          0.05     0.08     0.17
 ===================================  =======  =======  =======
 
 The process shift of the whole is small. Code 16 without mismatch gives
-1.1995, 1.2012 and 1.2017 V (signoff run of 2026-12-25, powerup), at most
+1.1995, 1.2012 and 1.2018 V (the same signoff run, powerup), at most
 +0.15%, and the 30 seeds lie within 1.175 to 1.222 V against the 8% window.
 
 After trim

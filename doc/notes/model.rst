@@ -51,8 +51,9 @@ to it.
 Agreement with the transistors
 ------------------------------
 
-signoff sim of 2026-12-26, model bench, cuarzo_ref, extracted core with the
-other blocks as schematics:
+signoff run of cuarzo_ref with --release of 2026-12-26, model bench,
+extracted core with the other blocks as schematics (signoff sim of the model
+bench the same day gave the same figures):
 
 =========  ==============  ============  ===================
 Corner     Largest error   Vref at the   Systematic offset
@@ -81,8 +82,9 @@ Amplifier systematic offset          0.05     0.08     0.17
 ===================================  =======  =======  =======
 
 The planted fault ra0_unit_dropped leaves one unit of Ra0 out of bgr_trim.
-signoff sim of the model bench on the patched copy at typical gave 8.60 mV of
-disagreement, so the model bench fails model_agreement on it.
+In the same release run the model bench on the patched copy disagreed with
+the transistors by 8.51 to 8.81 mV over the three corners, so the fault was
+caught on model_agreement.
 
 Failures met while building it
 ------------------------------

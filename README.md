@@ -77,13 +77,15 @@ gives every figure of the reference with its source.
 
 ## Results
 
-Every figure below is from `signoff run signoff/cuarzo_ref.toml` of
-2026-12-25, which ended in SIGNOFF OPEN, at code 16 unless it is the trimmed
-value. Every bench simulated the extracted core (the named copy of `make
+Every figure below is from `signoff run signoff/cuarzo_ref.toml --release`
+of 2026-12-26, which ended in SIGNOFF PASS, at code 16 unless it is the
+trimmed value. The seed ranges of settling and supply current are read from
+the same run's powerup logs, and the model's sigma and the noise integral
+from its model and noise logs. Every bench simulated the extracted core (the named copy of `make
 extracted`) with the other five blocks as schematics and their estimated
 wire loads. The temperature coefficient of the core alone, from `signoff run
-signoff/bgr_core.toml` of the same day (SIGNOFF PASS), is the same to 0.01
-ppm/C. Corners are typical (tt, 3.0 V, 27 C), slow_cold (ss, 2.4 V, -40 C,
+signoff/bgr_core.toml --release` of the same day (SIGNOFF PASS), is the
+same to 0.01 ppm/C. Corners are typical (tt, 3.0 V, 27 C), slow_cold (ss, 2.4 V, -40 C,
 passives and HBT at wcs) and fast_hot (ff, 3.6 V, 125 C, at bcs).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
@@ -130,6 +132,17 @@ steps R2 on the schematic beside the drawn core. Slow supply ramps at the
 cold corners and the tempco run over the seeds at fast_hot stay open.
 
 Open items are listed in signoff/pending, which CI prints.
+
+Release runs, once each on commit 9970480 on 2026-12-26 on 8 cores:
+
+| Command | Last line | Time | Checks |
+|---|---|---|---|
+| `signoff run signoff/bgr_core.toml --release` | SIGNOFF PASS | 77 s | lock, drc, lvs, pex, spec 2 of 2, faults 1 of 1 |
+| `signoff run signoff/cuarzo_ref.toml --release` | SIGNOFF PASS | 868 s | lock, spec 20 of 20, goals 11 of 11, faults 3 of 3 |
+
+The release bars judge signoff's own checks, and no pending row names one of
+them. The project's own open items in signoff/pending stay open beside the
+release, and the datasheet lists them with their best figures.
 
 ## Set-up and use
 
