@@ -13,28 +13,28 @@ Headroom
 --------
 
 The psrr bench prints these voltages at its operating point (signoff run of
-signoff/cuarzo_ref.toml of 2026-12-25, schematic, code 16). All are in volts.
-The second-stage VSD counts from vdd to out, across the pull-up limit XM11
-and XM8 together.
+signoff/cuarzo_ref.toml with --release of 2026-12-26, extracted core, code
+16). All are in volts. The second-stage VSD counts from vdd to out, across
+the pull-up limit XM11 and XM8 together.
 
 ==========  ======  =========  ===========  ======  ============  ========  ==========  ========
 Corner      vdd     Pair VDS   Amp casc.    Tail    Core casc.    vcas tap  2nd stage   Limiter
                                VDS          VDS     VDS           VSD       VSD         VSD
 ==========  ======  =========  ===========  ======  ============  ========  ==========  ========
-typical     2.4     0.190      0.534        0.629   0.267         0.363     1.200       0.013
-typical     3.6     0.206      0.739        1.604   1.458         1.559     2.401       0.013
-slow_cold   2.4     0.158      0.636        0.573   0.284         0.308     1.199       0.010
-slow_cold   3.6     0.174      0.844        1.545   1.476         1.504     2.399       0.010
-fast_hot    2.4     0.262      0.359        0.612   0.145         0.400     1.198       0.018
-fast_hot    3.6     0.280      0.565        1.582   1.318         1.589     2.398       0.018
+typical     2.4     0.189      0.535        0.631   0.270         0.364     1.200       0.013
+typical     3.6     0.205      0.740        1.606   1.460         1.560     2.401       0.013
+slow_cold   2.4     0.157      0.636        0.575   0.286         0.309     1.199       0.010
+slow_cold   3.6     0.173      0.845        1.547   1.478         1.505     2.399       0.010
+fast_hot    2.4     0.262      0.360        0.614   0.147         0.401     1.198       0.018
+fast_hot    3.6     0.279      0.566        1.585   1.322         1.590     2.398       0.018
 ==========  ======  =========  ===========  ======  ============  ========  ==========  ========
 
 - The pair keeps 0.16 to 0.28 V of VDS at both supplies, about eight thermal
   voltages at -40 C, so it stays out of triode at 3.6 V.
 - The pull-up limit drops 10 to 18 mV in regulation. It sits deep in triode
   and limits only while the core current is low.
-- The core's cascodes have only 0.14 V at fast_hot process and 2.4 V, and
-  0.081 V at the slow_hot_low crossing (see the crossings note).
+- The core's cascodes have only 0.15 V at fast_hot process and 2.4 V, and
+  0.082 V at the slow_hot_low crossing (see the crossings note).
 - The vcas tap keeps 0.31 V at slow_cold and 2.4 V.
 
 The base current into the core, read through the loop bench's probe source,

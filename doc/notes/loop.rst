@@ -28,10 +28,11 @@ so capacitance at vref no longer reaches it.
 Corner          Margin      Margin with  Crossover    Loop gain at
                 (deg)       10 pF (deg)  (kHz)        1 kHz (dB)
 ==============  ==========  ===========  ===========  ================
-typical         92.2        92.2         366          47.3
-slow_cold       105.1       105.1        187          42.2
-fast_hot        69.5        69.5         711          54.0
+typical         93.5        93.5         354          47.2
+slow_cold       105.5       105.5        178          42.0
+fast_hot        70.5        70.5         700          54.0
 ==============  ==========  ===========  ===========  ================
 
-Figures are from the signoff run of signoff/cuarzo_ref.toml of 2026-12-25,
-schematic.
+Figures are from the signoff run of signoff/cuarzo_ref.toml with --release of
+2026-12-26, extracted core. The schematic gave 92.2, 105.1 and 69.5 degrees
+in the signoff run of 2026-12-25.

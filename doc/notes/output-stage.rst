@@ -91,22 +91,23 @@ Failures on the way
 Results
 -------
 
-From the signoff run of signoff/cuarzo_ref.toml of 2026-12-25, schematic,
-code 16. The rows with seeds give the range over 30 mismatch seeds.
+From the signoff run of signoff/cuarzo_ref.toml with --release of 2026-12-26,
+extracted core, code 16. The rows with seeds give the range over 30 mismatch
+seeds.
 
 =======================================  ===============  ===============  ===============
 Figure                                   typical          slow_cold        fast_hot
 =======================================  ===============  ===============  ===============
 Overshoot at power-up, 30 seeds (%)      0                under 0.001      0
-Settling, 30 seeds (us)                  103.4 to 104.0   162.5 to 163.4   58.5 to 58.8
-Line step up / down (mV)                 24.4 / 45.9      28.5 / 26.5      18.6 / 25.6
-Phase margin (deg)                       92.2             105.1            69.5
-Phase margin with 10 pF at vref (deg)    92.2             105.1            69.5
-Crossover (kHz)                          366              187              711
-PSRR at 1 kHz, 2.4 / 3.6 V (dB)          49.0 / 49.1      44.3 / 44.4      56.9 / 55.6
-PSRR at 100 kHz, 2.4 / 3.6 V (dB)        46.1 / 46.0      51.0 / 51.0      42.5 / 41.3
-Noise, 10 Hz to 100 kHz (uVrms)          68.9             60.5             79.2
-Supply current, 30 seeds (uA)            3.31 to 3.56     1.83 to 1.99     7.16 to 7.65
+Settling, 30 seeds (us)                  103.3 to 103.8   162.2 to 163.2   58.5 to 59.0
+Line step up / down (mV)                 24.4 / 45.6      28.7 / 27.8      18.7 / 25.9
+Phase margin (deg)                       93.5             105.5            70.5
+Phase margin with 10 pF at vref (deg)    93.5             105.5            70.5
+Crossover (kHz)                          354              178              700
+PSRR at 1 kHz, 2.4 / 3.6 V (dB)          49.0 / 49.0      44.2 / 44.3      56.9 / 55.6
+PSRR at 100 kHz, 2.4 / 3.6 V (dB)        45.9 / 45.8      50.9 / 50.8      42.4 / 41.2
+Noise, 10 Hz to 100 kHz (uVrms)          69.0             60.7             79.4
+Supply current, 30 seeds (uA)            3.28 to 3.50     1.82 to 1.95     7.09 to 7.52
 =======================================  ===============  ===============  ===============
 
 - The settling at slow_cold is mostly the filter's.

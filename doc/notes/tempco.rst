@@ -6,7 +6,7 @@ The first circuit met the tempco row at typical (48.4 ppm/C) and fast_hot
 against 60 (signoff run, schematic, code 16). With the leakage dummies of the
 fourth attempt below the row is met. On the circuit with the pin filter the
 bench gives 17.0, 38.6 and 13.3 ppm/C at typical, slow_cold and fast_hot
-(signoff run of 2026-12-25, schematic). The attempts below ran on the first
+(signoff run with --release of 2026-12-26, extracted core). The attempts below ran on the first
 circuit.
 
 What we know
