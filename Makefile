@@ -129,7 +129,7 @@ rules: gds
 
 # DATASHEET
 # Curves from fresh runs at the three corners into doc/datasheet, and the characteristics table
-# from a run's spec/values.csv. make datasheet VALUES=build/datasheet/signoff/spec/values.csv
+# from a run's spec/values.csv, by default the last signoff run of cuarzo_ref.
 datasheet: extracted
 	$(PYTHON) -m cuarzo.datasheet --values $(VALUES) --jobs $(JOBS)
 

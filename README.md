@@ -125,11 +125,13 @@ the schematic. The seed ranges moved, while the nominal figures stayed within
 1.3 degrees and 0.2 dB of the schematic's.
 
 Runs outside CI, each recorded in its note, all on the extracted core: make
-crossings (crossings note), make tempco-seeds and make zero-current (start-up
-note), make ramps (supply-events note), and make directed-offset, make
-directed-ratio and make directed-timing (directed-runs note). The ratio sweep
-steps R2 on the schematic beside the drawn core. Slow supply ramps at the
-cold corners and the tempco run over the seeds at fast_hot stay open.
+crossings (crossings note), make tempco-seeds at fast_hot and make
+zero-current (start-up note), make tempco-seeds and make tempco-worst at
+typical (error budget), make ramps (supply-events note), and make
+directed-offset, make directed-ratio and make directed-timing (directed-runs
+note). The ratio sweep steps R2 on the schematic beside the drawn core. Slow
+supply ramps at the cold corners, the tempco run over the seeds at fast_hot
+and the spread of the coefficient after trim stay open.
 
 Open items are listed in signoff/pending, which CI prints.
 
