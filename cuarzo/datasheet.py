@@ -366,7 +366,10 @@ def plot_powerup(curves, path):
 
 def plot_model_trimmed(temps, parts, path):
     figure, axes = pyplot().subplots(figsize=SIZE)
-    axes.plot(temps, parts, color="tab:blue", linewidth=0.6, alpha=0.6)
+    # The band of all saved parts and ten of them drawn solid: fifty blended lines make a PNG
+    # over the size limit.
+    axes.fill_between(temps, parts.min(axis=1), parts.max(axis=1), color="lightsteelblue", linewidth=0)
+    axes.plot(temps, parts[:, :10], color="tab:blue", linewidth=0.6)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("Vref after trim (V)")
     titled(axes, f"Vref after trim, {parts.shape[1]} parts of the error model", "model", "error model")
