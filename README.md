@@ -161,8 +161,9 @@ make setup check
 
 `make setup` installs numpy, scipy, matplotlib, pytest and klayout from PyPI and
 checks for ngspice, signoff and the kit. `.ci/run` calls `make setup check`
-with an empty HOME. On a clean clone of commit a575492 on 2026-12-25, CI took 602 s on 8
-cores, with the drawn core, its extraction and its own sign-off run.
+with an empty HOME. On a clean clone of commit a91720e on 2026-12-26, CI took
+911 s on 8 cores, with the drawn core, its extraction, both sign-off runs
+(each ending in SIGNOFF PASS) and `make budget`.
 
 `signoff` is the project's sign-off tool and must be installed. Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
