@@ -40,6 +40,7 @@ BATCHES = 10  # mismatch decks, each with its own seed
 FIRST_SEED = 101
 
 DECKS = ROOT / "benches" / "model"
+TEMPCO_PINS = "XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref"  # code 16 in the tempco bench
 
 
 class ModelError(RuntimeError):
@@ -304,15 +305,20 @@ def solve_core(devices, index, parts, r1, r2, offset):
     return Core(vbe1, vbe2, ie1, ie2, ib, vbe1 + (ie1 + ie2) * r2, il2)
 
 
+def solved(devices, index, parts):
+    """The core at one temperature, with the resistors that the divider needs."""
+    r1, r2, rb, ra0, segments = resistors(devices, index, parts)
+    systematic = 0.0 if devices.offset is None else devices.offset[index]
+    return solve_core(devices, index, parts, r1, r2, systematic + parts.offset), rb, ra0, segments
+
+
 def vref(devices, parts, codes=(UNTRIMMED,), temps=None):
     """Vref in V as [temp, part, code]."""
     temps = devices.temps if temps is None else np.atleast_1d(temps)
     result = np.empty((len(temps), parts.count, len(codes)))
     for row, temp in enumerate(temps):
         index = devices.at(temp)
-        r1, r2, rb, ra0, segments = resistors(devices, index, parts)
-        systematic = 0.0 if devices.offset is None else devices.offset[index]
-        core = solve_core(devices, index, parts, r1, r2, systematic + parts.offset)
+        core, rb, ra0, segments = solved(devices, index, parts)
         for column, code in enumerate(codes):
             ra = ladder(ra0, segments, devices.ron[index], int(code))
             result[row, :, column] = core.vb + (core.vb / rb + core.ib) * ra
@@ -321,11 +327,7 @@ def vref(devices, parts, codes=(UNTRIMMED,), temps=None):
 
 def branch(devices, temp):
     """Nominal core state at one temperature, for the amplifier and load runs."""
-    index = devices.at(temp)
-    parts = nominal_parts()
-    r1, r2, rb, ra0, segments = resistors(devices, index, parts)
-    systematic = 0.0 if devices.offset is None else devices.offset[index]
-    core = solve_core(devices, index, parts, r1, r2, systematic + parts.offset)
+    core = solved(devices, devices.at(temp), nominal_parts())[0]
     return float(core.il2[0]), float(core.vb[0])
 
 
@@ -364,9 +366,10 @@ def draw_parts(spreads, count=PARTS, seed=NUMPY_SEED):
     )
 
 
-def trim(devices, parts):
+def trim(devices, parts, table=None):
     """The code each part picks at 27 C, and its Vref over temperature at that code."""
-    table = vref(devices, parts, codes=CODES)
+    if table is None:
+        table = vref(devices, parts, codes=CODES)
     at_trim = table[devices.at(TRIM_TEMP)]
     codes = np.argmin(np.abs(at_trim - TARGET), axis=1)
     trimmed = table[:, np.arange(parts.count), codes]
@@ -378,8 +381,10 @@ def box_tcs(temps, curves):
 
 
 def statistics(devices, parts, corner_temp):
-    codes, trimmed = trim(devices, parts)
-    untrimmed = vref(devices, parts)[:, :, 0]
+    # One table of every code serves the trim and the untrimmed code.
+    table = vref(devices, parts, codes=CODES)
+    codes, trimmed = trim(devices, parts, table)
+    untrimmed = table[:, :, UNTRIMMED]
     at_corner = untrimmed[devices.at(corner_temp)]
     before = box_tcs(devices.temps, untrimmed)
     after = box_tcs(devices.temps, trimmed)
@@ -423,6 +428,16 @@ def echoed(log, name):
             except ValueError:
                 raise ModelError(f"{name} {found[2]}: {found[3]!r} is not a number") from None
     return values
+
+
+def tempco_body(code):
+    """The tempco bench at a trim code, without its own copies of the cells."""
+    text = (ROOT / "benches" / "tempco.sp").read_text()
+    if text.count(TEMPCO_PINS) != 1:
+        raise ModelError(f"benches/tempco.sp does not hold the line {TEMPCO_PINS!r} once")
+    pins = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(len(SEGMENT_UNITS)))
+    lines = text.replace(TEMPCO_PINS, f"XDUT vdd 0 vref {pins} cuarzo_ref").splitlines()[1:]
+    return "\n".join(line for line in lines if not re.match(r"\s*\.include\s+cells/bgr_", line, re.IGNORECASE))
 
 
 def mismatch_body(gate, vbe, current, base):
@@ -583,9 +598,7 @@ class Bench:
     # The tempco bench as it stands, at code 16, with the bench's own copies of the cells left
     # out in favour of the netlist, which holds the extracted core.
     def circuit(self):
-        deck = (ROOT / "benches" / "tempco.sp").read_text().splitlines()[1:]
-        body = "\n".join(line for line in deck if not re.match(r"\s*\.include\s+cells/bgr_", line, re.IGNORECASE))
-        self.run("circuit", body, outputs=("tempco.txt",))
+        self.run("circuit", tempco_body(UNTRIMMED), outputs=("tempco.txt",))
         try:
             temps, volts = boxtc.read_record(self.folder / "tempco.txt")
         except boxtc.RecordError as error:

@@ -5,10 +5,9 @@ from pathlib import Path
 
 from cuarzo import boxtc, trim
 from cuarzo.header import ROOT
-from cuarzo.model import Bench, ModelError, environment, mismatch_header
+from cuarzo.model import Bench, ModelError, environment, mismatch_header, tempco_body
 
 WORST = 3
-PIN_LINE = "XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref"
 FIGURE = re.compile(r"^tc_ppm\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -38,16 +37,6 @@ def worst(found, count=WORST):
 
 
 # TEMPCO AT A CODE
-
-def tempco_body(code):
-    text = (ROOT / "benches" / "tempco.sp").read_text()
-    if text.count(PIN_LINE) != 1:
-        raise SeedError(f"benches/tempco.sp does not hold the line {PIN_LINE!r} once")
-    pins = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(trim.BITS))
-    text = text.replace(PIN_LINE, f"XDUT vdd 0 vref {pins} cuarzo_ref")
-    lines = text.splitlines()[1:]
-    return "\n".join(line for line in lines if not re.match(r"\s*\.include\s+cells/bgr_", line, re.IGNORECASE))
-
 
 def box(bench, name, code):
     bench.run(name, tempco_body(code), outputs=("tempco.txt",))
