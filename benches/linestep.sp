@@ -15,8 +15,11 @@ Vldo vldo 0 {vdd}
 Vfb fb 0 1.2
 
 * REFERENCE AT CODE 16
+* route is the routing capacitance from vref to the LDOs, beside the LDO pair's own gate.
+.param route=0
 XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref
 XLDO vref 0 vldo fb ldo_load
+Croute vref 0 {route}
 
 .save v(vref) v(xdut.xcore.e) v(xdut.xcore.e2)
 

@@ -31,9 +31,26 @@ Csup vdd 0 1n  ; local decoupling at the pin, 10 ns with Rsup
 Vldo vldo 0 {vdd}
 Vfb fb 0 1.2
 
-* REFERENCE AT CODE 16
-XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref
+* TRIM PINS
+* Each high bit follows the supply through 1 kohm, so it never sits above vdd on a ramp or a brown-out.
+.param code=16
+Etrim0 pin0 0 vdd 0 {code - 2 * floor(code / 2)}
+Etrim1 pin1 0 vdd 0 {floor(code / 2) - 2 * floor(code / 4)}
+Etrim2 pin2 0 vdd 0 {floor(code / 4) - 2 * floor(code / 8)}
+Etrim3 pin3 0 vdd 0 {floor(code / 8) - 2 * floor(code / 16)}
+Etrim4 pin4 0 vdd 0 {floor(code / 16) - 2 * floor(code / 32)}
+Rtrim0 pin0 trim0 1k
+Rtrim1 pin1 trim1 1k
+Rtrim2 pin2 trim2 1k
+Rtrim3 pin3 trim3 1k
+Rtrim4 pin4 trim4 1k
+
+* REFERENCE
+* route is the routing capacitance from vref to the LDOs, beside the LDO pair's own gate.
+.param route=0
+XDUT vdd 0 vref trim0 trim1 trim2 trim3 trim4 cuarzo_ref
 XLDO vref 0 vldo fb ldo_load
+Croute vref 0 {route}
 
 .save v(vdd) v(vref) i(Vsup) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 .save @n.xdut.xstart.xminj.nsg13_hv_nmos[ids]
