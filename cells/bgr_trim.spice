@@ -1,11 +1,11 @@
-.subckt bgr_trim vref base vss trim0 trim1 trim2 trim3 trim4
+.subckt bgr_trim out base vss trim0 trim1 trim2 trim3 trim4
 
 * Every resistor is the same 1u x 22.5u rhigh unit (33.4 kohm at 27 C, tt), so
 * the ratios cancel the process shift and the +1 sigma mismatch mean of the kit.
 * A wider unit matches better but adds rhigh capacitance that Cff must cover.
 
 * LADDER
-* Segments in order from the tap up: MSB lowest, LSB next to vref. The switches
+* Segments in order from the tap up: MSB lowest, LSB next to out. The switches
 * that turn on at a carry then sit high on the ladder with the most gate drive.
 XRA0_0 base ra0_1 vss rhigh w=1u l=22.5u
 XRA0_1 ra0_1 ra0_2 vss rhigh w=1u l=22.5u
@@ -21,7 +21,7 @@ XS4_2 s4_2 s4_3 vss rhigh w=1u l=22.5u
 XS4_3 s4_3 seg2 vss rhigh w=1u l=22.5u
 XS2_0 seg2 s2_1 vss rhigh w=1u l=22.5u
 XS2_1 s2_1 seg1 vss rhigh w=1u l=22.5u
-XS1_0 seg1 vref vss rhigh w=1u l=22.5u
+XS1_0 seg1 out vss rhigh w=1u l=22.5u
 
 * SWITCHES
 * Source and n-well on the upper end of each segment, so the on-resistance sees
@@ -31,7 +31,7 @@ XMS16 seg16 trim4 seg8 seg8 sg13_hv_pmos w=40u l=0.45u ng=8
 XMS8 seg8 trim3 seg4 seg4 sg13_hv_pmos w=40u l=0.45u ng=8
 XMS4 seg4 trim2 seg2 seg2 sg13_hv_pmos w=40u l=0.45u ng=8
 XMS2 seg2 trim1 seg1 seg1 sg13_hv_pmos w=40u l=0.45u ng=8
-XMS1 seg1 trim0 vref vref sg13_hv_pmos w=40u l=0.45u ng=8
+XMS1 seg1 trim0 out out sg13_hv_pmos w=40u l=0.45u ng=8
 
 * BOTTOM RESISTOR
 * Rb = 123 units, 4.1 Mohm, 0.25 uA at 1.022 V.
@@ -56,8 +56,8 @@ XRB_17 rb_122 vss vss rhigh w=1u l=22.5u
 
 * FEED-FORWARD CAPACITOR
 * 3.5 pF puts Ra Cff at code 16 on Rb Cbase, with 0.6 pF of core and wiring on
-* the tap. Bottom plate on vref, so its plate parasitic does not load the tap.
-XCFF base vref cap_cmim w=48u l=48u
+* the tap. Bottom plate on out, so its plate parasitic does not load the tap.
+XCFF base out cap_cmim w=48u l=48u
 
 * WIRE LOADS
 XCW_base base vss cparasitic c=30f  ; divider to the core array

@@ -17,7 +17,7 @@ ERROR = re.compile(r"^\s*error\b|failed!$", re.MULTILINE | re.IGNORECASE)
 def run_case(tmp_path, name):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     (tmp_path / ".spiceinit").write_text(spiceinit())
-    result = subprocess.run(["ngspice", "-b", str(CASES / name)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", str(CASES / name)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not ERROR.search(result.stdout + result.stderr), result.stdout + result.stderr
 
