@@ -5,7 +5,7 @@ JOBS ?= 2
 VALUES ?= build/signoff/cuarzo_ref/spec/values.csv
 SEEDS_CORNER ?= fast_hot
 
-.PHONY: all setup typical gds extracted layout-png rules check test signoff budget bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds tempco-worst zero-current datasheet clean
+.PHONY: all setup typical gds extracted layout-png rules check test signoff budget bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds tempco-worst zero-current supply-split datasheet clean
 
 all: typical
 
@@ -121,6 +121,28 @@ zero-current: extracted
 			echo "$$(basename $$run): $${state:-no operating point}"; \
 		done | sort -V; \
 	done
+
+# SUPPLY SPLIT
+# Each block's supply pin driven alone at slow_cold and typical, outside CI, with the results in
+# the supply-split note. The blocks are those of the list in the deck, and a run that leaves out a
+# figure of any of them fails.
+supply-split: extracted
+	@status=0; \
+	blocks=$$(sed -n 's/^set blocks = ( \(.*\) )$$/\1/p' benches/supply_split.sp); \
+	test -n "$$blocks" || { echo "no list of blocks in benches/supply_split.sp"; exit 1; }; \
+	for corner in slow_cold typical; do \
+		signoff sim benches/supply_split.toml supply_split --corner $$corner --samples 0 --out build/supply-split/$$corner || status=1; \
+		log=build/supply-split/$$corner/spec/supply_split/$$corner/run.log; \
+		for figure in all_1k_db all_dip_db dip_khz; do \
+			grep -q "^$$figure = [-0-9]" $$log 2>/dev/null || { echo "$$corner: no $$figure"; status=1; }; \
+		done; \
+		for block in $$blocks; do \
+			for figure in 1k_db 1k_deg dip_db dip_deg; do \
+				grep -q "^$${block}_$$figure = [-0-9]" $$log 2>/dev/null || { echo "$$corner: no $${block}_$$figure"; status=1; }; \
+			done; \
+		done; \
+	done; \
+	exit $$status
 
 # OWN LAYOUT RULES
 # LU.b with contacted ties only, and the spacing beside wide metal, on the drawn core.

@@ -1,4 +1,4 @@
-cuarzo-ref supply rejection at 1 kHz and 100 kHz
+cuarzo-ref supply rejection at 1 kHz, 100 kHz and its lowest point
 
 .include cells/cuarzo_ref.spice
 .include benches/ldo_load.spice
@@ -43,6 +43,16 @@ if branch_total > 1 & branch_two > 1
   let rejection = -vdb(vref)
   meas ac psrr_db find rejection at=1k
   meas ac psrr_100k_db find rejection at=100k
+
+  * LOWEST REJECTION
+  let psrr_min_db = vecmin(rejection)
+  let index = 0
+  while rejection[index] > psrr_min_db
+    let index = index + 1
+  end
+  let psrr_min_khz = real(frequency[index]) / 1000
+  echo "psrr_min_db = $&psrr_min_db"
+  echo "psrr_min_khz = $&psrr_min_khz"
   wrdata psrr_curve.txt rejection
 else
   echo "core not conducting: no figure"
