@@ -41,10 +41,26 @@ XM10 tail nbias vss vss sg13_hv_nmos w=4.5u l=8u ng=4  ; 0.4 uA for the pair, 0.
 * ld2 is a second path to out that moves the crossover up when hot.
 XCC out a1 cap_cmim w=28u l=28u  ; 1.2 pF
 
+* COMMON-MODE BALANCE
+* The input common mode follows vdd, and so does a1, so the Miller capacitor takes a
+* current from the first stage that the supply sets and the output does not. The same
+* capacitor from a2 to vss takes the same current on the mirror side, and the mirror
+* cancels it at x1. The series resistor hides the capacitor from a2 above about 130 kHz,
+* so the mirror path gains no pole near the crossover.
+XRB0 a2 rb1 vss rhigh w=1u l=100u
+XRB1 rb1 rb2 vss rhigh w=1u l=100u
+XRB2 rb2 rb3 vss rhigh w=1u l=100u
+XRB3 rb3 rb4 vss rhigh w=1u l=100u
+XRB4 rb4 rb5 vss rhigh w=1u l=100u
+XRB5 rb5 rb6 vss rhigh w=1u l=100u
+XRB6 rb6 bal vss rhigh w=1u l=100u  ; 1.04 Mohm, several times 1/gm of XM4 at every corner
+XCB bal vss cap_cmim w=28u l=28u  ; equal to XCC
+
 * WIRE LOADS
 XCW_tail tail vss cparasitic c=15f
 XCW_a1 a1 vss cparasitic c=10f
 XCW_a2 a2 vss cparasitic c=10f
+XCW_bal bal vss cparasitic c=5f
 XCW_x1 x1 vss cparasitic c=10f
 XCW_x2 x2 vss cparasitic c=10f
 XCW_lim lim vss cparasitic c=5f
