@@ -39,7 +39,14 @@ if branch_total > 1 & branch_two > 1
   echo "stage2_vsd_v = $&stage2_vsd_v"
   echo "limiter_vsd_v = $&limiter_vsd_v"
 
+  * AC RUN
+  * The analysis solves its own operating point, and where that fails ngspice stays on the
+  * plot of the op above, so the length of vref is checked before any figure is printed.
   ac dec 20 10 10meg
+  if length(v(vref)) < 2
+    echo "no operating point for the AC run: no figure"
+    quit 1
+  end
   let rejection = -vdb(vref)
   meas ac psrr_db find rejection at=1k
   meas ac psrr_100k_db find rejection at=100k

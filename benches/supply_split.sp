@@ -50,7 +50,13 @@ if branch_total > 1 & branch_two > 1
   foreach block $blocks
     alter v.xdut.vsplit_{$block} acmag=1
   end
+  * The AC run solves its own operating point, and where that fails ngspice stays on the plot
+  * of the op above, so every AC run checks the length of vref before it prints.
   ac dec 20 10 10meg
+  if length(v(vref)) < 2
+    echo "no operating point for the AC run: no figure"
+    quit 1
+  end
   let rejection = -vdb(vref)
   let all_dip_db = vecmin(rejection)
   let dip = 0
@@ -77,6 +83,10 @@ if branch_total > 1 & branch_two > 1
   foreach block $blocks
     alter v.xdut.vsplit_{$block} acmag=1
     ac dec 20 10 10meg
+    if length(v(vref)) < 2
+      echo "no operating point for the AC run: no figure"
+      quit 1
+    end
     let at_1k = v(vref)[$one_k]
     let at_dip = v(vref)[$dip]
     let path_1k_db = -db(at_1k)
