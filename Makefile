@@ -130,6 +130,12 @@ supply-split: extracted
 	@status=0; \
 	blocks=$$(sed -n 's/^set blocks = ( \(.*\) )$$/\1/p' benches/supply_split.sp); \
 	test -n "$$blocks" || { echo "no list of blocks in benches/supply_split.sp"; exit 1; }; \
+	sources=$$(sed -n 's/^VSPLIT_\([A-Z]*\) .*/\1/p' benches/supply_split.sp | tr A-Z a-z | tr '\n' ' '); \
+	test "$$(echo $$sources)" = "$$(echo $$blocks)" || { echo "split sources ($$sources) and list of blocks ($$blocks) differ"; exit 1; }; \
+	top=$$(sed -n '/^\.subckt cuarzo_ref /,/^\.ends/p' cells/cuarzo_ref.spice | grep '^X' | sed 's/ *;.*//'); \
+	copy=$$(sed -n '/^\.subckt cuarzo_ref_split /,/^\.ends/p' benches/supply_split.sp | grep '^X' | sed 's/ *;.*//'); \
+	test "$$(echo "$$copy" | sed -E 's/\<vdd_[a-z]+\>/vdd/g; s/\<trim4_trim\>/trim4/')" = "$$top" || { echo "the split deck's copy of the top level does not follow cells/cuarzo_ref.spice"; exit 1; }; \
+	if echo "$$copy" | grep -q '\<vdd\>'; then echo "a block of the split deck's copy sits on the unsplit vdd"; exit 1; fi; \
 	for corner in slow_cold typical; do \
 		signoff sim benches/supply_split.toml supply_split --corner $$corner --samples 0 --out build/supply-split/$$corner || status=1; \
 		log=build/supply-split/$$corner/spec/supply_split/$$corner/run.log; \

@@ -40,3 +40,23 @@ fast_hot    3.6     0.279      0.566        1.585   1.322         1.590     2.39
 The base current into the core, read through the loop bench's probe source,
 is 4.33 nA at typical, 2.52 nA at slow_cold and 7.29 nA at fast_hot (signoff
 run, loop).
+
+Common-mode balance
+-------------------
+
+The input common mode sits one VSG of the core loads below vdd, so it follows
+the supply, and the cascode gate ncas, the tail and the cascode sources a1
+and a2 follow it. The Miller capacitor XCC runs from out to a1, so a supply
+ripple moves charge through XCC into the first stage while out stays still.
+That current reaches x1 on one side of the mirror only, and the loop reads
+it as an input signal that rises with frequency. It set the supply rejection
+at 1 kHz (see the supply-split note).
+
+XCB, a MIM capacitor equal to XCC, takes the same current from a2 to vss, and
+the mirror cancels the two at x1. A capacitor on a2 alone would put a pole
+in the mirror path near the crossover, so it sits behind 1.04 Mohm of rhigh.
+Above about 130 kHz a2 then sees the resistor, several times 1/gm of XM4,
+and the phase margin rises instead of falling. Both capacitors are MIM of the
+same size, so the balance holds at every cap corner. The branch carries no DC
+current, and the output noise moved by 0.1 uVrms at most. The supply-split
+note has the figures.
