@@ -42,11 +42,10 @@ XM10 tail nbias vss vss sg13_hv_nmos w=4.5u l=8u ng=4  ; 0.4 uA for the pair, 0.
 XCC out a1 cap_cmim w=28u l=28u  ; 1.2 pF
 
 * COMMON-MODE BALANCE
-* The input common mode follows vdd, and so does a1, so the Miller capacitor takes a
-* current from the first stage that the supply sets and the output does not. The same
-* capacitor from a2 to vss takes the same current on the mirror side, and the mirror
-* cancels it at x1. The series resistor hides the capacitor from a2 above about 130 kHz,
-* so the mirror path gains no pole near the crossover.
+* a1 follows the input common mode, and with it vdd, while out stays still, so a supply
+* ripple drives a current through XCC into one side of the first stage. XCB takes the
+* same current from the mirror side, and the two cancel at x1. The series resistor hides
+* XCB from a2 above about 130 kHz, so the mirror path gains no pole near the crossover.
 XRB0 a2 rb1 vss rhigh w=1u l=100u
 XRB1 rb1 rb2 vss rhigh w=1u l=100u
 XRB2 rb2 rb3 vss rhigh w=1u l=100u
