@@ -7,8 +7,9 @@ cuarzo-ref supply rejection split by block supply
 * The top level again, with a series source between vdd and each block's supply pin. All of
 * them carry 0 V, so the operating point is the reference's own, and the control section
 * drives one at a time with AC. The lines must follow cuarzo_ref block for block. A new block
-* gets its supply source here and its name in the list of blocks below. At code 16 trim4 is
-* the only trim gate tied to vdd, and VSPLIT_TRIM carries its path.
+* gets its supply source here and its name in the list of blocks below, and make
+* supply-split checks both against the top level. At code 16 trim4 is the only trim gate
+* tied to vdd, and VSPLIT_TRIM carries its path.
 .subckt cuarzo_ref_split vdd vss vref trim0 trim1 trim2 trim3 trim4
 XCORE vdd_core vss base vcas ld1 ld2 bgr_core
 XBIAS vdd_bias vss ld2 base vcas nbias ncas bgr_bias
@@ -50,6 +51,7 @@ if branch_total > 1 & branch_two > 1
   foreach block $blocks
     alter v.xdut.vsplit_{$block} acmag=1
   end
+
   * The AC run solves its own operating point, and where that fails ngspice stays on the plot
   * of the op above, so every AC run checks the length of vref before it prints.
   ac dec 20 10 10meg
