@@ -161,7 +161,8 @@ figures.
 
 Over four mismatch seeds (``signoff sim benches/supply_split.toml psrr
 --corner CORNER --samples 4``) the rejection at 1 kHz was 63.7 to 66.1 dB at
-slow_cold and 67.9 to 69.7 dB at typical, over both supplies. At fast_hot only
+slow_cold and 67.9 to 69.7 dB at typical, over both supplies, and the lowest
+rejection 45.5 to 45.9 dB and 46.3 to 46.5 dB. At fast_hot only
 one of the eight runs found an operating point for its AC analysis (74.9 dB,
 seed 3 at 3.6 V). Seed 1 at 2.4 V fails the same way with the amplifier
 before the change, so this is the Newton failure with mismatched arrays at
@@ -200,9 +201,11 @@ Vref after a dead start (V)             1.1995 / 1.2012 /      1.1995 / 1.2012 /
   1 kHz, which no longer rests on it.
 - The line steps fell because a supply step moves a1 through the Miller
   capacitor in the same way.
-- Over the 30 seeds at fast_hot the supply current was 7.08 to 7.53 uA
-  (``signoff sim signoff/cuarzo_ref.toml powerup --corner fast_hot --samples
-  30``), with no overshoot.
+- Over the 30 seeds (``signoff sim signoff/cuarzo_ref.toml BENCH --corner
+  CORNER --samples 30``) the supply current at fast_hot was 7.08 to 7.53 uA.
+  The overshoot stayed at 0% at typical and fast_hot and under 0.0003% at
+  slow_cold, and the dead start ended at 1.178 to 1.213 V at typical, 1.182
+  to 1.212 V at slow_cold and 1.175 to 1.222 V at fast_hot.
 
 Failures on the way
 -------------------
