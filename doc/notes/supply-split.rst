@@ -68,14 +68,14 @@ loads and the start-up tap set ld1 and ld2, so their supply moves the
 amplifier's input common mode while the amplifier's own supply stays still,
 and the amplifier's pin does the reverse. What the two leave between them is
 what the reference does when the whole supply moves, and it is that residual
-which sets the rejection. Cutting either path alone, as a separate source,
-therefore tells little, and the sum is the figure to watch.
+which sets the rejection. A change judged on one path alone can therefore
+mislead, and the sum is the figure to watch.
 
 With the whole supply moving, the input common mode follows vdd, and the
 tail, ncas and the cascode sources a1 and a2 follow it. The Miller capacitor
 runs from out, which the loop holds still, to a1. The supply therefore drives
-a current through it into one side of the first stage, about j w Cc times the
-ripple. The loop treats that current as an input signal, so the error at vref
+a current of about 2 pi f Cc times the ripple through it into one side of
+the first stage. The loop treats that current as an input signal, so the error at vref
 rises with frequency at 20 dB a decade until the filter takes over, which is
 the slope the psrr curve shows from 10 Hz to the dip. A capacitor equal to
 Cc from a2 to vss takes the same current on the mirror side and cancels it
@@ -84,10 +84,12 @@ Cc from a2 to vss takes the same current on the mirror side and cancels it
 Attempts
 --------
 
-The attempts were run with ngspice on copies of the run decks of the split
-and loop runs above, with only bgr_amp changed, then confirmed with signoff
-sim on the committed cell. Margins are at slow_hot_low, where the margin was
-60.7 degrees before the change and is the least of all corners and crossings.
+The attempts ran ngspice on copies of the run decks that ``make
+supply-split`` (slow_cold) and ``signoff sim benches/crossings.toml loop
+--corner slow_hot_low --samples 0`` left on 2026-12-26, with only bgr_amp
+changed. The committed cell was then run through signoff sim as above.
+Margins are at slow_hot_low, which had the least margin of the corners and
+crossings (60.7 degrees) before the change.
 
 =====  ==========================================  ===========  ========  ===========
 Try    Balance on a2                               1 kHz, sc    Dip, sc   Margin, shl
@@ -155,9 +157,17 @@ fast_hot   66.3 / 74.8      45.4 at 31.6 / 47.8  47.6 / 47.9
 
 At the crossings the psrr bench gave 59.2 / 75.0 dB at 1 kHz at slow_hot_low
 (lowest 40.4 dB at 25.1 kHz, 2.4 V) and 64.8 / 64.9 dB at fast_cold_high
-(lowest 45.8 dB at 28.2 kHz). The other two crossings share their process,
-temperature and supplies with fast_hot and slow_cold, and gave the same
-figures.
+(lowest 45.8 dB at 28.2 kHz). The bench sets the supply itself, so
+fast_hot_low and slow_cold_high repeat fast_hot and slow_cold exactly.
+
+At slow_hot_low and 2.4 V the change gained only 0.8 dB (58.4 dB before, from
+the same copies of the run deck of ``signoff sim benches/supply_split.toml
+supply_split --corner slow_hot_low --samples 0``). There the split gives the
+core path 44.3 dB before and 46.6 dB after, and the amplifier path 43.7 dB
+both times, so once the Miller capacitor's share is gone the core path no
+longer matches the amplifier's. This is the crossing where the core's
+cascodes keep the least VDS (see the crossings note). We did not pursue it,
+since the figure keeps 9 dB over the 50 dB aim.
 
 Over four mismatch seeds (``signoff sim benches/supply_split.toml psrr
 --corner CORNER --samples 4``) the rejection at 1 kHz was 63.7 to 66.1 dB at
@@ -204,8 +214,8 @@ Vref after a dead start (V)             1.1995 / 1.2012 /      1.1995 / 1.2012 /
 - Over the 30 seeds (``signoff sim signoff/cuarzo_ref.toml BENCH --corner
   CORNER --samples 30``) the supply current at fast_hot was 7.08 to 7.53 uA.
   The overshoot stayed at 0% at typical and fast_hot and under 0.0003% at
-  slow_cold, and the dead start ended at 1.178 to 1.213 V at typical, 1.182
-  to 1.212 V at slow_cold and 1.175 to 1.222 V at fast_hot.
+  slow_cold, and the dead start ended at 1.1778 to 1.2130 V at typical, 1.1825
+  to 1.2124 V at slow_cold and 1.1755 to 1.2215 V at fast_hot.
 
 Failures on the way
 -------------------
