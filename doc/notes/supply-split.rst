@@ -214,8 +214,8 @@ Vref after a dead start (V)             1.1995 / 1.2012 /      1.1995 / 1.2012 /
 - The settling after the 10 us ramp grew by 1.1 us at slow_cold and by 2.6
   and 2.2 us at fast_cold_high and slow_cold_high (157.6 and 158.2 us before,
   160.2 and 160.4 us after, ``signoff sim benches/crossings.toml powerup``
-  and the same run deck with the earlier amplifier), which we put down to the
-  lower crossover. At the hot crossings it stayed at 62.9 and 63.5 us.
+  and the same run deck with the earlier amplifier), most likely because of the
+  lower crossover. At the hot crossings it was 62.9 and 63.5 us after.
 - Over the 30 seeds (``signoff sim signoff/cuarzo_ref.toml BENCH --corner
   CORNER --samples 30``) the supply current at fast_hot was 7.08 to 7.53 uA.
   The overshoot stayed at 0% at typical and fast_hot and under 0.0003% at
