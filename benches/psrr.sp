@@ -1,4 +1,4 @@
-cuarzo-ref supply rejection at 1 kHz and 100 kHz
+cuarzo-ref supply rejection at 1 kHz, 100 kHz and its lowest point
 
 .include cells/cuarzo_ref.spice
 .include benches/ldo_load.spice
@@ -39,10 +39,27 @@ if branch_total > 1 & branch_two > 1
   echo "stage2_vsd_v = $&stage2_vsd_v"
   echo "limiter_vsd_v = $&limiter_vsd_v"
 
+  * AC RUN
+  * The analysis solves its own operating point, and where that fails ngspice stays on the
+  * plot of the op above, so the length of vref is checked before any figure is printed.
   ac dec 20 10 10meg
+  if length(v(vref)) < 2
+    echo "no operating point for the AC run: no figure"
+    quit 1
+  end
   let rejection = -vdb(vref)
   meas ac psrr_db find rejection at=1k
   meas ac psrr_100k_db find rejection at=100k
+
+  * LOWEST REJECTION
+  let psrr_min_db = vecmin(rejection)
+  let index = 0
+  while rejection[index] > psrr_min_db
+    let index = index + 1
+  end
+  let psrr_min_khz = real(frequency[index]) / 1000
+  echo "psrr_min_db = $&psrr_min_db"
+  echo "psrr_min_khz = $&psrr_min_khz"
   wrdata psrr_curve.txt rejection
 else
   echo "core not conducting: no figure"
