@@ -28,7 +28,7 @@
 + v(xdut.xstart.sense)={guess15} v(xdut.xstart.gate)={guess16}
 + v(xldo.nb)={guess17} v(xldo.tail)={guess18}
 + v(xdut.xcore.c1)={guess19} v(xdut.xcore.c2)={guess20} v(xdut.xcore.e)={guess21} v(xdut.xcore.e2)={guess22}
-+ v(xdut.out)={guess23} v(xdut.xfilt.mid)={guess24} v(xdut.xamp.lim)={guess25} v(xdut.xstart.aon)={guess26}
++ v(xdut.out)={guess23} v(xdut.mid)={guess24} v(xdut.xamp.lim)={guess25} v(xdut.xstart.aon)={guess26}
 
 .control
 tran 0.2u 300u 0 0.1u
@@ -38,7 +38,7 @@ let last = length(time) - 1
 let final = v(src)[last]
 alterparam supply_dc = $&final
 let index = 0
-foreach node vref xdut.base xdut.ld1 xdut.ld2 xdut.vcas xdut.nbias xdut.ncas xdut.xamp.a1 xdut.xamp.a2 xdut.xamp.tail xdut.xamp.x1 xdut.xamp.x2 xdut.xbias.copy xdut.xbias.shift xdut.xstart.sense xdut.xstart.gate xldo.nb xldo.tail xdut.xcore.c1 xdut.xcore.c2 xdut.xcore.e xdut.xcore.e2 xdut.out xdut.xfilt.mid xdut.xamp.lim xdut.xstart.aon
+foreach node vref xdut.base xdut.ld1 xdut.ld2 xdut.vcas xdut.nbias xdut.ncas xdut.xamp.a1 xdut.xamp.a2 xdut.xamp.tail xdut.xamp.x1 xdut.xamp.x2 xdut.xbias.copy xdut.xbias.shift xdut.xstart.sense xdut.xstart.gate xldo.nb xldo.tail xdut.xcore.c1 xdut.xcore.c2 xdut.xcore.e xdut.xcore.e2 xdut.out xdut.mid xdut.xamp.lim xdut.xstart.aon
   let index = index + 1
   let final = v($node)[last]
   alterparam guess$&index = $&final

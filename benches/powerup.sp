@@ -54,6 +54,7 @@ Croute vref 0 {route}
 
 .save v(vdd) v(vref) i(Vsup) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 .save @n.xdut.xstart.xminj.nsg13_hv_nmos[ids]
+.save v(xdut.mid) v(xdut.xbyp.close)
 
 .control
 let print_step = 2 * ceiling
@@ -74,6 +75,17 @@ let vce2_end = v(xdut.xcore.c2)[last] - v(xdut.xcore.e2)[last]
 * SETTLING AND PEAK
 .include benches/settling.inc
 meas tran peak max v(vref) from=$&event_at to=$&run_end
+
+* BYPASS OPENING
+* The last fall of the switch gate through half the supply, and the pin's change over the
+* microsecond around it. The pin still settles there, at well under 0.1 mV a microsecond.
+let gate_half = v(vdd)[last] / 2
+meas tran open_at when v(xdut.xbyp.close)=$&gate_half fall=last
+let before = open_at - 0.5u
+let after = open_at + 0.5u
+meas tran vref_before find v(vref) at=$&before
+meas tran vref_after find v(vref) at=$&after
+meas tran close_end avg v(xdut.xbyp.close) from=$&window to=$&run_end
 
 * CORE CHECK
 * Each branch must carry a tenth of its nominal current (0.44 V across R2, 55 mV across R1) before a figure is printed.
@@ -97,6 +109,14 @@ if branch_total > 1 & branch_two > 1 & settled
   echo "vce_min_v = $&vce_min_v"
   echo "peak_v = $&peak_v"
   echo "overshoot_pct = $&overshoot_pct"
+  if close_end < 0.1
+    let open_us = open_at * 1e6
+    let open_step_mv = (vref_after - vref_before) * 1e3
+    echo "open_us = $&open_us"
+    echo "open_step_mv = $&open_step_mv"
+  else
+    echo "bypass still closed at the end: no opening figure"
+  end
 else
   echo "core not conducting or vref not settled: no figure"
 end

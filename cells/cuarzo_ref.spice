@@ -4,5 +4,6 @@ XBIAS vdd vss ld2 base vcas nbias ncas bgr_bias
 XAMP vdd vss ld1 ld2 out nbias ncas bgr_amp
 XTRIM out base vss trim0 trim1 trim2 trim3 trim4 bgr_trim
 XSTART vdd vss ld1 ld2 nbias bgr_startup
-XFILT out vref vss bgr_filter
+XFILT out mid vref vss bgr_filter
+XBYP vdd vss ready nbias mid vref bgr_bypass
 .ends cuarzo_ref
