@@ -21,7 +21,7 @@ XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref
 XLDO vref 0 vldo fb ldo_load
 Croute vref 0 {route}
 
-.save v(vref) v(xdut.xcore.e) v(xdut.xcore.e2)
+.save v(vref) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.xbyp.close)
 
 .control
 * The step ceiling is five times the power-up deck's, to keep the 900 us run short. The edges
@@ -46,6 +46,10 @@ let away_up = abs(v(vref) - vref_low)
 let away_down = abs(v(vref) - vref_high)
 meas tran peak_up max away_up from=300u to=600u
 meas tran peak_down max away_down from=600u to=900u
+
+* BYPASS GATE
+* The highest level of the bypass switch's gate over both steps. The bypass must stay open.
+meas tran bypass_gate max v(xdut.xbyp.close) from=300u to=900u
 
 * RECOVERY
 * From the start of each edge, against the settled value at the end of its hold.
@@ -77,6 +81,8 @@ if branch_total > 1 & branch_two > 1
   echo "step_mv = $&step_mv"
   echo "recover_up_us = $&recover_up_us"
   echo "recover_down_us = $&recover_down_us"
+  let bypass_gate_v = bypass_gate
+  echo "bypass_gate_v = $&bypass_gate_v"
 else
   echo "core not conducting: no figure"
 end

@@ -6,6 +6,7 @@ cuarzo-ref loop gain, broken at the base node
 .include cells/bgr_trim.spice
 .include cells/bgr_startup.spice
 .include cells/bgr_filter.spice
+.include cells/bgr_bypass.spice
 .include benches/ldo_load.spice
 
 * REFERENCE WITH THE PROBE
@@ -20,7 +21,8 @@ XBIAS vdd vss ld2 base vcas nbias ncas bgr_bias
 XAMP vdd vss ld1 ld2 out nbias ncas bgr_amp
 XTRIM out tap vss trim0 trim1 trim2 trim3 trim4 bgr_trim
 XSTART vdd vss ld1 ld2 nbias bgr_startup
-XFILT out vref vss bgr_filter
+XFILT out mid vref vss bgr_filter
+XBYP vdd vss ready nbias mid vref bgr_bypass
 VPROBE tap base dc 0 ac 1
 IPROBE vss tap dc 0 ac 0
 .ends cuarzo_ref_probed
@@ -37,6 +39,12 @@ XDUT vdd 0 vref 0 0 0 0 vdd cuarzo_ref_probed
 XLDO vref 0 vldo fb ldo_load
 Croute vref 0 0  ; routing to the LDOs, set in the control section
 
+* BYPASS HELD CLOSED
+* The closed runs tie the switch gate to the supply through Rforce. The open runs leave it at
+* 1e15 ohm, ten times the solver's own shunt.
+Vforce force 0 dc {vdd}
+Rforce force xdut.xbyp.close 1e15
+
 .include benches/op_state.inc
 
 .control
@@ -48,21 +56,44 @@ if branch_total > 1 & branch_two > 1
   echo "base_current_na = $&base_current_na"
 
   * LOOP GAIN
-  * Once with the pin as it is, then with 10 pF of routing from vref to ground.
+  * With the pin as it is and with 10 pF of routing from vref to ground, first with the
+  * bypass open as in regulation, then held closed as while the reference powers up.
   set probe = xdut
-  foreach route 0 10p
-    alter croute = $route
-    .include benches/tian.inc
-    if margin_found
-      if $route > 0
-        let pm_route_deg = pm_deg
-        let fc_route_khz = fc_khz
-        echo "pm_route_deg = $&pm_route_deg"
-        echo "fc_route_khz = $&fc_route_khz"
-      else
-        echo "pm_deg = $&pm_deg"
-        echo "fc_khz = $&fc_khz"
-        echo "gain_1k_db = $&gain_1k_db"
+  foreach closed 0 1
+    if $closed > 0
+      alter rforce = 1
+      op
+      let bypass_gate_v = v(xdut.xbyp.close)
+      echo "bypass_gate_v = $&bypass_gate_v"
+    end
+    foreach route 0 10p
+      alter croute = $route
+      .include benches/tian.inc
+      if margin_found
+        if $closed = 0
+          if $route > 0
+            let pm_route_deg = pm_deg
+            let fc_route_khz = fc_khz
+            echo "pm_route_deg = $&pm_route_deg"
+            echo "fc_route_khz = $&fc_route_khz"
+          else
+            echo "pm_deg = $&pm_deg"
+            echo "fc_khz = $&fc_khz"
+            echo "gain_1k_db = $&gain_1k_db"
+          end
+        else
+          if $route > 0
+            let pm_closed_route_deg = pm_deg
+            let fc_closed_route_khz = fc_khz
+            echo "pm_closed_route_deg = $&pm_closed_route_deg"
+            echo "fc_closed_route_khz = $&fc_closed_route_khz"
+          else
+            let pm_closed_deg = pm_deg
+            let fc_closed_khz = fc_khz
+            echo "pm_closed_deg = $&pm_closed_deg"
+            echo "fc_closed_khz = $&fc_closed_khz"
+          end
+        end
       end
     end
   end

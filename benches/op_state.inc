@@ -19,7 +19,7 @@
 + guess8=0.82 guess9=0.82 guess10=0.63 guess11=1.61 guess12=1.353 guess13=1.11 guess14=0.40
 + guess15=2.4 guess16=0 guess17=0.72 guess18=0.50
 + guess19=1.09 guess20=1.09 guess21=0.44 guess22=0.495 guess23=1.2 guess24=1.2
-+ guess25=2.9 guess26=0.6
++ guess25=2.9 guess26=0.6 guess27=0 guess28=2.4 guess29=0
 .nodeset v(vref)={guess1} v(xdut.base)={guess2} v(xdut.ld1)={guess3} v(xdut.ld2)={guess4}
 + v(xdut.vcas)={guess5} v(xdut.nbias)={guess6} v(xdut.ncas)={guess7}
 + v(xdut.xamp.a1)={guess8} v(xdut.xamp.a2)={guess9} v(xdut.xamp.tail)={guess10}
@@ -29,6 +29,7 @@
 + v(xldo.nb)={guess17} v(xldo.tail)={guess18}
 + v(xdut.xcore.c1)={guess19} v(xdut.xcore.c2)={guess20} v(xdut.xcore.e)={guess21} v(xdut.xcore.e2)={guess22}
 + v(xdut.out)={guess23} v(xdut.mid)={guess24} v(xdut.xamp.lim)={guess25} v(xdut.xstart.aon)={guess26}
++ v(xdut.xbyp.timer)={guess27} v(xdut.xbyp.done)={guess28} v(xdut.xbyp.close)={guess29}
 
 .control
 tran 0.2u 300u 0 0.1u
@@ -38,7 +39,7 @@ let last = length(time) - 1
 let final = v(src)[last]
 alterparam supply_dc = $&final
 let index = 0
-foreach node vref xdut.base xdut.ld1 xdut.ld2 xdut.vcas xdut.nbias xdut.ncas xdut.xamp.a1 xdut.xamp.a2 xdut.xamp.tail xdut.xamp.x1 xdut.xamp.x2 xdut.xbias.copy xdut.xbias.shift xdut.xstart.sense xdut.xstart.gate xldo.nb xldo.tail xdut.xcore.c1 xdut.xcore.c2 xdut.xcore.e xdut.xcore.e2 xdut.out xdut.mid xdut.xamp.lim xdut.xstart.aon
+foreach node vref xdut.base xdut.ld1 xdut.ld2 xdut.vcas xdut.nbias xdut.ncas xdut.xamp.a1 xdut.xamp.a2 xdut.xamp.tail xdut.xamp.x1 xdut.xamp.x2 xdut.xbias.copy xdut.xbias.shift xdut.xstart.sense xdut.xstart.gate xldo.nb xldo.tail xdut.xcore.c1 xdut.xcore.c2 xdut.xcore.e xdut.xcore.e2 xdut.out xdut.mid xdut.xamp.lim xdut.xstart.aon xdut.xbyp.timer xdut.xbyp.done xdut.xbyp.close
   let index = index + 1
   let final = v($node)[last]
   alterparam guess$&index = $&final

@@ -10,7 +10,7 @@ XMRST timer ready vdd vdd sg13_hv_pmos w=1u l=1u ng=1  ; overpowers the sink whi
 XMT1 timer nbias t1 vss sg13_hv_nmos w=1u l=8u ng=1
 XMT2 t1 nbias t2 vss sg13_hv_nmos w=1u l=8u ng=1
 XMT3 t2 nbias vss vss sg13_hv_nmos w=1u l=8u ng=1
-XCT timer vss cap_cmim w=36u l=36u  ; 2 pF
+XCT timer vss cap_cmim w=45u l=45u  ; 3 pF
 
 * TRIP AND LATCH
 * A low trip point, near one NMOS threshold, keeps the delay from depending on the final supply.
