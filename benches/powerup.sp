@@ -55,6 +55,8 @@ Croute vref 0 {route}
 .save v(vdd) v(vref) i(Vsup) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 .save @n.xdut.xstart.xminj.nsg13_hv_nmos[ids]
 .save v(xdut.mid) v(xdut.xbyp.close)
+.save @n.xdut.xbyp.xmrst.nsg13_hv_pmos[ids] @n.xdut.xbyp.xmip.nsg13_hv_pmos[ids] @n.xdut.xbyp.xmdp.nsg13_hv_pmos[ids]
+.save @n.xdut.xbyp.xmsw.nsg13_hv_nmos[isb] @n.xdut.xbyp.xmsw.nsg13_hv_nmos[idb]
 
 .control
 let print_step = 2 * ceiling
@@ -87,6 +89,14 @@ meas tran vref_before find v(vref) at=$&before
 meas tran vref_after find v(vref) at=$&after
 meas tran close_end avg v(xdut.xbyp.close) from=$&window to=$&run_end
 
+* BYPASS STATIC CURRENT AND SWITCH LEAKAGE
+* Each current from vdd through the bypass flows in the channel of one of its three PMOS devices.
+* The switch's junction currents reach the pin through the filter resistors.
+let bypass_supply = abs(@n.xdut.xbyp.xmrst.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbyp.xmip.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbyp.xmdp.nsg13_hv_pmos[ids])
+meas tran bypass_end avg bypass_supply from=$&window to=$&run_end
+let switch_leak = abs(@n.xdut.xbyp.xmsw.nsg13_hv_nmos[isb]) + abs(@n.xdut.xbyp.xmsw.nsg13_hv_nmos[idb])
+meas tran leak_end avg switch_leak from=$&window to=$&run_end
+
 * CORE CHECK
 * Each branch must carry a tenth of its nominal current (0.44 V across R2, 55 mV across R1) before a figure is printed.
 let branch_total = emitter_end / 0.044
@@ -114,6 +124,10 @@ if branch_total > 1 & branch_two > 1 & settled
     let open_step_mv = (vref_after - vref_before) * 1e3
     echo "open_us = $&open_us"
     echo "open_step_mv = $&open_step_mv"
+    let bypass_na = bypass_end * 1e9
+    let switch_leak_pa = leak_end * 1e12
+    echo "bypass_na = $&bypass_na"
+    echo "switch_leak_pa = $&switch_leak_pa"
   else
     echo "bypass still closed at the end: no opening figure"
   end

@@ -30,4 +30,8 @@ XMDP close done vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1
 * Across R2 only. Its junctions leak to vss, and that current reaches the pin through R1 and R2.
 XMSW mid close vref vss sg13_hv_nmos w=1u l=0.45u ng=1
 
+* WIRE LOADS
+XCW_timer timer vss cparasitic c=5f
+XCW_close close vss cparasitic c=10f  ; gate line to the switch beside the filter
+
 .ends bgr_bypass

@@ -1,10 +1,9 @@
 .subckt bgr_filter out mid vref vss
 
 * Two RC sections between the amplifier and the pin. The pin carries no DC current, because
-* it drives MOS gates only, so the filter adds no error. The rejection above the loop band
-* rests on the product of the two time constants. R1 is kept low because bgr_bypass shorts R2
-* while the reference powers up, and the pin then settles through R1 with C1, C2 and the route
-* together. R2 at eight times R1 keeps the second section from loading the first.
+* it drives MOS gates only, so the filter adds no error. bgr_bypass shorts R2 while the
+* reference powers up, and the pin then settles through R1 with C1, C2 and the route together,
+* R1 is therefore small, and the second section carries the longer time constant.
 
 * FIRST SECTION
 XR1_0 out mid vss bgr_filter_string7
@@ -19,9 +18,11 @@ XC1_4 mid vss cap_cmim w=40u l=40u  ; 12 pF, 6.2 us with R1
 XR2_0 mid r2_7 vss bgr_filter_string7
 XR2_1 r2_7 r2_14 vss bgr_filter_string7
 XR2_2 r2_14 r2_21 vss bgr_filter_string7
-XR2_3 r2_21 vref vss bgr_filter_string7  ; 4.14 Mohm
+XR2_3 r2_21 r2_28 vss bgr_filter_string7
+XR2_4 r2_28 r2_35 vss bgr_filter_string7
+XR2_5 r2_35 vref vss bgr_filter_string7  ; 6.21 Mohm
 XC2_0 vref vss cap_cmim w=40u l=40u
-XC2_1 vref vss cap_cmim w=40u l=40u  ; 4.8 pF, 20 us with R2
+XC2_1 vref vss cap_cmim w=40u l=40u  ; 4.8 pF, 30 us with R2
 
 * WIRE LOADS
 XCW_out out vss cparasitic c=20f  ; amplifier output to the divider and the filter
