@@ -98,3 +98,194 @@ None of the 19 failures on the schematic reaches the zero-current state.
 Before the repair the same non-convergence sent gmin and source stepping into
 the zero-current state, which is how DR21 first showed. The tempco-over-seeds
 check stays open in signoff/pending with these figures.
+
+Route at the pin
+----------------
+
+The pin feeds every LDO on the chip through a long route, and the
+datasheet allows 10 pF there. The filter's second section took the route
+as its own capacitance, so with 10 pF the 1% settling after the 10 us ramp
+was 460 us at slow_cold and 330 us at typical (DR22). A cell of its own,
+bgr_bypass, now shorts R2 from power-on until a timer has run, and the pin
+settles through R1 with C1, C2 and the route together.
+
+=======  =========  =========================================================
+Port     Direction  Function
+=======  =========  =========================================================
+vdd      supply
+vss      ground
+ready    input      the under-voltage hold's release, rail to rail; low
+                    closes the bypass and resets the timer
+nbias    input      the bias diode's gate, which sets the timer current
+mid      inout      the filter's middle node
+vref     inout      the pin
+=======  =========  =========================================================
+
+The switch is one sg13_hv NMOS of 1 um by 0.45 um across R2, with its gate
+at vdd while closed. Only R2 is bypassed. R1 keeps out isolated from C1,
+C2 and the route, so the loop sees about the same load with the bypass
+open or closed (DR27).
+
+The control works as follows:
+
+- While ready is low, a PMOS holds the timer node at vdd, and the switch
+  gate follows vdd through two inverters.
+- Once ready rises, three unit fingers of the bias diode in series sink a
+  third of its current from a 3 pF MIM capacitor. The delay therefore
+  follows the core current, and with it the R1 time constant that it must
+  outlast (the rhigh sheet resistance sets both).
+- The first inverter trips near one NMOS threshold, so the delay hardly
+  depends on the final supply. A keeper then takes the timer to vss, the
+  switch gate falls and the bypass opens. The sink has no VDS left, so the
+  timer current stops.
+- The keeper acts only while ready is high. A brown-out that takes ready
+  low resets the timer and closes the bypass again, and the next release
+  starts a new delay.
+
+Nothing in the control sees the start-up's sense node or the injector
+gate, which also fire on a falling line step inside 2.4 to 3.6 V (DR28).
+A line step leaves ready high, the latch stays set and the bypass stays
+open. The linestep bench prints the switch gate's highest level over both
+steps, and it stays under 0.5 mV at every corner and crossing.
+
+The switch adds no DC error, because no DC current flows in R2. Its
+junctions leak to vss, and that current reaches the pin through R1 and R2.
+The bypass draws no static current once the timer has run, apart from
+leakage in the channels of its three PMOS devices.
+
+Filter sizes
+~~~~~~~~~~~~
+
+With R2 bypassed the pin settles with R1 times C1 + C2 + route. With the
+filter as it was (R1 1.04 Mohm, about 1.5 Mohm at slow_cold), that time
+constant was too long for 10 pF, so the filter was re-sized. R1 is now two
+unit strings in parallel, and the second section carries the longer time
+constant. The product of the two time constants, which sets the rejection
+above the loop band, went from 125 to 187 us squared.
+
+=======  ===========  ==========  ========================================
+Element  Before       Now         Time constant, before and now
+=======  ===========  ==========  ========================================
+R1, C1   1.04 Mohm,   0.52 Mohm,  12.5 us, 6.2 us
+         12 pF        12 pF
+R2, C2   4.14 Mohm,   6.21 Mohm,  10 us, 30 us
+         2.4 pF       4.8 pF
+=======  ===========  ==========  ========================================
+
+Results
+~~~~~~~
+
+The figures below are from ``signoff sim`` runs of 2026-12-26 without
+mismatch, code 16, on the extracted core with the other blocks as
+schematics. The hold was not yet in the circuit. These runs used a
+development copy of signoff/cuarzo_ref.toml that lists bgr_bypass, and a
+bench source that follows vdd above 2.2 V stood in for ready. The crossings
+are those of benches/crossings.toml.
+
+Settling within 1% after the 10 us ramp (powerup bench, ``--at route=0``,
+``3p`` and ``10p``), the time at which the bypass opens, and the pin's
+change over the microsecond around the opening:
+
+==============  ======  ======  ======  ============  ===================
+Corner          0 pF    3 pF    10 pF   Opens at      Step at 0, 3, 10 pF
+                (us)    (us)    (us)    (us)          (mV)
+==============  ======  ======  ======  ============  ===================
+typical         48.8    56.0    72.8    149.2         -0.33, -0.22, -0.12
+slow_cold       75.4    85.9    110.2   278.3         -0.19, -0.12, -0.07
+fast_hot        30.4    34.7    44.8    72.6          -0.51, -0.34, -0.17
+fast_cold_high  70.5    81.0    105.4   273.9         -0.43, -0.30, -0.18
+slow_cold_high  71.2    81.7    106.1   259.2         -0.39, -0.27, -0.16
+fast_hot_low    35.0    39.6    50.3    79.7          -0.25, -0.16, -0.07
+slow_hot_low    34.8    39.3    49.7    76.7          -0.22, -0.14, -0.05
+==============  ======  ======  ======  ============  ===================
+
+- The step is the switch's channel charge, and it is largest on the bare
+  pin, where C2 and the LDO pair's gate take it alone. The pin has settled
+  within 1% before the bypass opens at every corner, so the step does not
+  move the settling time.
+- The bypass opens later than the pin settles by a factor of 1.6 at
+  fast_hot with 10 pF, the closest case, and by 2.5 at slow_cold.
+- At fast_hot the bypass draws 0.064 nA once open (bypass_na), and the
+  switch's junctions leak 0.075 pA (switch_leak_pa), which R1 and R2 turn
+  into under 1 uV at the pin. The supply current at typical is 3.4498 uA
+  with the bypass and without it (powerup at typical on the circuit before
+  the change).
+
+Phase margin in degrees (loop bench), with the bypass open as in
+regulation and held closed as while the reference powers up, each with a
+bare pin and with 10 pF:
+
+==============  ======  ======  ======  ======
+Corner          Open    Open,   Closed  Closed,
+                        10 pF           10 pF
+==============  ======  ======  ======  ======
+typical         92.3    92.3    92.4    92.4
+slow_cold       104.6   104.6   104.6   104.6
+fast_hot        69.4    69.4    69.4    69.5
+fast_cold_high  104.4   104.4   104.4   104.4
+slow_cold_high  104.8   104.8   104.8   104.8
+fast_hot_low    64.8    64.8    64.9    64.9
+slow_hot_low    59.3    59.3    59.4    59.5
+==============  ======  ======  ======  ======
+
+The closed runs tie the switch gate to vdd through a bench resistor and
+print that gate (bypass_gate_v) beside the margins (pm_closed_deg and
+pm_closed_route_deg). Closing the bypass moves the margin by under 0.2
+degree, because R1 still stands between out and every capacitor behind it.
+Before the change the margins were 93.5, 105.5 and 70.5 degrees at the
+three corners (output-stage note) and 60.7 at slow_hot_low (crossings
+note). Halving R1 loads out a little more above the filter's corner, which
+costs about 1.4 degrees at slow_hot_low.
+
+Rejection and line step, bare pin. The figures before the change are those
+of the output-stage note, from the release run.
+
+==========================  ===============  ===============  ===============
+Figure, before / now        typical          slow_cold        fast_hot
+==========================  ===============  ===============  ===============
+PSRR at 1 kHz, 2.4 V (dB)   49.0 / 49.1      44.2 / 44.5      56.9 / 57.0
+PSRR at 1 kHz, 3.6 V (dB)   49.0 / 49.2      44.3 / 44.7      55.6 / 55.6
+PSRR at 100 kHz, 2.4 V      45.9 / 49.6      50.9 / 54.7      42.4 / 46.1
+PSRR at 100 kHz, 3.6 V      45.8 / 49.5      50.8 / 54.6      41.2 / 44.9
+Line step up (mV)           24.4 / 16.9      28.7 / 19.9      18.7 / 12.8
+Line step down (mV)         45.6 / 28.3      27.8 / 37.4      25.9 / 17.8
+Noise, 10 Hz to 100 kHz     69.0 / 56.5      60.7 / 49.7      79.4 / 65.6
+(uVrms)
+==========================  ===============  ===============  ===============
+
+- At the crossings the falling step is 38.0 mV at fast_cold_high, 37.4 at
+  slow_cold_high, 17.8 at fast_hot_low and 16.8 at slow_hot_low. With
+  10 pF at the pin every step is under 17.0 mV.
+- The falling step at slow_cold grew, because the first section is now
+  faster and the cold amplifier's disturbance of out lasts several
+  microseconds. Every other figure improved with the longer second section.
+- The switch gate stays under 0.5 mV through both steps at every corner and
+  crossing, bare and with 10 pF (bypass_gate_v of the linestep bench).
+- The psrr figures at the crossings are 44.3 to 58.4 dB at 1 kHz.
+
+Over 30 mismatch seeds at slow_cold, bare pin (``signoff sim`` powerup
+``--samples 30``), the pin settles in 75.5 to 76.0 us, the bypass opens at
+266 to 304 us with a step of -0.18 to -0.19 mV, and the overshoot stays
+under 0.004%.
+
+Failures on the way
+~~~~~~~~~~~~~~~~~~~
+
+- The first control latched the timer with a keeper on the trip output
+  alone. On the supply ramp the trip output rose with vdd before the reset
+  PMOS could lift the timer, the keeper held the timer at vss, and the
+  bypass never closed (settling 162 us at slow_cold, as without it). The
+  keeper now acts only while ready is high, and the reset PMOS is wider.
+- With the filter as it was, the bypassed pin settled with a time constant
+  of 24.6 us at slow_cold on a bare pin (121.8 us to 1%). Scaled to 10 pF
+  that is about 39 us and about 190 us to 1%, too close to the row. R1 was
+  halved.
+- Halving R1 and doubling C2, with R2 kept at 4.14 Mohm (20 us), took the
+  falling line step at slow_cold from 27.8 to 49.2 mV and to 50.0 mV at
+  fast_cold_high. Raising C1 to 16.8 pF gave 43.1 mV with 127.8 us of
+  settling at slow_cold and 10 pF. Raising R2 to 6.21 Mohm instead gave
+  37.4 mV with 110.2 us, and was kept.
+- With a 2 pF timer capacitor the bypass opened 50.7 us after the start of
+  the ramp at fast_hot, where the pin with 10 pF settled at 44.5 us. A hold
+  that releases at a lower supply starts the timer earlier, so the
+  capacitor went to 3 pF.
