@@ -21,6 +21,7 @@ cuarzo-ref power-up from a supply ramp, with an optional brown-out
 * rows. The cap keeps the start-up kick resolved, because a slow ramp makes it no longer, and it
 * leaves twenty steps in the 20 us end window.
 .csparam event_at={event_at}
+.csparam event_end={event_end}
 .csparam run_end={event_end + 390u}
 .csparam ceiling={min(max((brownout ? min(ramp, 1u) : ramp) / 1000, 0.1u), 1u)}
 
@@ -79,14 +80,16 @@ let vce2_end = v(xdut.xcore.c2)[last] - v(xdut.xcore.e2)[last]
 meas tran peak max v(vref) from=$&event_at to=$&run_end
 
 * BYPASS OPENING
-* The last fall of the switch gate through half the supply, and the pin's change over the
-* microsecond around it. The pin still settles there, at well under 0.1 mV a microsecond.
+* The last fall of the switch gate through half the supply, and the pin's largest change in the
+* microsecond after it, against its value half a microsecond before. R2 takes tens of
+* microseconds to pull the pin back, so the step is read before it recovers.
 let gate_half = v(vdd)[last] / 2
 meas tran open_at when v(xdut.xbyp.close)=$&gate_half fall=last
 let before = open_at - 0.5u
-let after = open_at + 0.5u
+let after = open_at + 1u
 meas tran vref_before find v(vref) at=$&before
-meas tran vref_after find v(vref) at=$&after
+meas tran vref_low min v(vref) from=$&open_at to=$&after
+meas tran vref_high max v(vref) from=$&open_at to=$&after
 meas tran close_end avg v(xdut.xbyp.close) from=$&window to=$&run_end
 
 * BYPASS STATIC CURRENT AND SWITCH LEAKAGE
@@ -121,12 +124,18 @@ if branch_total > 1 & branch_two > 1 & settled
   echo "overshoot_pct = $&overshoot_pct"
   if close_end < 0.1
     let open_us = open_at * 1e6
-    let open_step_mv = (vref_after - vref_before) * 1e3
+    let open_step_mv = (vref_low - vref_before) * 1e3
+    if vref_high - vref_before > vref_before - vref_low
+      let open_step_mv = (vref_high - vref_before) * 1e3
+    end
     echo "open_us = $&open_us"
     echo "open_step_mv = $&open_step_mv"
     let bypass_na = bypass_end * 1e9
     let switch_leak_pa = leak_end * 1e12
+    meas tran bypass_timing avg bypass_supply from=$&event_end to=$&open_at
+    let timer_na = bypass_timing * 1e9
     echo "bypass_na = $&bypass_na"
+    echo "timer_na = $&timer_na"
     echo "switch_leak_pa = $&switch_leak_pa"
   else
     echo "bypass still closed at the end: no opening figure"

@@ -18,7 +18,7 @@ XCT timer vss cap_cmim w=45u l=45u  ; 3 pF
 * bypass open against leakage. It acts only while ready is high, because on the supply ramp
 * the trip output rises with vdd before the reset can lift the timer.
 XMIN done timer vss vss sg13_hv_nmos w=2u l=1u ng=1
-XMIP done timer vdd vdd sg13_hv_pmos w=0.3u l=16u ng=1  ; weak, for the low trip and a small crowbar current
+XMIP done timer vdd vdd sg13_hv_pmos w=0.3u l=80u ng=1  ; weak, for the low trip and a small crowbar current while the timer runs
 XMKEEP timer done keep vss sg13_hv_nmos w=0.3u l=4u ng=1
 XMKEN keep ready vss vss sg13_hv_nmos w=0.3u l=4u ng=1
 
