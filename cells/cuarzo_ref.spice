@@ -5,4 +5,5 @@ XAMP vdd vss ld1 ld2 out nbias ncas bgr_amp
 XTRIM out base vss trim0 trim1 trim2 trim3 trim4 bgr_trim
 XSTART vdd vss ld1 ld2 nbias bgr_startup
 XFILT out vref vss bgr_filter
+XHOLD vdd vss out ready bgr_hold
 .ends cuarzo_ref
