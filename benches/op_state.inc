@@ -20,6 +20,8 @@
 + guess15=2.4 guess16=0 guess17=0.72 guess18=0.50
 + guess19=1.09 guess20=1.09 guess21=0.44 guess22=0.495 guess23=1.2 guess24=1.2
 + guess25=2.9 guess26=0.6
++ guess27=2.4 guess28=0 guess29=0 guess30=0.6 guess31=1.4 guess32=2.0 guess33=2.0 guess34=1.2
++ guess35=0
 .nodeset v(vref)={guess1} v(xdut.base)={guess2} v(xdut.ld1)={guess3} v(xdut.ld2)={guess4}
 + v(xdut.vcas)={guess5} v(xdut.nbias)={guess6} v(xdut.ncas)={guess7}
 + v(xdut.xamp.a1)={guess8} v(xdut.xamp.a2)={guess9} v(xdut.xamp.tail)={guess10}
@@ -29,6 +31,9 @@
 + v(xldo.nb)={guess17} v(xldo.tail)={guess18}
 + v(xdut.xcore.c1)={guess19} v(xdut.xcore.c2)={guess20} v(xdut.xcore.e)={guess21} v(xdut.xcore.e2)={guess22}
 + v(xdut.out)={guess23} v(xdut.xfilt.mid)={guess24} v(xdut.xamp.lim)={guess25} v(xdut.xstart.aon)={guess26}
++ v(xdut.ready)={guess27} v(xdut.xhold.det)={guess28} v(xdut.xhold.hold)={guess29}
++ v(xdut.xhold.sense)={guess30} v(xdut.xhold.pd)={guess31} v(xdut.xhold.pa)={guess32}
++ v(xdut.xhold.pb)={guess33} v(xdut.xhold.pdf)={guess34} v(xdut.xhold.hys)={guess35}
 
 .control
 tran 0.2u 300u 0 0.1u
@@ -38,7 +43,7 @@ let last = length(time) - 1
 let final = v(src)[last]
 alterparam supply_dc = $&final
 let index = 0
-foreach node vref xdut.base xdut.ld1 xdut.ld2 xdut.vcas xdut.nbias xdut.ncas xdut.xamp.a1 xdut.xamp.a2 xdut.xamp.tail xdut.xamp.x1 xdut.xamp.x2 xdut.xbias.copy xdut.xbias.shift xdut.xstart.sense xdut.xstart.gate xldo.nb xldo.tail xdut.xcore.c1 xdut.xcore.c2 xdut.xcore.e xdut.xcore.e2 xdut.out xdut.xfilt.mid xdut.xamp.lim xdut.xstart.aon
+foreach node vref xdut.base xdut.ld1 xdut.ld2 xdut.vcas xdut.nbias xdut.ncas xdut.xamp.a1 xdut.xamp.a2 xdut.xamp.tail xdut.xamp.x1 xdut.xamp.x2 xdut.xbias.copy xdut.xbias.shift xdut.xstart.sense xdut.xstart.gate xldo.nb xldo.tail xdut.xcore.c1 xdut.xcore.c2 xdut.xcore.e xdut.xcore.e2 xdut.out xdut.xfilt.mid xdut.xamp.lim xdut.xstart.aon xdut.ready xdut.xhold.det xdut.xhold.hold xdut.xhold.sense xdut.xhold.pd xdut.xhold.pa xdut.xhold.pb xdut.xhold.pdf xdut.xhold.hys
   let index = index + 1
   let final = v($node)[last]
   alterparam guess$&index = $&final
