@@ -6,6 +6,7 @@ cuarzo-ref loop gain, broken at the base node
 .include cells/bgr_trim.spice
 .include cells/bgr_startup.spice
 .include cells/bgr_filter.spice
+.include cells/bgr_hold.spice
 .include cells/bgr_bypass.spice
 .include benches/ldo_load.spice
 
@@ -22,6 +23,7 @@ XAMP vdd vss ld1 ld2 out nbias ncas bgr_amp
 XTRIM out tap vss trim0 trim1 trim2 trim3 trim4 bgr_trim
 XSTART vdd vss ld1 ld2 nbias bgr_startup
 XFILT out mid vref vss bgr_filter
+XHOLD vdd vss out ready bgr_hold
 XBYP vdd vss ready nbias mid vref bgr_bypass
 VPROBE tap base dc 0 ac 1
 IPROBE vss tap dc 0 ac 0
