@@ -82,15 +82,22 @@ meas tran peak max v(vref) from=$&event_at to=$&run_end
 * BYPASS OPENING
 * The last fall of the switch gate through half the supply, and the pin's largest change in the
 * microsecond after it, against its value half a microsecond before. R2 takes tens of
-* microseconds to pull the pin back, so the step is read before it recovers.
+* microseconds to pull the pin back, so the step is read before it recovers. The measures run
+* only where the gate rose and fell again, so that a bypass that never acts leaves the
+* opening figures out and still lets the other figures print.
 let gate_half = v(vdd)[last] / 2
-meas tran open_at when v(xdut.xbyp.close)=$&gate_half fall=last
-let before = open_at - 0.5u
-let after = open_at + 1u
-meas tran vref_before find v(vref) at=$&before
-meas tran vref_low min v(vref) from=$&open_at to=$&after
-meas tran vref_high max v(vref) from=$&open_at to=$&after
+meas tran close_peak max v(xdut.xbyp.close) from=0 to=$&run_end
 meas tran close_end avg v(xdut.xbyp.close) from=$&window to=$&run_end
+let opened = 0
+if close_peak > gate_half & close_end < gate_half
+  let opened = 1
+  meas tran open_at when v(xdut.xbyp.close)=$&gate_half fall=last
+  let before = open_at - 0.5u
+  let after = open_at + 1u
+  meas tran vref_before find v(vref) at=$&before
+  meas tran vref_low min v(vref) from=$&open_at to=$&after
+  meas tran vref_high max v(vref) from=$&open_at to=$&after
+end
 
 * BYPASS STATIC CURRENT AND SWITCH LEAKAGE
 * Each current from vdd through the bypass flows in the channel of one of its three PMOS devices.
@@ -122,7 +129,11 @@ if branch_total > 1 & branch_two > 1 & settled
   echo "vce_min_v = $&vce_min_v"
   echo "peak_v = $&peak_v"
   echo "overshoot_pct = $&overshoot_pct"
-  if close_end < 0.1
+  let bypass_na = bypass_end * 1e9
+  let switch_leak_pa = leak_end * 1e12
+  echo "bypass_na = $&bypass_na"
+  echo "switch_leak_pa = $&switch_leak_pa"
+  if opened
     let open_us = open_at * 1e6
     let open_step_mv = (vref_low - vref_before) * 1e3
     if vref_high - vref_before > vref_before - vref_low
@@ -130,15 +141,13 @@ if branch_total > 1 & branch_two > 1 & settled
     end
     echo "open_us = $&open_us"
     echo "open_step_mv = $&open_step_mv"
-    let bypass_na = bypass_end * 1e9
-    let switch_leak_pa = leak_end * 1e12
-    meas tran bypass_timing avg bypass_supply from=$&event_end to=$&open_at
-    let timer_na = bypass_timing * 1e9
-    echo "bypass_na = $&bypass_na"
-    echo "timer_na = $&timer_na"
-    echo "switch_leak_pa = $&switch_leak_pa"
+    if open_at > event_end
+      meas tran bypass_timing avg bypass_supply from=$&event_end to=$&open_at
+      let timer_na = bypass_timing * 1e9
+      echo "timer_na = $&timer_na"
+    end
   else
-    echo "bypass still closed at the end: no opening figure"
+    echo "bypass never closed, or still closed at the end: no opening figure"
   end
 else
   echo "core not conducting or vref not settled: no figure"

@@ -1,26 +1,30 @@
 .subckt bgr_bypass vdd vss ready nbias mid vref
 
 * TIMER RESET
-* ready low holds the timer at vdd, so the bypass closes on power-on and on every brown-out.
+* ready low holds the timer at vdd, so the bypass closes on every brown-out.
 XMRST timer ready vdd vdd sg13_hv_pmos w=1u l=1u ng=1  ; overpowers the sink while the injector lifts nbias
 
 * TIMER
 * Three unit fingers of the bias diode in series sink a third of its current, so the delay
 * follows the core current and with it the R1 time constant that it must outlast.
+* Most of the timer capacitance returns to vdd, so the timer rises with the supply ramp and the
+* bypass is closed at power-on even where ready is not yet defined. Below about 1.5 V the
+* hold's ready follows vdd for microseconds at a time and cannot reset the timer alone.
 XMT1 timer nbias t1 vss sg13_hv_nmos w=1u l=8u ng=1
 XMT2 t1 nbias t2 vss sg13_hv_nmos w=1u l=8u ng=1
 XMT3 t2 nbias vss vss sg13_hv_nmos w=1u l=8u ng=1
-XCT timer vss cap_cmim w=45u l=45u  ; 3 pF
+XCTU timer vdd cap_cmim w=34u l=34u  ; 1.7 pF
+XCTD timer vss cap_cmim w=19u l=19u  ; 0.55 pF, keeps a quarter of a supply step off the timer
 
 * TRIP AND LATCH
-* A low trip point, near one NMOS threshold, keeps the delay from depending on the final supply.
-* The keeper takes the timer to vss once it trips, which ends the timer current and holds the
-* bypass open against leakage. It acts only while ready is high, because on the supply ramp
-* the trip output rises with vdd before the reset can lift the timer.
+* A low trip point, near one NMOS threshold, leaves most of the timer's swing to the delay.
+* The keeper takes the timer to vss once it trips, which ends the timer current, and holds it
+* there against the coupling of a supply step through the timer capacitor. It acts only while
+* ready is high, so the reset never has to fight it.
 XMIN done timer vss vss sg13_hv_nmos w=2u l=1u ng=1
-XMIP done timer vdd vdd sg13_hv_pmos w=0.3u l=80u ng=1  ; weak, for the low trip and a small crowbar current while the timer runs
-XMKEEP timer done keep vss sg13_hv_nmos w=0.3u l=4u ng=1
-XMKEN keep ready vss vss sg13_hv_nmos w=0.3u l=4u ng=1
+XMIP done timer vdd vdd sg13_hv_pmos w=0.3u l=30u ng=1  ; weak, for the low trip and a small crowbar current while the timer runs
+XMKEEP timer done keep vss sg13_hv_nmos w=1u l=1u ng=1  ; sinks a 1.2 V step in 1 us with tens of mV left
+XMKEN keep ready vss vss sg13_hv_nmos w=1u l=1u ng=1
 
 * SWITCH DRIVE
 XMDN close done vss vss sg13_hv_nmos w=0.3u l=4u ng=1
