@@ -114,11 +114,11 @@ Port     Direction  Function
 =======  =========  =========================================================
 vdd      supply
 vss      ground
-ready    input      the under-voltage hold's release, rail to rail; low
-                    closes the bypass and resets the timer
+ready    input      the under-voltage hold's release (bgr_hold); low resets
+                    the timer and closes the bypass
 nbias    input      the bias diode's gate, which sets the timer current
-mid      inout      the filter's middle node
-vref     inout      the pin
+mid      analog     the filter's middle node
+vref     analog     the pin
 =======  =========  =========================================================
 
 The switch is one sg13_hv NMOS of 1 um by 0.45 um across R2, with its gate
@@ -128,30 +128,36 @@ open or closed (DR27).
 
 The control works as follows:
 
-- While ready is low, a PMOS holds the timer node at vdd, and the switch
-  gate follows vdd through two inverters.
-- Once ready rises, three unit fingers of the bias diode in series sink a
-  third of its current from a 3 pF MIM capacitor. The delay therefore
-  follows the core current, and with it the R1 time constant that it must
-  outlast (the rhigh sheet resistance sets both).
-- The first inverter trips near one NMOS threshold, so the delay hardly
-  depends on the final supply. A keeper then takes the timer to vss, the
-  switch gate falls and the bypass opens. The sink has no VDS left, so the
-  timer current stops.
-- The keeper acts only while ready is high. A brown-out that takes ready
-  low resets the timer and closes the bypass again, and the next release
-  starts a new delay.
+- The timer node has 1.7 pF to vdd and 0.55 pF to vss, so it rises with
+  the supply ramp to about three quarters of vdd. The trip inverter then
+  holds the switch gate at vdd, and the bypass is closed from power-on.
+- While ready is low, a PMOS holds the timer at vdd.
+- Three unit fingers of the bias diode in series sink a third of its
+  current from the timer, so the delay follows the core current. It starts
+  once the core runs and ready is high.
+- The trip inverter switches near one NMOS threshold. A keeper then takes
+  the timer to vss, the switch gate falls and the bypass opens. The sink
+  has no VDS left, so the timer current stops.
+- The keeper acts only while ready is high, so the reset never fights it.
+  It is strong enough to hold the timer near vss while a 1.2 V supply step
+  in 1 us couples through the timer capacitance.
+- A brown-out that takes ready low resets the timer and closes the bypass
+  again, and the next release starts a new delay.
+
+The timer does not rely on ready alone at power-on. On the 10 us ramp the
+hold's ready follows vdd for microseconds at a time below about 1.5 V, and
+at fast_hot it is high from 0.9 V, before the reset PMOS can conduct (see
+the failures below).
 
 Nothing in the control sees the start-up's sense node or the injector
-gate, which also fire on a falling line step inside 2.4 to 3.6 V (DR28).
-A line step leaves ready high, the latch stays set and the bypass stays
-open. The linestep bench prints the switch gate's highest level over both
-steps, and it stays under 0.5 mV at every corner and crossing.
+gate, which also fire on a falling line step inside 2.4 to 3.6 V (DR28). A
+line step leaves ready high, the keeper holds the latch and the bypass
+stays open.
 
 The switch adds no DC error, because no DC current flows in R2. Its
 junctions leak to vss, and that current reaches the pin through R1 and R2.
-The bypass draws no static current once the timer has run, apart from
-leakage in the channels of its three PMOS devices.
+Once the timer has run, the bypass draws only the leakage of its three
+PMOS devices.
 
 Filter sizes
 ~~~~~~~~~~~~
@@ -177,56 +183,60 @@ Results
 
 The figures below are from ``signoff sim`` runs of 2026-12-26 without
 mismatch, code 16, on the extracted core with the other blocks as
-schematics. The hold was not yet in the circuit. These runs used a
-development copy of signoff/cuarzo_ref.toml that lists bgr_bypass, and a
-bench source that follows vdd above 2.2 V stood in for ready. The crossings
-are those of benches/crossings.toml.
+schematics, the hold included. signoff/cuarzo_ref.toml does not list
+bgr_hold and bgr_bypass yet, so these runs used a copy of it under build/
+that adds both to the cells. The crossings are those of
+benches/crossings.toml.
 
 Settling within 1% after the 10 us ramp (powerup bench, ``--at route=0``,
-``3p`` and ``10p``), the time at which the bypass opens, and the pin's
-change over the microsecond around the opening:
+``3p`` and ``10p``), the time at which the bypass opens (bare pin), and the
+opening step (open_step_mv), which is the pin's largest change in the
+microsecond after the switch gate falls:
 
-==============  ======  ======  ======  ============  ===================
-Corner          0 pF    3 pF    10 pF   Opens at      Step at 0, 3, 10 pF
-                (us)    (us)    (us)    (us)          (mV)
-==============  ======  ======  ======  ============  ===================
-typical         48.8    56.0    72.8    149.2         -0.33, -0.22, -0.12
-slow_cold       75.4    85.9    110.2   278.3         -0.19, -0.12, -0.07
-fast_hot        30.4    34.7    44.8    72.6          -0.51, -0.34, -0.17
-fast_cold_high  70.5    81.0    105.4   273.9         -0.43, -0.30, -0.18
-slow_cold_high  71.2    81.7    106.1   259.2         -0.39, -0.27, -0.16
-fast_hot_low    35.0    39.6    50.3    79.7          -0.25, -0.16, -0.07
-slow_hot_low    34.8    39.3    49.7    76.7          -0.22, -0.14, -0.05
-==============  ======  ======  ======  ============  ===================
+==============  ======  ======  ======  ========  =====================
+Corner          0 pF    3 pF    10 pF   Opens at  Step at 0, 3, 10 pF
+                (us)    (us)    (us)    (us)      (mV)
+==============  ======  ======  ======  ========  =====================
+typical         48.9    56.1    72.8    149.9     -0.35, -0.23, -0.12
+slow_cold       88.8    98.3    121.1   263.4     -0.19, -0.13, -0.07
+fast_hot        30.4    34.8    44.8    88.4      -0.55, -0.35, -0.19
+fast_cold_high  70.4    80.9    105.3   339.3     -0.47, -0.31, -0.18
+slow_cold_high  71.2    81.6    106.1   331.5     -0.44, -0.28, -0.16
+fast_hot_low    35.1    39.7    50.4    64.2      -0.27, -0.15, 0.05
+slow_hot_low    34.9    39.4    49.8    62.0      -0.23, -0.12, 0.10
+==============  ======  ======  ======  ========  =====================
 
-- The step is the switch's channel charge, and it is largest on the bare
-  pin, where C2 and the LDO pair's gate take it alone. The pin has settled
-  within 1% before the bypass opens at every corner, so the step does not
-  move the settling time.
-- The bypass opens later than the pin settles by a factor of 1.6 at
-  fast_hot with 10 pF, the closest case, and by 2.5 at slow_cold.
-- At fast_hot the bypass draws 0.064 nA once open (bypass_na), and the
-  switch's junctions leak 0.075 pA (switch_leak_pa), which R1 and R2 turn
-  into under 1 uV at the pin. The supply current at typical is 3.4498 uA
-  with the bypass and without it (powerup at typical on the circuit before
-  the change).
+- The step is the switch's channel charge. It is largest on the bare pin,
+  where C2 and the LDO pair's gate take it alone. The positive figures with
+  10 pF are the pin still rising when the bypass opens.
+- The pin is within 1% before the bypass opens at every corner and
+  crossing. The closest case is the hot corners at 2.4 V with 10 pF, 62 us
+  against 50 us.
+- The delay follows the core current and the supply, so it spreads from
+  62 us hot at 2.4 V to 339 us cold at 3.6 V. At slow_cold it is 263 us, so
+  the bypass is open before the line step bench's first step at 300 us.
+- At fast_hot the open bypass draws 0.064 nA (bypass_na), and the switch's
+  junctions leak 0.075 pA (switch_leak_pa), which R1 and R2 turn into under
+  1 uV at the pin. While the timer runs the bypass draws 38 to 350 nA on
+  average over the corners (timer_na), mostly the crowbar current of the
+  trip inverter.
 
 Phase margin in degrees (loop bench), with the bypass open as in
 regulation and held closed as while the reference powers up, each with a
 bare pin and with 10 pF:
 
-==============  ======  ======  ======  ======
+==============  ======  ======  ======  =======
 Corner          Open    Open,   Closed  Closed,
                         10 pF           10 pF
-==============  ======  ======  ======  ======
+==============  ======  ======  ======  =======
 typical         92.3    92.3    92.4    92.4
 slow_cold       104.6   104.6   104.6   104.6
-fast_hot        69.4    69.4    69.4    69.5
+fast_hot        69.3    69.4    69.4    69.5
 fast_cold_high  104.4   104.4   104.4   104.4
 slow_cold_high  104.8   104.8   104.8   104.8
 fast_hot_low    64.8    64.8    64.9    64.9
 slow_hot_low    59.3    59.3    59.4    59.5
-==============  ======  ======  ======  ======
+==============  ======  ======  ======  =======
 
 The closed runs tie the switch gate to vdd through a bench resistor and
 print that gate (bypass_gate_v) beside the margins (pm_closed_deg and
@@ -237,8 +247,8 @@ three corners (output-stage note) and 60.7 at slow_hot_low (crossings
 note). Halving R1 loads out a little more above the filter's corner, which
 costs about 1.4 degrees at slow_hot_low.
 
-Rejection and line step, bare pin. The figures before the change are those
-of the output-stage note, from the release run.
+Rejection, line step and noise, bare pin. The figures before the change are
+those of the output-stage note, from the release run.
 
 ==========================  ===============  ===============  ===============
 Figure, before / now        typical          slow_cold        fast_hot
@@ -248,7 +258,7 @@ PSRR at 1 kHz, 3.6 V (dB)   49.0 / 49.2      44.3 / 44.7      55.6 / 55.6
 PSRR at 100 kHz, 2.4 V      45.9 / 49.6      50.9 / 54.7      42.4 / 46.1
 PSRR at 100 kHz, 3.6 V      45.8 / 49.5      50.8 / 54.6      41.2 / 44.9
 Line step up (mV)           24.4 / 16.9      28.7 / 19.9      18.7 / 12.8
-Line step down (mV)         45.6 / 28.3      27.8 / 37.4      25.9 / 17.8
+Line step down (mV)         45.6 / 28.2      27.8 / 37.4      25.9 / 17.8
 Noise, 10 Hz to 100 kHz     69.0 / 56.5      60.7 / 49.7      79.4 / 65.6
 (uVrms)
 ==========================  ===============  ===============  ===============
@@ -259,33 +269,61 @@ Noise, 10 Hz to 100 kHz     69.0 / 56.5      60.7 / 49.7      79.4 / 65.6
 - The falling step at slow_cold grew, because the first section is now
   faster and the cold amplifier's disturbance of out lasts several
   microseconds. Every other figure improved with the longer second section.
-- The switch gate stays under 0.5 mV through both steps at every corner and
-  crossing, bare and with 10 pF (bypass_gate_v of the linestep bench).
-- The psrr figures at the crossings are 44.3 to 58.4 dB at 1 kHz.
+- The switch gate stays under 0.25 mV through both steps at every corner
+  and crossing, bare and with 10 pF (bypass_gate_v of the linestep bench),
+  so a 3.6 to 2.4 V step leaves the bypass open.
+- PSRR at the crossings is 44.3 to 58.4 dB at 1 kHz and 45.0 to 54.5 dB at
+  100 kHz.
+- The dead start (deadstart bench) ends at 1.1995, 1.2012 and 1.2018 V at
+  the three corners, with the hold typed on and the bypass closed.
 
-Over 30 mismatch seeds at slow_cold, bare pin (``signoff sim`` powerup
-``--samples 30``), the pin settles in 75.5 to 76.0 us, the bypass opens at
-266 to 304 us with a step of -0.18 to -0.19 mV, and the overshoot stays
-under 0.004%.
+Brown-out returns (powerup bench, ``--at brownout_v=1.0 --at route=10p``):
+
+=========  ==============  ============  =========================
+Corner     Settling after  Bypass opens  ready during the brown-out
+           return (us)     at (us)
+=========  ==============  ============  =========================
+typical    169.7           149.9         stays high
+slow_cold  79.4            449.0         low, bypass closed again
+fast_hot   156.3           88.3          stays high
+=========  ==============  ============  =========================
+
+At typical and fast_hot the hold does not take ready low during a 20 us
+brown-out to 1.0 V, so the bypass stays open and the pin returns through
+R2 with the route. The settling still meets 200 us there.
 
 Failures on the way
 ~~~~~~~~~~~~~~~~~~~
 
 - The first control latched the timer with a keeper on the trip output
-  alone. On the supply ramp the trip output rose with vdd before the reset
+  alone, and a bench source that followed vdd above 2.2 V stood in for
+  ready. On the supply ramp the trip output rose with vdd before the reset
   PMOS could lift the timer, the keeper held the timer at vss, and the
   bypass never closed (settling 162 us at slow_cold, as without it). The
-  keeper now acts only while ready is high, and the reset PMOS is wider.
+  keeper was then made to act only while ready is high.
 - With the filter as it was, the bypassed pin settled with a time constant
   of 24.6 us at slow_cold on a bare pin (121.8 us to 1%). Scaled to 10 pF
-  that is about 39 us and about 190 us to 1%, too close to the row. R1 was
-  halved.
+  that is about 39 us and about 190 us to 1%, too close to the row, so R1
+  was halved.
 - Halving R1 and doubling C2, with R2 kept at 4.14 Mohm (20 us), took the
-  falling line step at slow_cold from 27.8 to 49.2 mV and to 50.0 mV at
+  falling line step at slow_cold from 27.8 to 49.2 mV, and to 50.0 mV at
   fast_cold_high. Raising C1 to 16.8 pF gave 43.1 mV with 127.8 us of
   settling at slow_cold and 10 pF. Raising R2 to 6.21 Mohm instead gave
   37.4 mV with 110.2 us, and was kept.
-- With a 2 pF timer capacitor the bypass opened 50.7 us after the start of
-  the ramp at fast_hot, where the pin with 10 pF settled at 44.5 us. A hold
-  that releases at a lower supply starts the timer earlier, so the
-  capacitor went to 3 pF.
+- With a 2 pF timer capacitor to vss the bypass opened 50.7 us after the
+  start of the ramp at fast_hot, where the pin with 10 pF settled at
+  44.5 us. The capacitor went to 3 pF.
+- A trip inverter with a 16 um pull-up drew 1.3 uA at its peak and 0.65 uA
+  on average while the timer ran at fast_hot. Its pull-up is now 30 um long.
+- Once the hold was merged, the bypass never closed at five of the seven
+  corners and crossings. ready follows vdd for microseconds at a time below
+  about 1.5 V on the 10 us ramp, and at fast_hot it is high from 0.9 V, so
+  the keeper latched the timer at vss before the reset could act. The
+  powerup bench's opening measures then failed, and signoff counts a failed
+  measure as a missing run, so the locked rows printed no figure. The timer
+  now returns most of its capacitance to vdd, and the bench reads the
+  opening only where the switch gate rose and fell again.
+- With 3 pF to vdd and 1 pF to vss (and an 80 um pull-up on the trip
+  inverter) the timer starts from three quarters of vdd, and the bypass
+  was still closed at the end of the 400 us run at slow_cold and at the
+  cold crossings at 3.6 V. The capacitors went to 1.7 and 0.55 pF.
