@@ -61,12 +61,17 @@ if branch_total > 1 & branch_two > 1
   * With the pin as it is and with 10 pF of routing from vref to ground, first with the
   * bypass open as in regulation, then held closed as while the reference powers up.
   set probe = xdut
+  set forced = 1
   foreach closed 0 1
     if $closed > 0
       alter rforce = 1
       op
       let bypass_gate_v = v(xdut.xbyp.close)
       echo "bypass_gate_v = $&bypass_gate_v"
+      if bypass_gate_v < 0.9 * v(vdd)
+        set forced = 0
+        echo "bypass gate not held at the supply: no closed figure"
+      end
     end
     foreach route 0 10p
       alter croute = $route
@@ -83,7 +88,8 @@ if branch_total > 1 & branch_two > 1
             echo "fc_khz = $&fc_khz"
             echo "gain_1k_db = $&gain_1k_db"
           end
-        else
+        end
+        if $closed > 0 & $forced > 0
           if $route > 0
             let pm_closed_route_deg = pm_deg
             let fc_closed_route_khz = fc_khz

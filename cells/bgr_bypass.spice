@@ -1,7 +1,8 @@
 .subckt bgr_bypass vdd vss ready nbias mid vref
 
 * TIMER RESET
-* ready low holds the timer at vdd, so the bypass closes on every brown-out.
+* ready low holds the timer at vdd, so the bypass closes again on a brown-out that the hold
+* reports.
 XMRST timer ready vdd vdd sg13_hv_pmos w=1u l=1u ng=1  ; overpowers the sink while the injector lifts nbias
 
 * TIMER
@@ -23,7 +24,7 @@ XCTD timer vss cap_cmim w=19u l=19u  ; 0.55 pF, keeps a quarter of a supply step
 * ready is high, so the reset never has to fight it.
 XMIN done timer vss vss sg13_hv_nmos w=2u l=1u ng=1
 XMIP done timer vdd vdd sg13_hv_pmos w=0.3u l=30u ng=1  ; weak, for the low trip and a small crowbar current while the timer runs
-XMKEEP timer done keep vss sg13_hv_nmos w=1u l=1u ng=1  ; sinks a 1.2 V step in 1 us with tens of mV left
+XMKEEP timer done keep vss sg13_hv_nmos w=1u l=1u ng=1  ; holds the timer through a 1.2 V supply step in 1 us
 XMKEN keep ready vss vss sg13_hv_nmos w=1u l=1u ng=1
 
 * SWITCH DRIVE

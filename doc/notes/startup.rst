@@ -277,6 +277,23 @@ Noise, 10 Hz to 100 kHz     69.0 / 56.5      60.7 / 49.7      79.4 / 65.6
 - The dead start (deadstart bench) ends at 1.1995, 1.2012 and 1.2018 V at
   the three corners, with the hold typed on and the bypass closed.
 
+Over 30 mismatch seeds, bare pin (powerup bench, ``--samples 30 -j 2``),
+every row of the powerup bench is met at the three corners:
+
+=====================  ===============  ===============  ===============
+Figure, 30 seeds       typical          slow_cold        fast_hot
+=====================  ===============  ===============  ===============
+Settling (us)          48.9 to 49.2     87.7 to 90.0     30.3 to 30.7
+Bypass opens at (us)   142 to 167       245 to 288       86 to 96
+Opening step (mV)      -0.35 to -0.36   -0.19 to -0.20   -0.54 to -0.56
+Overshoot (%)          under 0.001      under 0.004      under 0.001
+Supply current (uA)    3.33 to 3.54     1.84 to 1.97     7.15 to 7.58
+Vref (V)               1.178 to 1.214   1.182 to 1.212   1.175 to 1.222
+=====================  ===============  ===============  ===============
+
+The supply current includes the hold (about 58 nA at fast_hot). The
+bypass's share once open is under 0.08 nA.
+
 Brown-out returns (powerup bench, ``--at brownout_v=1.0 --at route=10p``):
 
 =========  ==============  ============  =========================
