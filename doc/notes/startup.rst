@@ -275,7 +275,9 @@ Noise, 10 Hz to 100 kHz     69.0 / 56.5      60.7 / 49.7      79.4 / 65.6
 - PSRR at the crossings is 44.3 to 58.4 dB at 1 kHz and 45.0 to 54.5 dB at
   100 kHz.
 - The dead start (deadstart bench) ends at 1.1995, 1.2012 and 1.2018 V at
-  the three corners, with the hold typed on and the bypass closed.
+  the three corners, with the hold typed on and the bypass closed. Over 30
+  seeds (``--samples 30 -j 2``) it ends between 1.175 and 1.222 V, and the
+  dead_start row is met at every corner.
 
 Over 30 mismatch seeds, bare pin (powerup bench, ``--samples 30 -j 2``),
 every row of the powerup bench is met at the three corners:
