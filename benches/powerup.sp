@@ -21,6 +21,7 @@ cuarzo-ref power-up from a supply ramp, with an optional brown-out
 * rows. The cap keeps the start-up kick resolved, because a slow ramp makes it no longer, and it
 * leaves twenty steps in the 20 us end window.
 .csparam event_at={event_at}
+.csparam event_end={event_end}
 .csparam run_end={event_end + 390u}
 .csparam ceiling={min(max((brownout ? min(ramp, 1u) : ramp) / 1000, 0.1u), 1u)}
 
@@ -54,6 +55,9 @@ Croute vref 0 {route}
 
 .save v(vdd) v(vref) i(Vsup) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 .save @n.xdut.xstart.xminj.nsg13_hv_nmos[ids]
+.save v(xdut.mid) v(xdut.xbyp.close)
+.save @n.xdut.xbyp.xmrst.nsg13_hv_pmos[ids] @n.xdut.xbyp.xmip.nsg13_hv_pmos[ids] @n.xdut.xbyp.xmdp.nsg13_hv_pmos[ids]
+.save @n.xdut.xbyp.xmsw.nsg13_hv_nmos[isb] @n.xdut.xbyp.xmsw.nsg13_hv_nmos[idb]
 
 .control
 let print_step = 2 * ceiling
@@ -74,6 +78,34 @@ let vce2_end = v(xdut.xcore.c2)[last] - v(xdut.xcore.e2)[last]
 * SETTLING AND PEAK
 .include benches/settling.inc
 meas tran peak max v(vref) from=$&event_at to=$&run_end
+
+* BYPASS OPENING
+* The last fall of the switch gate through half the supply, and the pin's largest change in the
+* microsecond after it, against its value half a microsecond before. R2 takes tens of
+* microseconds to pull the pin back, so the step is read before it recovers. The measures run
+* only where the gate rose and fell again, so that a bypass that never acts leaves the
+* opening figures out and still lets the other figures print.
+let gate_half = v(vdd)[last] / 2
+meas tran close_peak max v(xdut.xbyp.close) from=0 to=$&run_end
+meas tran close_end avg v(xdut.xbyp.close) from=$&window to=$&run_end
+let opened = 0
+if close_peak > gate_half & close_end < gate_half
+  let opened = 1
+  meas tran open_at when v(xdut.xbyp.close)=$&gate_half fall=last
+  let before = open_at - 0.5u
+  let after = open_at + 1u
+  meas tran vref_before find v(vref) at=$&before
+  meas tran vref_low min v(vref) from=$&open_at to=$&after
+  meas tran vref_high max v(vref) from=$&open_at to=$&after
+end
+
+* BYPASS STATIC CURRENT AND SWITCH LEAKAGE
+* Each current from vdd through the bypass flows in the channel of one of its three PMOS devices.
+* The switch's junction currents reach the pin through the filter resistors.
+let bypass_supply = abs(@n.xdut.xbyp.xmrst.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbyp.xmip.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbyp.xmdp.nsg13_hv_pmos[ids])
+meas tran bypass_end avg bypass_supply from=$&window to=$&run_end
+let switch_leak = abs(@n.xdut.xbyp.xmsw.nsg13_hv_nmos[isb]) + abs(@n.xdut.xbyp.xmsw.nsg13_hv_nmos[idb])
+meas tran leak_end avg switch_leak from=$&window to=$&run_end
 
 * CORE CHECK
 * Each branch must carry a tenth of its nominal current (0.44 V across R2, 55 mV across R1) before a figure is printed.
@@ -97,6 +129,26 @@ if branch_total > 1 & branch_two > 1 & settled
   echo "vce_min_v = $&vce_min_v"
   echo "peak_v = $&peak_v"
   echo "overshoot_pct = $&overshoot_pct"
+  let bypass_na = bypass_end * 1e9
+  let switch_leak_pa = leak_end * 1e12
+  echo "bypass_na = $&bypass_na"
+  echo "switch_leak_pa = $&switch_leak_pa"
+  if opened
+    let open_us = open_at * 1e6
+    let open_step_mv = (vref_low - vref_before) * 1e3
+    if vref_high - vref_before > vref_before - vref_low
+      let open_step_mv = (vref_high - vref_before) * 1e3
+    end
+    echo "open_us = $&open_us"
+    echo "open_step_mv = $&open_step_mv"
+    if open_at > event_end
+      meas tran bypass_timing avg bypass_supply from=$&event_end to=$&open_at
+      let timer_na = bypass_timing * 1e9
+      echo "timer_na = $&timer_na"
+    end
+  else
+    echo "bypass never closed, or still closed at the end: no opening figure"
+  end
 else
   echo "core not conducting or vref not settled: no figure"
 end
