@@ -16,12 +16,16 @@ XBIAS vdd_bias vss ld2 base vcas nbias ncas bgr_bias
 XAMP vdd_amp vss ld1 ld2 out nbias ncas bgr_amp
 XTRIM out base vss trim0 trim1 trim2 trim3 trim4_trim bgr_trim
 XSTART vdd_startup vss ld1 ld2 nbias bgr_startup
-XFILT out vref vss bgr_filter
+XFILT out mid vref vss bgr_filter
+XHOLD vdd_hold vss out ready bgr_hold
+XBYP vdd_bypass vss ready nbias mid vref bgr_bypass
 VSPLIT_CORE vdd_core vdd dc 0 ac 0
 VSPLIT_BIAS vdd_bias vdd dc 0 ac 0
 VSPLIT_AMP vdd_amp vdd dc 0 ac 0
 VSPLIT_STARTUP vdd_startup vdd dc 0 ac 0
 VSPLIT_TRIM trim4_trim trim4 dc 0 ac 0
+VSPLIT_HOLD vdd_hold vdd dc 0 ac 0
+VSPLIT_BYPASS vdd_bypass vdd dc 0 ac 0
 .ends cuarzo_ref_split
 
 * SUPPLY
@@ -39,7 +43,7 @@ XLDO vref 0 vldo fb ldo_load
 .include benches/op_state.inc
 
 .control
-set blocks = ( core bias amp startup trim )
+set blocks = ( core bias amp startup trim hold bypass )
 
 op
 let branch_total = v(xdut.xcore.e) / 0.044

@@ -6,6 +6,8 @@ cuarzo-ref output over temperature, box method
 .include cells/bgr_trim.spice
 .include cells/bgr_startup.spice
 .include cells/bgr_filter.spice
+.include cells/bgr_hold.spice
+.include cells/bgr_bypass.spice
 .include benches/ldo_load.spice
 
 * SUPPLY

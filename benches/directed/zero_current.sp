@@ -25,7 +25,9 @@ XLDO vref 0 vldo fb ldo_load
 + v(xdut.xstart.sense)={zero_sense} v(xdut.xstart.gate)={zero_gate} v(xldo.nb)={zero_ldo_nb}
 + v(xldo.tail)={zero_ldo_tail} v(xdut.xcore.c1)={zero_c1} v(xdut.xcore.c2)={zero_c2}
 + v(xdut.xcore.e)={zero_e} v(xdut.xcore.e2)={zero_e2} v(xdut.out)={zero_out}
-+ v(xdut.xfilt.mid)={zero_mid}
++ v(xdut.mid)={zero_mid} v(xdut.xhold.det)={zero_hold_det} v(xdut.ready)={zero_ready}
++ v(xdut.xhold.hold)={zero_hold} v(xdut.xbyp.timer)={zero_timer} v(xdut.xbyp.done)={zero_done}
++ v(xdut.xbyp.close)={zero_close}
 
 .control
 * DUMMIES OFF
