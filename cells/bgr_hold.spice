@@ -4,9 +4,9 @@
 * XPD starts this string one VSG later than the reference string, and above that its current
 * rises faster with the supply, so the sink mirrored from it (XGN) overtakes the reference
 * string at the release level.
-XRAL pa vss vdd vdd sg13_hv_pmos w=0.3u l=500u  ; about 10 nA at 3 V once released
+XRAL pa vss vdd vdd sg13_hv_pmos w=0.3u l=600u  ; about 10 nA at 3 V once released
 XPD pd pd pa vdd sg13_hv_pmos w=0.3u l=100u  ; offset that sets the falling level
-XRA sense vss pd vdd sg13_hv_pmos w=0.3u l=100u
+XRA sense vss pd vdd sg13_hv_pmos w=0.6u l=50u
 XSD sense sense vss vss sg13_hv_nmos w=1u l=8u
 
 * HOT LEAKAGE
@@ -15,8 +15,8 @@ XSD sense sense vss vss sg13_hv_nmos w=1u l=8u
 XLK sense vss vss vss sg13_hv_nmos w=8u l=0.45u
 
 * REFERENCE STRING
-XRBL pb vss vdd vdd sg13_hv_pmos w=0.3u l=500u
-XRB det vss pb vdd sg13_hv_pmos w=0.6u l=400u  ; sets the release level with XPDF
+XRBL pb vss vdd vdd sg13_hv_pmos w=0.3u l=650u
+XRB det vss pb vdd sg13_hv_pmos w=0.6u l=100u  ; sets the release level with XPDF
 XGN det sense vss vss sg13_hv_nmos w=12u l=8u
 
 * FAST START
@@ -26,7 +26,7 @@ XGN det sense vss vss sg13_hv_nmos w=12u l=8u
 * here. Once released, the long devices cut the current and set the falling level.
 XSA pa ready vdd vdd sg13_hv_pmos w=0.5u l=1u
 XSB pb ready vdd vdd sg13_hv_pmos w=0.5u l=1u
-XPDF pdf pdf pa vdd sg13_hv_pmos w=0.6u l=60u
+XPDF pdf pdf pa vdd sg13_hv_pmos w=0.6u l=10u
 XSF pdf ready pd vdd sg13_hv_pmos w=0.5u l=1u
 
 * POWER-ON STATE

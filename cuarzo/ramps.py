@@ -10,14 +10,22 @@ from cuarzo.header import ROOT, corners
 
 CONFIG = "benches/ramps.toml"
 BUILD = ROOT / "build" / "ramps"
-CASES = ["ramp=1u", "ramp=100u", "ramp=1m", "ramp=10m", "brownout_v=1.0"]
+EVENTS = ["ramp=1u", "ramp=100u", "ramp=1m", "ramp=10m", "brownout_v=1.0"]
+LOADS = ["code=0", "code=16", "code=31", "code=16 route=10p"]
+CASES = [f"{event} {load}" for event in EVENTS for load in LOADS]
 FIGURES = ["vref_v", "peak_v", "overshoot_pct", "settle_us", "inject_na"]
-LINE = re.compile(r"^powerup (\S+) (\S+=\S+): (.*)$")
+OVERSHOOT_MAX = 5.0  # percent above the settled value, for every ramp and brown-out
+LINE = re.compile(r"^powerup (\S+) ((?:\S+=\S+ ?)+): (.*)$")
 PAIR = re.compile(r"([A-Za-z_]\w*)=(\S+)")
 
 
 def folder(case):
-    return case.replace("=", "_")
+    return case.replace("=", "_").replace(" ", "_")
+
+
+def label(case):
+    """The case as signoff prints it: its settings sorted by name."""
+    return " ".join(sorted(case.split()))
 
 
 # SIGNOFF OUTPUT
@@ -27,7 +35,7 @@ def parse(text, case):
     found, failures = {}, {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
-        if not match or match.group(2) != case:
+        if not match or label(match.group(2)) != label(case):
             continue
         corner, rest = match.group(1), match.group(3)
         pairs = [PAIR.fullmatch(item.strip()) for item in rest.split(",")]
@@ -50,13 +58,13 @@ def missing(values):
 
 # RUNS
 
-def simulate(case, corner_names, jobs):
+def simulate(case, corner_names, jobs, config):
     """Runs powerup for one case at every corner, leaves the output in build/ramps and returns it."""
     out = BUILD / folder(case)
-    command = [
-        "signoff", "sim", CONFIG, "powerup", "--corner", ",".join(corner_names),
-        "--samples", "0", "--at", case, "-j", str(jobs), "--out", str(out.relative_to(ROOT)),
-    ]
+    command = ["signoff", "sim", config, "powerup", "--corner", ",".join(corner_names), "--samples", "0"]
+    for setting in case.split():
+        command += ["--at", setting]
+    command += ["-j", str(jobs), "--out", str(out.relative_to(ROOT))]
     try:
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         text = run.stdout + run.stderr
@@ -85,14 +93,17 @@ def table(results, cases, corner_names):
                 problems.append(f"{case} {corner}: {failures[corner]}")
             elif missing(values):
                 problems.append(f"{case} {corner}: no {', '.join(missing(values))}")
+            elif values["overshoot_pct"] > OVERSHOOT_MAX:
+                problems.append(f"{case} {corner}: overshoot {values['overshoot_pct']:.3g}% over {OVERSHOOT_MAX:g}%")
     return lines, problems
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cuarzo.ramps", description="Power-up at other ramp times and after a brown-out.")
+    parser = argparse.ArgumentParser(prog="python3 -m cuarzo.ramps", description="Power-up at other ramp times, trim codes and pin loads, and after a brown-out.")
     parser.add_argument("--jobs", type=int, default=2, help="cores for each signoff sim")
-    parser.add_argument("--cases", default=",".join(CASES), help="--at values, with commas between them")
+    parser.add_argument("--cases", default=",".join(CASES), help="--at settings, spaces within a case and commas between cases")
     parser.add_argument("--corners", default=",".join(corners()))
+    parser.add_argument("--config", default=CONFIG, help="configuration that holds powerup and the corners")
     parser.add_argument("--table", action="store_true", help="print the table from the logs of the last runs")
     args = parser.parse_args(argv)
     cases = args.cases.split(",")
@@ -105,7 +116,7 @@ def main(argv=None):
             log = BUILD / f"{folder(case)}.log"
             text = log.read_text() if log.exists() else ""
         else:
-            text = simulate(case, corner_names, args.jobs)
+            text = simulate(case, corner_names, args.jobs, args.config)
         results[case] = parse(text, case)
         if not args.table:
             print(f"{case}: {len(results[case][0])} of {len(corner_names)} corners printed figures", flush=True)
