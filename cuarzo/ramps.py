@@ -23,9 +23,20 @@ def folder(case):
     return case.replace("=", "_").replace(" ", "_")
 
 
+SUFFIX = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt]?)$", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def value(text):
+    """A setting's value as a number where it reads as one (signoff prints code=0 as code=0.0)."""
+    match = SUFFIX.match(text)
+    return float(match.group(1)) * SCALE[match.group(2).lower()] if match else text
+
+
 def label(case):
-    """The case as signoff prints it: its settings sorted by name."""
-    return " ".join(sorted(case.split()))
+    """The case's settings by name, for comparison with signoff's line."""
+    settings = dict(setting.split("=", 1) for setting in case.split())
+    return sorted((name, value(text)) for name, text in settings.items())
 
 
 # SIGNOFF OUTPUT

@@ -13,11 +13,11 @@ row startup, missed on the schematic: 868.197 us (at most 200) at slow_hot_low r
 """
 
 CODES = """\
-powerup typical code=31 ramp=1m: vref_v=1.3281, settle_us=612.5, inject_na=1.4e-07, peak_v=1.3301, overshoot_pct=0.15
-powerup slow_cold code=31 ramp=1m: vref_v=1.3295, settle_us=955.1, inject_na=1.4e-11, peak_v=1.4625, overshoot_pct=10.0
-powerup typical code=0 ramp=1m: vref_v=1.0652, settle_us=604.2, inject_na=1.4e-07, peak_v=1.0660, overshoot_pct=0.075
-powerup slow_cold code=0 ramp=1m: vref_v=1.0660, settle_us=970.3, inject_na=1.4e-11, peak_v=1.0670, overshoot_pct=0.094
-powerup typical code=16 ramp=1m route=1e-11: vref_v=1.1995, settle_us=650.0, inject_na=1.4e-07, peak_v=1.2011, overshoot_pct=0.13
+powerup typical code=31.0 ramp=1m: vref_v=1.3281, settle_us=612.5, inject_na=1.4e-07, peak_v=1.3301, overshoot_pct=0.15
+powerup slow_cold code=31.0 ramp=1m: vref_v=1.3295, settle_us=955.1, inject_na=1.4e-11, peak_v=1.4625, overshoot_pct=10.0
+powerup typical code=0.0 ramp=1m: vref_v=1.0652, settle_us=604.2, inject_na=1.4e-07, peak_v=1.0660, overshoot_pct=0.075
+powerup slow_cold code=0.0 ramp=1m: vref_v=1.0660, settle_us=970.3, inject_na=1.4e-11, peak_v=1.0670, overshoot_pct=0.094
+powerup typical code=16.0 ramp=1m route=10p: vref_v=1.1995, settle_us=650.0, inject_na=1.4e-07, peak_v=1.2011, overshoot_pct=0.13
 """
 
 
@@ -36,7 +36,19 @@ def test_parse_matches_every_setting_in_any_order():
     found, _ = ramps.parse(CODES, "ramp=1m code=0")
     assert found["typical"]["vref_v"] == 1.0652
     assert ramps.parse(CODES, "ramp=1m code=16") == ({}, {})
+    found, _ = ramps.parse(CODES, "ramp=1m code=16 route=10p")
+    assert found["typical"]["overshoot_pct"] == 0.13
+    assert ramps.parse(CODES, "ramp=1m code=16 route=1p") == ({}, {})
     assert ramps.parse(CODES, "ramp=10m code=31") == ({}, {})
+
+
+def test_values_read_with_spice_suffixes():
+    assert ramps.value("10p") == pytest.approx(1e-11)
+    assert ramps.value("1meg") == pytest.approx(1e6)
+    assert ramps.value("1m") == pytest.approx(1e-3)
+    assert ramps.value("0.0") == ramps.value("0") == 0
+    assert ramps.value("1.0") != ramps.value("1m")
+    assert ramps.value("fast") == "fast"
 
 
 def test_nan_and_absent_figures_are_missing():
