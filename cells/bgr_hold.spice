@@ -4,29 +4,29 @@
 * XPD starts this string one VSG later than the reference string, and above that its current
 * rises faster with the supply, so the sink mirrored from it (XGN) overtakes the reference
 * string at the release level.
-XRAL pa vss vdd vdd sg13_hv_pmos w=0.3u l=600u  ; about 10 nA at 3 V once released
-XPD pd pd pa vdd sg13_hv_pmos w=0.3u l=100u  ; offset that sets the falling level
-XRA sense vss pd vdd sg13_hv_pmos w=0.6u l=50u
-XSD sense sense vss vss sg13_hv_nmos w=1u l=8u
+XRAL pa vss vdd vdd sg13_hv_pmos w=0.3u l=600u  ; long, so the released hold draws little
+XPD pd pd pa vdd sg13_hv_pmos w=0.3u l=100u  ; offset of the released string, sets the falling level
+XRA sense vss pd vdd sg13_hv_pmos w=0.6u l=50u  ; short, so it barely moves the released string
+XSD sense sense vss vss sg13_hv_nmos w=1u l=8u  ; area for matching with XGN, the largest term in the level's spread
 
 * HOT LEAKAGE
 * Leaks from sense only when hot, which lifts the level at the fast hot corner, where the
 * smaller PMOS thresholds shrink the offset of XPD.
-XLK sense vss vss vss sg13_hv_nmos w=8u l=0.45u
+XLK sense vss vss vss sg13_hv_nmos w=8u l=0.45u  ; short and wide, so its leakage rises steeply with temperature
 
 * REFERENCE STRING
-XRBL pb vss vdd vdd sg13_hv_pmos w=0.3u l=650u
+XRBL pb vss vdd vdd sg13_hv_pmos w=0.3u l=650u  ; with XRB, against XRAL, sets the hysteresis
 XRB det vss pb vdd sg13_hv_pmos w=0.6u l=100u  ; sets the release level with XPDF
-XGN det sense vss vss sg13_hv_nmos w=12u l=8u
+XGN det sense vss vss sg13_hv_nmos w=12u l=8u  ; twelve times XSD
 
 * FAST START
 * The long devices take tens of us to form their channels at a few nA, and pull charge out of
-* the nodes below them while they do. While the hold is on, switches bypass them and a second
-* diode joins XPD, so both strings run about eight times faster and the release level is set
-* here. Once released, the long devices cut the current and set the falling level.
+* the nodes below them while they do. While the hold is on, switches bypass them and a wide
+* diode joins XPD, so both strings run many times faster and set the release level. Once
+* released, the long devices cut the current and set the falling level.
 XSA pa ready vdd vdd sg13_hv_pmos w=0.5u l=1u
 XSB pb ready vdd vdd sg13_hv_pmos w=0.5u l=1u
-XPDF pdf pdf pa vdd sg13_hv_pmos w=0.6u l=10u
+XPDF pdf pdf pa vdd sg13_hv_pmos w=0.6u l=10u  ; sets the release level with XRB
 XSF pdf ready pd vdd sg13_hv_pmos w=0.5u l=1u
 
 * POWER-ON STATE
@@ -35,7 +35,7 @@ XSF pdf ready pd vdd sg13_hv_pmos w=0.5u l=1u
 XCD det vdd cap_cmim w=6u l=6u  ; about 50 fF
 
 * HYSTERESIS
-XGH det sense hys vss sg13_hv_nmos w=1u l=16u
+XGH det sense hys vss sg13_hv_nmos w=1u l=16u  ; a few percent of XGN, holds the release against the switch transients
 XGS hys ready vss vss sg13_hv_nmos w=0.5u l=1u
 
 * OUTPUTS
@@ -45,9 +45,7 @@ XI2P hold ready vdd vdd sg13_hv_pmos w=0.5u l=4u
 XI2N hold ready vss vss sg13_hv_nmos w=0.5u l=4u
 
 * HOLD SWITCH
-* Sinks the second stage's pull-up, which XM11 of the amplifier limits to a few uA while the
-* core is off, with out under 0.1 V, so the base stays below the npn turn-on.
-XHOLD out hold vss vss sg13_hv_nmos w=2u l=1u
+XHOLD out hold vss vss sg13_hv_nmos w=2u l=1u  ; keeps out within tens of mV of vss against the limited second stage
 
 * WIRE LOADS
 XCW_det det vss cparasitic c=5f

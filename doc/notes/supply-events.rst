@@ -1,69 +1,252 @@
 Supply events
 =============
 
+Below about 1.8 V of supply the cold, slow core has no headroom. Its
+branches stop following the base, and the loop drives the base and out
+high, so a slow supply ramp used to take vref 13 to 19% above its final
+value at slow_cold and slow_cold_high (DR23). A clamp on out cannot serve,
+because the final value spans 1.065 to 1.328 V over the codes and nothing
+stable exists to clamp against while the reference starts (DR31). The
+under-voltage hold (bgr_hold) therefore keeps out at vss until the supply
+has passed a release level, and lets the loop start from there.
+
+Under-voltage hold
+------------------
+
+The hold compares two currents that both come from the supply through long
+PMOS devices with their gates on vss:
+
+- the sensing string has a diode (XPD) on top, so it starts one VSG later
+  and then rises faster with the supply, and an NMOS diode (XSD) at its foot;
+- the reference string feeds det directly, and XGN, twelve times XSD, pulls
+  det down against it.
+
+Below the release level the reference string wins and det is high, so ready
+is low and XHOLD holds out within tens of mV of vss. Above it XGN wins, det
+falls, ready rises and out is released. While the reference starts with out
+held, the amplifier's second stage pulls against XHOLD through its limiter,
+and the start-up injector stays on. These currents flow only while the hold
+is on.
+
+The long devices need tens of us to form their channels at a few nA, and
+while they do they draw charge out of the node below them. While the hold
+is on, PMOS switches bypass the long devices and a wide diode (XPDF) joins
+XPD, so both strings run fast and set the release level. Once ready is
+high, the long devices are in series again. They cut the current to about
+60 nA at fast_hot and set the falling level, which gives the hysteresis. A
+50 fF MIM from det to vdd makes the hold start on at a fast ramp, and a
+short, wide NMOS from sense to vss leaks only when hot, which lifts the
+levels at the fast hot corners.
+
+======  ==========  ======================================================
+Port    Direction   Function
+======  ==========  ======================================================
+vdd     supply      the reference's supply
+vss     ground      return
+out     output      amplifier output (top of the trim divider), held at
+                    vss while ready is low
+ready   output      rail-to-rail logic, low while the hold is on, high once
+                    released
+======  ==========  ======================================================
+
+The devices take about 650 um2 of gate area and a 36 um2 MIM. There is no
+resistor.
+
+Levels
+------
+
+The levels are read on a slow triangle of the supply (10 ms up to the
+corner's supply, 10 ms down), with the hold alone and out pulled towards
+1.2 V through 200 kohm, by ``signoff sim benches/hold.toml hold_levels
+--corner CORNERS --samples 30`` at the three sign-off corners and the four
+crossings (schematic, 2026-12-26). The table gives the range over the 30
+seeds. The current is that of the hold at the corner's supply once
+released.
+
+==============  ================  ================  =================
+Corner          Release (V)       Falling (V)       Released hold (nA)
+==============  ================  ================  =================
+typical         1.83 to 1.92      1.55 to 1.63      45.2 to 46.7
+slow_cold       2.21 to 2.30      1.93 to 2.01      25.5 to 26.4
+fast_hot        1.27 to 1.38      1.21 to 1.30      60.1 to 61.9
+fast_cold_high  1.88 to 1.95      1.61 to 1.69      96.1 to 98.8
+slow_cold_high  2.21 to 2.29      1.91 to 2.00      80.6 to 82.9
+fast_hot_low    1.26 to 1.37      1.23 to 1.32      22.3 to 23.1
+slow_hot_low    1.57 to 1.64      1.23 to 1.31      17.6 to 18.2
+==============  ================  ================  =================
+
+The release comes before the supply reaches 2.4 V at every corner and seed,
+and the falling level stays below 2.1 V, so a step from 3.6 V to 2.4 V does
+not trip the hold. The line_step row reads 45.6 mV at typical against
+45.7 mV before the hold (signoff sim on the crossings, 2026-12-26, schematic
+blocks with the extracted core).
+
+The release level falls with temperature, as the headroom the core needs
+does. It meets the plan's range of 1.9 V to 2.4 V at slow_cold and
+slow_cold_high, and at fast_cold_high within 0.02 V. It lies up to 0.07 V
+below 1.9 V at typical and at 1.26 to 1.64 V at the hot corners, where no
+ramp overshot even without the hold (0.4% at most). Every MOS threshold in
+the kit falls by about 1.5 mV/K, so a level built from them spreads by a
+factor of about 1.7 between slow_cold and fast_hot. A flat level would need
+a reference that the hold does not have while the core is off.
+
+Ramps and brown-outs
+--------------------
+
 ``make ramps`` runs the power-up bench with supply ramps of 1 us, 100 us,
 1 ms and 10 ms, and with a return from a 20 us brown-out to 1.0 V (1 us
-edges), at the three sign-off corners and the four crossings, without
+edges), at codes 0, 16 and 31 on the bare pin and at code 16 with 10 pF at
+the pin, at the three sign-off corners and the four crossings, without
 mismatch. Each case is one ``signoff sim benches/ramps.toml powerup`` with
 ``--at``. Overshoot is the highest vref after the event against the settled
 value. Settling counts from the start of the ramp or of the return edge, so
 it includes the ramp itself. The startup row is written for the 10 us ramp
-and does not apply to these runs.
+at a bare pin and does not apply to these runs.
 
-Figures are from make ramps of 2026-12-26 at commit acdb0ea (JOBS=2, 35 runs
-in 454 s), benches/ramps.toml, code 16, on the extracted core with the other
-blocks as schematics.
+The figures are from ``python3 -m cuarzo.ramps --jobs 3`` of 2026-12-26
+(140 runs in 1415 s), schematic blocks with the extracted core. The run used
+a copy of the configuration that lists bgr_hold among the cells, because
+signoff/cuarzo_ref.toml does not list it yet.
 
-Overshoot at the pin, in percent:
+Overshoot at the pin in percent, the highest of codes 0, 16 and 31 at a
+bare pin:
 
-==============  ========  ========  ========  ========  =========
-Corner          1 us      100 us    1 ms      10 ms     Brown-out
-==============  ========  ========  ========  ========  =========
-typical         0         0         0.14      0.03      0
-slow_cold       0.0002    0.0001    18.3      18.0      0.0001
-fast_hot        0         0.38      0.08      0.02      0
-fast_cold_high  0.0002    0         0.30      1.22      0
-slow_cold_high  0.0002    0.0001    13.0      19.2      0.0001
-fast_hot_low    0         0         0.04      0.01      0
-slow_hot_low    0         0         0.03      0.01      0
-==============  ========  ========  ========  ========  =========
+================  =========  =========  =========  =========  =========
+Corner            1 us       100 us     1 ms       10 ms      Brown-out
+================  =========  =========  =========  =========  =========
+typical           0.00       0.00       0.14       0.02       0.00
+slow_cold         0.00       0.00       0.00       0.02       0.00
+fast_hot          0.00       0.00       0.08       0.06       0.00
+fast_cold_high    0.00       0.00       0.30       FAIL       0.00
+slow_cold_high    0.00       0.00       0.30       FAIL       0.00
+fast_hot_low      0.00       0.00       0.06       0.06       0.00
+slow_hot_low      0.00       0.00       0.05       0.05       0.00
+================  =========  =========  =========  =========  =========
 
-Settling within 1%, in us:
+Overshoot with 10 pF at the pin, code 16:
 
-==============  ========  ========  ========  ========  =========
-Corner          1 us      100 us    1 ms      10 ms     Brown-out
-==============  ========  ========  ========  ========  =========
-typical         97        138       570       5378      73
-slow_cold       155       215       726       6514      101
-fast_hot        53        87        559       5439      43
-fast_cold_high  149       187       485       3843      92
-slow_cold_high  150       191       503       4395      94
-fast_hot_low    58        111       830       8152      40
-slow_hot_low    61        117       883       8687      39
-==============  ========  ========  ========  ========  =========
+================  =========  =========  =========  =========  =========
+Corner            1 us       100 us     1 ms       10 ms      Brown-out
+================  =========  =========  =========  =========  =========
+typical           0.07       0.04       0.00       0.01       0.01
+slow_cold         0.31       0.26       0.14       0.00       0.05
+fast_hot          0.00       0.00       0.08       0.02       0.00
+fast_cold_high    0.28       0.18       0.00       0.03       0.04
+slow_cold_high    0.28       0.19       0.01       0.03       0.04
+fast_hot_low      0.00       0.00       0.00       0.01       0.00
+slow_hot_low      0.00       0.00       0.00       0.01       0.00
+================  =========  =========  =========  =========  =========
 
-Every run ends with the injector off (under 5e-4 nA) and vref within 0.1 mV
-of its value after the 10 us ramp.
+No run that printed a figure rises more than 0.31% above its settled value,
+against the 5% allowed, and every run ends with the injector off (under
+5e-4 nA). The brown-out trips the hold at every corner and releases it on
+the return. With 10 pF at the pin the end
+value after a fast event is still up to 3% low at the cold corners, because
+the second filter section has not settled within the run (DR22). The
+overshoot there is taken against that value, and the pin rises towards its
+final value from below.
 
-The figures on the extracted core are within 0.3 points of overshoot and 10
-us of settling of the earlier run on the schematic, before the core was
-drawn. The largest moves are at the 1 ms and 10 ms ramps, and none of them
-changes a finding.
+Settling within 1% in us, code 16, bare pin:
 
-Before the repairs at the pin the 1 us ramps reached 2.0 to 3.6 V at the
-pin, and the brown-out returns 1.3 to 2.9 V (make ramps on the first
-circuit, 2026-12-25).
+================  =========  =========  =========  =========  =========
+Corner            1 us       100 us     1 ms       10 ms      Brown-out
+================  =========  =========  =========  =========  =========
+typical           106        168        726        6344       73
+slow_cold         168        250        1093       9543       103
+fast_hot          54         124        559        5439       43
+fast_cold_high    155        208        681        5481       92
+slow_cold_high    158        216        774        6410       94
+fast_hot_low      63         152        830        8152       40
+slow_hot_low      75         171        883        8687       39
+================  =========  =========  =========  =========  =========
 
-Slow ramps at the cold corners
-------------------------------
+Codes 0 and 31 settle within 10 us of code 16 in every case that ran.
 
-With a 1 ms or 10 ms ramp at slow_cold and slow_cold_high, vref rises to
-1.36 to 1.43 V (13.0 to 19.2%) before it settles. The worst case is the
-10 ms ramp at slow_cold_high (1.432 V). The runs on the schematic showed the
-same (13 to 19%), and so did the circuit before the repairs (19 to 28%).
+The hold costs start-up time on fast ramps, because the loop now starts
+from a held out once the supply has passed the release level, where before
+it started during the ramp. Against the run without the hold, the 1 us ramp
+settles 9 us later at typical and 13 us later at slow_cold, and the 100 us
+ramp 30 us and 35 us later. After the 10 us ramp of the startup row the
+delay is about 8 us at slow_cold (170.8 us against 163 us).
 
-On a ramp this slow the filter does nothing, and vref follows the circuit's
-DC state while the supply is still below the 2.4 V minimum. There the cold,
-slow core has too little headroom, and the loop holds out high. The fix
-would be a supply monitor that holds vref low below the operating range. It
-is not built, and the case is open in signoff/pending.
+Failures in the table
+~~~~~~~~~~~~~~~~~~~~~
+
+Two runs printed no figure. The 10 ms ramp at code 31 stops at
+fast_cold_high (5.3 ms) and slow_cold_high (6.3 ms) with a time step too
+small in the first Q2 unit. Both times are where the supply passes the
+release level of that corner, so the core starts abruptly at -40 C from the
+zero-current state. The same ramp at codes 0 and 16, and at code 31 at the
+other corners, runs through. The linestep bench stops the same way at
+fast_cold_high, 5 us after its 10 us power-up ramp to 2.4 V, while it runs
+through at the other six corners (signoff sim on the crossings,
+2026-12-26). These three cases stay open. A softer release of out, for
+example a slow edge on the gate of XHOLD, is the next thing to try.
+
+Rows with the hold
+------------------
+
+The locked rows that the hold can move were run again with it in place, at
+the three sign-off corners (signoff sim, 2026-12-26, schematic blocks with
+the extracted core):
+
+================  ==========================================================
+Row               Result
+================  ==========================================================
+startup           170.8 us at slow_cold, 110.3 us at typical, 60.5 us at
+                  fast_hot (at most 200 us)
+overshoot         at most 0.00025% over 30 seeds at each corner
+supply_current    7.50 uA at fast_hot, 7.15 to 7.58 uA over its 30 seeds
+vref_untrimmed    1.1753 to 1.2223 V over the 90 runs
+injector_off      at most 4.3e-4 nA
+line_step         45.6 mV at typical, 28.7 mV at slow_cold
+psrr              44.2 dB at slow_cold
+phase_margin      70.5 degrees at fast_hot, 60.7 degrees at the slow_hot_low
+                  crossing
+dead_start        1.1995 to 1.2018 V without mismatch, with the hold started
+                  on
+================  ==========================================================
+
+The loop figures come from a copy of the loop bench whose probed top level
+carries the hold as cuarzo_ref does.
+
+Design failures
+---------------
+
+- A stack of NMOS diodes from vdd against a sink mirrored from a long PMOS
+  gave release levels from 1.4 V (fast, 125 C) to 2.6 V (slow, -40 C), and
+  the hot fast corner released near 1.0 V. The offset string with the diode
+  on top spreads less, and the leakage NMOS on sense lifts the hot fast end.
+- A detector whose comparator gate was pulled up by a diode from vdd and down
+  by a bias current released near 1 V while the bias was still starting.
+  Comparing two currents that both come from the supply makes a lagging
+  string keep the hold on.
+- Strings of several 400 um PMOS in series left floating nodes between them.
+  As the channels formed on a 10 us ramp those nodes were driven to -10 V in
+  the transient, and the hold released, came back on at 40 to 60 us and
+  released again. Single long devices replaced the series strings.
+- With the long strings alone, the hold released 64 us (typical) and 174 us
+  (slow_cold) after the start of a 10 us ramp, and the start-up row read
+  321 us at slow_cold. The switches that bypass the long devices while the
+  hold is on fixed this.
+- After the switches were added, det started low on a fast ramp, ready rose
+  at once and put the slow strings in place, and the hold released at about
+  1 V. The MIM from det to vdd makes it start on.
+- A wider reference device (0.6 um by 400 um) at det drew so much channel
+  charge that the hold released early and then dropped out for about 10 us,
+  pulling out back to 0.3 V. It was returned to a shorter device.
+- With a 0.3 um by 4 um diode and a 4 um by 4 um mirror, the release level
+  at slow_cold spread from 2.07 V to 2.40 V over 30 seeds. The present
+  1 um by 8 um and 12 um by 8 um pair gives about 0.1 V of spread.
+- Three of 90 level runs stopped with a time step too small at the moment
+  of release. Wire loads on ready and on the switch nodes removed it.
+
+Before the hold
+---------------
+
+Without the hold, 1 ms and 10 ms ramps at slow_cold and slow_cold_high took
+vref to 1.36 to 1.43 V (13.0 to 19.2%), with the worst case at 10 ms at
+slow_cold_high (make ramps of 2026-12-26 at commit acdb0ea, code 16). The
+other corners stayed within 1.3%. Before the repairs at the pin the 1 us
+ramps reached 2.0 to 3.6 V at the pin, and the brown-out returns 1.3 to
+2.9 V (make ramps on the first circuit, 2026-12-25).
