@@ -19,6 +19,7 @@ XLDO vref 0 vldo fb ldo_load
 * The initial state of a transient at full supply, so the start-up has to act with the supply
 * already up and no edge to couple through. Newton started from these values does not find a
 * working state on this circuit (make zero-current), so the check is made in the time domain.
+* The under-voltage hold starts on, the slower of its two states to leave.
 .include benches/zero_current_state.inc
 .ic v(vdd)={vdd} v(vref)={zero_vref} v(xdut.base)={zero_base} v(xdut.ld1)={zero_ld1}
 + v(xdut.ld2)={zero_ld2} v(xdut.vcas)={zero_vcas} v(xdut.nbias)={zero_nbias}
@@ -28,8 +29,7 @@ XLDO vref 0 vldo fb ldo_load
 + v(xdut.xstart.sense)={zero_sense} v(xdut.xstart.gate)={zero_gate} v(xldo.nb)={zero_ldo_nb}
 + v(xldo.tail)={zero_ldo_tail} v(xdut.xcore.c1)={zero_c1} v(xdut.xcore.c2)={zero_c2}
 + v(xdut.xcore.e)={zero_e} v(xdut.xcore.e2)={zero_e2} v(xdut.out)={zero_out}
-+ v(xdut.xfilt.mid)={zero_mid} v(xdut.xhold.det)={zero_hold_det} v(xdut.ready)={zero_ready}
-+ v(xdut.xhold.hold)={zero_hold}
++ v(xdut.xfilt.mid)={zero_mid} v(xdut.xhold.det)={vdd} v(xdut.ready)=0 v(xdut.xhold.hold)={vdd}
 
 .save v(vref) v(xdut.xcore.e) v(xdut.xcore.e2)
 
