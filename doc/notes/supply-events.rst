@@ -139,8 +139,8 @@ slow_hot_low      0.00       0.00       0.00       0.01       0.00
 
 No run that printed a figure rises more than 0.31% above its settled value,
 against the 5% allowed, and every run ends with the injector off (under
-5e-4 nA). The brown-out trips the hold at every corner and releases it on
-the return. With 10 pF at the pin the end
+5e-4 nA). The reference recovers from the brown-out without overshoot, but
+the hold does not trip during it (see below). With 10 pF at the pin the end
 value after a fast event is still up to 3% low at the cold corners, because
 the second filter section has not settled within the run (DR22). The
 overshoot there is taken against that value, and the pin rises towards its
@@ -182,6 +182,18 @@ fast_cold_high, 5 us after its 10 us power-up ramp to 2.4 V, while it runs
 through at the other six corners (signoff sim on the crossings,
 2026-12-26). These three cases stay open. A softer release of out, for
 example a slow edge on the gate of XHOLD, is the next thing to try.
+
+The brown-out to 1.0 V for 20 us does not trip the hold. In a copy of the
+power-up bench that saves ready, ready stays at the supply through the
+brown-out at all seven corners (brownout_v=1.0, 2026-12-26). Once released,
+the hold decides with its slow, long strings, which carry well under 1 nA at
+1.0 V, and the 50 fF MIM from det to vdd pulls det down on the falling
+edge, so det cannot rise within 20 us. With 15 fF it tripped at slow_cold
+only. An earlier version without the fast mode and the MIM tripped at every
+corner and released on the return, but took 174 us to release after a
+10 us ramp. A trip path that does not rely on the slow strings, for example
+a short device that pulls det up once the supply has fallen below about
+1.2 V, is still needed, and this requirement stays open.
 
 Rows with the hold
 ------------------
