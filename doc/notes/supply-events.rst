@@ -215,8 +215,8 @@ line_step         45.6 mV at typical, 28.7 mV at slow_cold
 psrr              44.2 dB at slow_cold
 phase_margin      70.5 degrees at fast_hot, 60.7 degrees at the slow_hot_low
                   crossing
-dead_start        1.1995 to 1.2018 V without mismatch, with the hold started
-                  on
+dead_start        1.1753 to 1.2223 V over 30 seeds at each corner, with the
+                  hold started on
 ================  ==========================================================
 
 The loop figures come from a copy of the loop bench whose probed top level
