@@ -77,3 +77,24 @@ def test_zero_current_state_is_used_whole_by_both_decks():
         assert ".include benches/zero_current_state.inc" in text
         used = re.findall(r"v\([\w.]+\)=\{(zero_\w+)\}", text)
         assert sorted(used) == sorted(names), deck.name
+
+
+# SUPPLY SPLIT
+
+def test_split_top_follows_the_top_level():
+    top = subcircuit(ROOT / "cells" / "cuarzo_ref.spice", "cuarzo_ref")
+    split = subcircuit(ROOT / "benches" / "supply_split.sp", "cuarzo_ref_split")
+    sources = [line for line in split if line[0].startswith("VSPLIT_")]
+    instances = [line for line in split if line not in sources]
+    assert not any("vdd" in line for line in instances), "a block of the split copy sits on the unsplit vdd"
+    renamed = [[re.sub(r"^vdd_[a-z]+$", "vdd", node).replace("trim4_trim", "trim4") for node in line] for line in instances]
+    assert renamed == top
+
+    # One source from vdd (or trim4) to each split node, and every split node in use.
+    split_nodes = {node for line in instances for node in line if re.fullmatch(r"vdd_[a-z]+|trim4_trim", node)}
+    assert sorted(line[1] for line in sources) == sorted(split_nodes)
+    assert all(line[2] == ("trim4" if line[1] == "trim4_trim" else "vdd") for line in sources)
+
+    # The control section drives every source by its block name.
+    blocks = re.search(r"^set blocks = \( (.+) \)$", (ROOT / "benches" / "supply_split.sp").read_text(), re.MULTILINE).group(1).split()
+    assert sorted(blocks) == sorted(line[0][len("VSPLIT_"):].lower() for line in sources)
