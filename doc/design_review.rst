@@ -2,17 +2,22 @@ Design review
 =============
 
 The first design was reviewed before the first circuit, a second reading of
-it and of the specification added three cases (C1 to C3), and two more rounds
-looked at the drawn core and the error model (DR13 to DR16) and at the first
-circuit at its pin (DR17 to DR21). This table keeps each finding with its
-failing case, the fix, the run that covers it and its status. A "signoff
-run" figure is from ``signoff run signoff/cuarzo_ref.toml --release`` of
-2026-12-26 on the extracted core, which ended in SIGNOFF PASS and gave the
-same figures as the signoff run of 2026-12-25, and a "make
-crossings" figure is from that target's run of the same day on the extracted
-core. The directed runs and the error model's runs of 2026-12-26 are on the
-extracted core too, as their notes say. The make targets are described in
-the notes named beside them.
+it and of the specification added three cases (C1 to C3), and later rounds
+looked at the drawn core and the error model (DR13 to DR16), at the first
+circuit at its pin (DR17 to DR21), at the reference under a chip's loads and
+over temperature (DR22 to DR26), and at the plan for those repairs (DR27 to
+DR31). This table keeps each finding with its failing case, the fix, the
+run that covers it and its status. Up to DR21 a "signoff run" figure is from
+``signoff run signoff/cuarzo_ref.toml --release`` of 2026-12-26 on the
+extracted core, which ended in SIGNOFF PASS, and a "make crossings" figure
+is from that target's run of the same day on the extracted core. From DR22
+on, a "signoff run" figure is from ``signoff run signoff/cuarzo_ref.toml``
+of 2026-12-26 on the circuit with the under-voltage hold, the filter bypass
+and the balanced amplifier (SIGNOFF PASS, extracted core, other blocks as
+schematics), whose figures for the older rows the README lists. The directed
+runs and the error model's runs of 2026-12-26 are on the extracted core too,
+as their notes say. The make targets are described in the notes named
+beside them.
 
 Findings
 --------
@@ -210,12 +215,131 @@ Findings
      - own row dead_start (30 seeds, every corner); Newton from the
        zero-current nodeset; make tempco-seeds
      - dead_start met at every corner and seed (signoff run). Newton from
-       the zero-current nodeset finds no zero-current state in 90 runs,
-       against 15 on the first circuit, on the schematic and again on the
-       extracted core. make tempco-seeds prints 8
+       the zero-current nodeset (make zero-current, extracted core) ends in
+       the working state in 12 of 90 runs and finds no operating point in
+       the other 78, so those 78 decide nothing; none ends in the
+       zero-current state, against 15 on the first circuit. make tempco-seeds prints 8
        of 30 seeds on the extracted core (11 on the schematic), and the
        others fail in Newton, none in the zero-current state: open in
        signoff/pending
+   * - DR22
+     - With 10 pF of route at the pin the 1% settling after the 10 us ramp
+       is 460 us at slow_cold and 330 us at typical, because the second
+       filter section takes the route as its own capacitance
+     - major
+     - bgr_bypass shorts the second section (R2 only) from power-on until a
+       timer has run after the hold's release, and the filter is re-sized
+       (R1 0.52 Mohm with 12 pF, R2 6.21 Mohm with 4.8 pF), so the pin
+       settles through R1 with C1, C2 and the route together (see the
+       start-up note)
+     - own row startup_route (powerup with 10 pF, every corner); the locked
+       startup row over 30 seeds; powerup prints the opening time and step
+     - With 10 pF 80.8, 117.8 and 46.2 us at typical, slow_cold and
+       fast_hot; bare pin 56.7, 82.7 and 31.9 us, 30 seeds within 31.8 to
+       83.7 us. The bypass opens at 172, 241 and 93 us with a step of -0.35,
+       -0.19 and -0.55 mV at the bare pin, and the closed switch leaks
+       0.075 pA at fast_hot (signoff run). Met
+   * - DR23
+     - 1 ms and 10 ms ramps take vref to 1.36 to 1.43 V at slow_cold and
+       slow_cold_high while the supply is near 1.6 V
+     - major
+     - bgr_hold holds out low below a release level made from MOS
+       thresholds, so the loop starts only once the core has headroom (see
+       the supply-events note)
+     - own row slow_ramp_overshoot (powerup on a 1 ms ramp, every corner);
+       make ramps at codes 0, 16 and 31 and with 10 pF, at the corners and
+       crossings; the hold's levels over 30 seeds (benches/hold.toml)
+     - Overshoot on the 1 ms ramp 0, 0.001 and 0% (signoff run). make ramps
+       gives at most 0.31% over every case that ran. The release level lies
+       between 1.26 and 2.30 V over the corners and seeds, under 1.9 V at
+       typical and at the hot corners, and the 10 ms ramp at code 31 stops
+       in the solver at the two cold crossings at 3.6 V (open in
+       signoff/pending). Row met
+   * - DR24
+     - PSRR at 1 kHz has 4.2 dB of margin at slow_cold and dips to 32.4 dB
+       between 9 and 25 kHz
+     - minor
+     - A MIM equal to the Miller capacitor from a2 to vss, behind 1.04 Mohm,
+       takes the supply current that the Miller capacitor drives into a1,
+       so the two cancel in the first stage (see the supply-split and
+       amplifier notes)
+     - own row psrr_1k_aim (50 dB, both supplies, every corner); psrr prints
+       the lowest rejection from 10 Hz to 10 MHz (psrr_lowest, printed);
+       make supply-split
+     - 68.9, 65.2 and 66.4 dB at 1 kHz at typical, slow_cold and fast_hot,
+       the worse of 2.4 and 3.6 V; lowest 50.5, 49.8 and 49.4 dB near 28 to
+       45 kHz (signoff run). Met
+   * - DR25
+     - The base current through Ra rises from 1.56 to 5.47 mV over -40 to
+       125 C at typical, more than the whole rise of Vref
+     - major
+     - A replica of the arrays' base current that follows the core, mirrored
+       into the tap, with its mismatch in the model
+     - make budget's term table at every corner; tempco at the three
+       corners
+     - Open, for the temperature work (signoff/pending)
+   * - DR26
+     - make tempco-seeds prints a figure for 8 of 30 seeds at fast_hot
+     - major
+     - Take each temperature's state from a transient, or hand each step the
+       last step's solution
+     - make tempco-seeds at the three corners, 30 of 30
+     - Open, for the temperature work (signoff/pending)
+   * - DR27
+     - A bypass of the whole filter puts 14 to 24 pF on out inside the loop
+     - major
+     - Only R2 is bypassed, so R1 keeps out isolated
+     - own rows phase_margin_bypass and phase_margin_bypass_route (loop
+       with the switch gate held at the supply, 0 and 10 pF, every corner);
+       powerup at 0, 3 and 10 pF
+     - 95.7, 102.7 and 75.7 degrees closed, 95.7, 102.6 and 75.8 with
+       10 pF, within 0.2 degree of the open margins (signoff run); 59.4 at
+       the slow_hot_low crossing on the circuit before the amplifier's
+       balance (start-up note). Met
+   * - DR28
+     - A bypass driven from the start-up's sense or injector would also
+       close on a falling line step inside 2.4 to 3.6 V
+     - major
+     - The bypass closes on the hold's ready alone, which a step inside the
+       range does not move (falling level at most 2.01 V)
+     - linestep prints the switch gate (bypass_gate_v), bare and with 10 pF
+       (own row line_step_route); the brown-out case of make ramps
+     - Gate under 0.22 mV through both steps at every corner; step 14.5,
+       22.5 and 6.3 mV bare and 5.3, 8.9 and 2.1 mV with 10 pF (signoff
+       run). A 20 us brown-out to 1.0 V does not trip the hold, so the
+       bypass is not re-armed there, and the pin returns in 170 us at most
+       with 10 pF (start-up note, open in signoff/pending). Met for line
+       steps
+   * - DR29
+     - A base-current replica on a flat current leaves about 2.9 mV over
+       temperature
+     - major
+     - The replica runs at the core's current densities and follows the
+       core current, budgeted at about 0.19 uA at fast_hot
+     - make budget's term table with the replica; supply current over the
+       seeds at fast_hot
+     - Open, for the temperature work (signoff/pending). The supply current
+       now reaches 7.59 uA at fast_hot over 30 seeds with the hold and the
+       bypass in (signoff run), which leaves about 0.41 uA
+   * - DR30
+     - More loop gain cannot reach 50 dB at 1 kHz, because the hot corners
+       fix the crossover
+     - minor
+     - No change to the loop gain. The supply split showed that the core and
+       amplifier paths largely cancel, and that the residual is the Miller
+       capacitor's common-mode current, which the balance of DR24 removes
+     - make supply-split at slow_cold and typical; psrr at the corners and
+       crossings; loop at slow_hot_low and fast_hot
+     - Crossover 278, 140 and 583 kHz and loop gain at 1 kHz 47.2, 42.0 and
+       54.0 dB, as before (signoff run); 64.8 degrees at slow_hot_low
+       (supply-split note). Met
+   * - DR31
+     - A clamp on out cannot hold vref within 5% over the trim range
+     - major
+     - No clamp; the under-voltage hold of DR23
+     - make ramps at codes 0, 16 and 31
+     - Codes 0 and 31 settle within 10 us of code 16 with overshoot under
+       0.31% in every case that ran (supply-events note). Met
 
 Cases of the second reading
 ---------------------------
