@@ -400,6 +400,8 @@ def plot_blocks(path):
         "bgr_amp": (4.3, 3.2),
         "bgr_filter": (8.3, 3.2),
         "bgr_trim": (4.3, 0.6),
+        "bgr_hold": (8.3, 5.8),
+        "bgr_bypass": (8.3, 0.6),
     }
     width, height = 2.6, 1.2
     for name, (x, y) in blocks.items():
@@ -425,6 +427,10 @@ def plot_blocks(path):
     arrow([(6.6, 5.8), (6.6, 4.4)], "nbias, ncas", (6.7, 5.0), align="left")
     arrow([(4.3, 6.6), (2.9, 6.6)], "nbias", (3.6, 6.65))
     arrow([(0.9, 5.8), (0.9, 4.4)], "ld1, ld2", (1.0, 4.95), both=True, align="left")
+    arrow([(7.9, 5.8), (7.9, 3.8)], "out", (8.0, 4.5), align="left")
+    arrow([(10.9, 6.4), (11.5, 6.4), (11.5, 1.2), (10.9, 1.2)], "ready", (11.55, 5.0), align="left")
+    arrow([(9.6, 1.8), (9.6, 3.2)], "mid, vref", (9.7, 2.4), both=True, align="left")
+    arrow([(6.9, 6.2), (7.25, 6.2), (7.25, 1.5), (8.3, 1.5)], "nbias", (7.2, 2.4), align="right")
     axes.text(0.3, 7.5, "vdd and vss reach every block", fontsize=7)
     axes.set_title("cuarzo_ref blocks and their nets (cells/cuarzo_ref.spice)", fontsize=9)
     return save(figure, path)
