@@ -15,18 +15,28 @@ kit's devices, simulated in ngspice 45.
    ld1, ld2 ───────────────────────────────▶ in+ (ld1), in- (ld2)    │ injector on ld2,
    vcas ◀── cascode gate from the base        out, pull-up limit     │ sense tap on ld1,
    NMOS cascodes                                 │   bgr_filter      │ pull-downs from nbias
-   Q1 (24), Q2 (192), 168 dummies, R1, R2        ├──▶ RC, RC ──▶ vref │ and always on
-                                              bgr_trim (pin)         │
-   base ◀──────────────────────────────── tap (Rb, Ra0, 5-bit ladder, Cff)
+   Q1 (24), Q2 (192), 168 dummies, R1, R2        ├──▶ R1 ─ mid ─ R2 ──▶ vref (pin)
+                                    bgr_hold ────┤         bgr_bypass
+                               (holds out low,   │      (shorts R2 until
+                                drives ready) ───┼────▶ a timer after ready)
+   base ◀──────────────────────────────── bgr_trim: Rb, Ra0, 5-bit ladder, Cff
  vss ──────┴──────────────────┴──────────────────┴───────────────────┘
 ```
 
 The amplifier holds ld1 and ld2 equal, which sets equal collector currents
 in Q1 and Q2, and drives the internal node out. bgr_trim divides out down to
 the common base node, so out = Vb (1 + Ra(code) / Rb) + Ib Ra. Code 16 is the
-untrimmed code. bgr_filter, two RC sections of about 10 us each, carries out
+untrimmed code. bgr_filter, two RC sections of 6.2 us and 30 us, carries out
 to the vref pin, so supply edges and capacitance at the pin stay outside the
-loop.
+loop. A capacitor equal to the Miller capacitor, behind 1.04 Mohm on the
+amplifier's mirror side, cancels the supply current that the Miller
+capacitor drives into the first stage, which sets the supply rejection.
+
+While the supply comes up, bgr_hold keeps out low until the supply has
+passed a release level, so a slow ramp cannot drive vref high while the
+core has no headroom, and then raises ready. bgr_bypass shorts the filter's
+second section from power-on until a timer started by ready has run, so the
+pin settles within the start-up time with a long route on it.
 
 ## Ports
 
@@ -34,7 +44,7 @@ loop.
 |---|---|---|
 | vdd | supply | 2.4 to 3.6 V |
 | vss | ground | 0 V |
-| vref | output | 1.200 V after trim; drives MOS gates only (an LDO error amplifier's input pair), since the pin sits behind 5.2 Mohm of filter and 1 nA of DC load moves it by 5.2 mV |
+| vref | output | 1.200 V after trim; drives MOS gates only (an LDO error amplifier's input pair), since the pin sits behind 6.7 Mohm of filter and 1 nA of DC load moves it by 6.7 mV; up to 10 pF of route is allowed beside the LDO pair |
 | trim0 to trim4 | input | static, tied to vdd or vss; trim0 is the LSB, code 16 untrimmed |
 
 ## Core layout
@@ -77,43 +87,53 @@ gives every figure of the reference with its source.
 
 ## Results
 
-Every figure below is from `signoff run signoff/cuarzo_ref.toml --release`
-of 2026-12-26, which ended in SIGNOFF PASS, at code 16 unless it is the
-trimmed value. The seed ranges of settling and supply current are read from
-the same run's powerup logs, and the model's sigma and the noise integral
-from its model and noise logs. Every bench simulated the extracted core (the named copy of `make
-extracted`) with the other five blocks as schematics and their estimated
-wire loads. The temperature coefficient of the core alone, from `signoff run
-signoff/bgr_core.toml --release` of the same day (SIGNOFF PASS), is the
-same to 0.01 ppm/C. Corners are typical (tt, 3.0 V, 27 C), slow_cold (ss, 2.4 V, -40 C,
-passives and HBT at wcs) and fast_hot (ff, 3.6 V, 125 C, at bcs).
+Every figure below is from `signoff run signoff/cuarzo_ref.toml` of
+2026-12-26 on the circuit with the under-voltage hold, the filter bypass and
+the balanced amplifier (commit 86423b9), which ended in SIGNOFF PASS, at
+code 16 unless it is the trimmed value. The seed ranges of settling and
+supply current are read from the same run's powerup logs, and the model's
+sigma, its coefficient after trim and the noise integral from its model and
+noise logs and `make budget`. Every bench simulated the extracted core (the
+named copy of `make extracted`) with the other seven blocks as schematics
+and their estimated wire loads. The temperature coefficient of the core
+alone, from `signoff run signoff/bgr_core.toml --release` of the same day
+(SIGNOFF PASS), is the same to 0.01 ppm/C. Corners are typical (tt, 3.0 V,
+27 C), slow_cold (ss, 2.4 V, -40 C, passives and HBT at wcs) and fast_hot
+(ff, 3.6 V, 125 C, at bcs).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Vref at code 16 | 1.104 to 1.296 V | 1.1995 | 1.2012 | 1.2018 | powerup |
-| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.178 to 1.214 | 1.182 to 1.212 | 1.175 to 1.222 | powerup |
+| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.178 to 1.213 | 1.182 to 1.212 | 1.175 to 1.222 | powerup |
 | Vref after trim (code) | 1.194 to 1.206 V at typical | 1.1995 (16) | | | trim |
 | Temperature coefficient, -40 to 125 C | at most 60 ppm/C | 17.0 | 38.6 | 13.3 | tempco |
-| Supply current, 30 seeds | at most 8 uA at typical | 3.28 to 3.50 | 1.82 to 1.95 | 7.09 to 7.52 | powerup |
-| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 49.0 | 44.2 | 55.6 | psrr |
-| PSRR at 100 kHz, worse of 2.4 and 3.6 V | unjudged | 45.8 | 50.8 | 41.2 | psrr |
-| Settling after a 10 us ramp, within 1%, 30 seeds | at most 200 us | 103.3 to 103.8 | 162.2 to 163.2 | 58.5 to 59.0 | powerup |
-| Phase margin | at least 55 deg | 93.5 | 105.5 | 70.5 | loop |
-| Crossover, loop gain at 1 kHz | unjudged | 354 kHz, 47.2 dB | 178 kHz, 42.0 dB | 700 kHz, 54.0 dB | loop |
-| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 69.0 | 60.7 | 79.4 | noise |
+| Supply current, 30 seeds | at most 8 uA at typical | 3.33 to 3.56 | 1.84 to 1.98 | 7.14 to 7.59 | powerup |
+| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 68.9 | 65.2 | 66.4 | psrr |
+| PSRR at 1 kHz, 50 dB aim (own row) | at least 50 dB | 68.9 | 65.2 | 66.4 | psrr |
+| Lowest PSRR, 10 Hz to 10 MHz, worse supply | unjudged | 50.5 at 45 kHz | 49.8 at 28 kHz | 49.4 at 28 kHz | psrr |
+| PSRR at 100 kHz, worse of 2.4 and 3.6 V | unjudged | 52.4 | 55.9 | 51.3 | psrr |
+| Settling after a 10 us ramp, within 1%, 30 seeds | at most 200 us | 55.9 to 57.6 | 82.5 to 83.7 | 31.8 to 32.1 | powerup |
+| Settling with 10 pF at vref (own row) | at most 200 us | 80.8 | 117.8 | 46.2 | powerup |
+| Phase margin | at least 55 deg | 95.7 | 102.7 | 75.7 | loop |
+| Phase margin, bypass closed, 0 and 10 pF (own rows) | at least 55 deg | 95.7, 95.7 | 102.7, 102.6 | 75.7, 75.8 | loop |
+| Crossover, loop gain at 1 kHz | unjudged | 278 kHz, 47.2 dB | 140 kHz, 42.0 dB | 583 kHz, 54.0 dB | loop |
+| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 56.6 | 49.7 | 65.6 | noise |
 | Temperature coefficient at typical (stretch) | at most 30 ppm/C | 17.0 | | | tempco |
-| Overshoot at power-up, 30 seeds (own row) | at most 5% | 0 | under 0.001 | 0 | powerup |
-| Line step 2.4 to 3.6 V and back, 1 us edges (own row) | at most 60 mV | 45.6 | 28.7 | 25.9 | linestep |
-| Phase margin with 10 pF at vref (own row) | at least 55 deg | 93.5 | 105.5 | 70.5 | loop |
-| Start from the zero-current state, 30 seeds (own row) | 1.104 to 1.296 V | 1.178 to 1.214 | 1.182 to 1.212 | 1.175 to 1.222 | deadstart |
+| Overshoot at power-up, 30 seeds (own row) | at most 5% | under 0.001 | under 0.003 | under 0.001 | powerup |
+| Overshoot on a 1 ms ramp (own row) | at most 5% | 0 | 0.001 | 0 | powerup |
+| Line step 2.4 to 3.6 V and back, 1 us edges (own row) | at most 60 mV | 14.5 | 22.5 | 6.3 | linestep |
+| Line step with 10 pF at vref (own row) | at most 60 mV | 5.3 | 8.9 | 2.1 | linestep |
+| Phase margin with 10 pF at vref (own row) | at least 55 deg | 95.7 | 102.7 | 75.7 | loop |
+| Start from the zero-current state, 30 seeds (own row) | 1.104 to 1.296 V | 1.178 to 1.213 | 1.182 to 1.212 | 1.175 to 1.222 | deadstart |
 | Injector current at 400 us (own row) | at most 1 nA | 1.5e-7 | 1.4e-11 | 4.3e-4 | powerup |
+| Bypass opens at, and its step at the bare pin | unjudged | 172 us, -0.35 mV | 241 us, -0.19 mV | 93 us, -0.55 mV | powerup |
 | Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.693 to 0.727 | 0.695 to 0.721 | 0.689 to 0.742 | ladder |
 | Vref at code 0 and code 31 (own rows) | at most 1.111, at least 1.304 V | 1.065, 1.326 | 1.066, 1.328 | 1.067, 1.328 | ladder |
-| Model against transistors, -40 to 125 C | at most 2 mV | 0.045 | 0.047 | 0.054 | model |
+| Model against transistors, -40 to 125 C | at most 2 mV | 0.046 | 0.049 | 0.054 | model |
 | Trimmed yield of the model's 1000 parts (stretch) | unjudged | 100% | 100% | 100% | model |
-| Coefficient after trim, model, mean plus 3 sigma | unjudged | 69.2 | 98.9 | 63.9 | model |
-| Sigma of Vref at code 16, model and 30 seeds | unjudged | 0.671%, 0.674% | 0.551%, 0.534% | 0.868%, 0.899% | model, powerup |
-| Noise by the model's integral of the spectrum | unjudged | 69.1 | 60.8 | 79.5 | noise |
+| Coefficient after trim, model, mean plus 3 sigma | unjudged | 71.5 | 100.8 | 66.6 | model |
+| Sigma of Vref at code 16, model and 30 seeds | unjudged | 0.702%, 0.673% | 0.568%, 0.534% | 0.917%, 0.896% | model, powerup |
+| Noise by the model's integral of the spectrum | unjudged | 56.7 | 49.8 | 65.7 | noise |
 
 The supply current and trim rows are judged at typical only, and the supply
 current at the other corners is printed by the same powerup runs. The
@@ -127,21 +147,30 @@ the schematic. The seed ranges moved, while the nominal figures stayed within
 Runs outside CI, each recorded in its note, all on the extracted core: make
 crossings (crossings note), make tempco-seeds at fast_hot and make
 zero-current (start-up note), make tempco-seeds and make tempco-worst at
-typical (error budget), make ramps (supply-events note), and make
-directed-offset, make directed-ratio and make directed-timing (directed-runs
-note). The ratio sweep steps R2 on the schematic beside the drawn core. Slow
-supply ramps at the cold corners, the tempco run over the seeds at fast_hot
-and the spread of the coefficient after trim stay open.
+typical (error budget), make ramps (supply-events note), make supply-split
+(supply-split note), the hold's levels over 30 seeds (benches/hold.toml,
+supply-events note), and make directed-offset, make directed-ratio and make
+directed-timing (directed-runs note). The ratio sweep steps R2 on the
+schematic beside the drawn core. The tempco run over the seeds at fast_hot,
+the spread of the coefficient after trim, the hold's level at the hot
+corners and its response to a short brown-out stay open.
 
 Open items are listed in signoff/pending, which CI prints.
 
-Release runs, once each on commit 9970480 on 2026-12-26 on 8 cores:
+Release runs, once each on commit 9970480 on 2026-12-26 on 8 cores, before
+the hold, the bypass and the amplifier's balance:
 
 | Command | Last line | Time | Checks |
 |---|---|---|---|
 | `signoff run signoff/bgr_core.toml --release` | SIGNOFF PASS | 77 s | lock, drc, lvs, pex, spec 2 of 2, faults 1 of 1 |
 | `signoff run signoff/cuarzo_ref.toml --release` | SIGNOFF PASS | 868 s | lock, spec 20 of 20, goals 11 of 11, faults 3 of 3 |
 
+On the current circuit `signoff run signoff/cuarzo_ref.toml` (without
+--release) ended in SIGNOFF PASS with spec 26 of 26, goals 17 of 17 and
+faults 3 of 3. It notes that the loop bench's first operating point, at a
+supply of 0 V before its power-up transient, converged only by ngspice's
+transient fallback at slow_cold. That point only starts the power-up, whose
+end state then seeds the operating point that the loop is measured at.
 The release bars judge signoff's own checks, and no pending row names one of
 them. The project's own open items in signoff/pending stay open beside the
 release, and the datasheet lists them with their best figures.
@@ -187,13 +216,20 @@ Other targets:
 - `make directed-offset`, `make directed-ratio` and `make directed-timing`
   are the design review's directed runs, too long for CI. Their results are
   in the directed-runs note.
-- `make crossings` runs powerup, loop and psrr at the four crossings of
-  benches/crossings.toml. The results are in the crossings note.
+- `make crossings` runs powerup, loop, psrr and linestep at the four
+  crossings of benches/crossings.toml. The results are in the crossings
+  note.
 - `make ramps JOBS=2` runs powerup at ramps of 1 us, 100 us, 1 ms and 10 ms and
-  after a 20 us brown-out to 1.0 V, at the three corners and the four
+  after a 20 us brown-out to 1.0 V, at codes 0, 16 and 31 on the bare pin
+  and at code 16 with 10 pF at the pin, at the three corners and the four
   crossings, and prints vref, its peak and overshoot, the settling time and
   the injector current as one table. It fails when a run prints no figure.
   The results are in the supply-events note.
+- `make supply-split` drives each block's supply pin alone at slow_cold and
+  typical and prints each path's rejection and phase at 1 kHz and at the
+  frequency of the lowest rejection. It fails when a block's figure is
+  missing or when the deck's copy of the top level no longer follows
+  cells/cuarzo_ref.spice. The results are in the supply-split note.
 - `make tempco-seeds` runs tempco over the 30 mismatch seeds of
   benches/seeds.toml at fast_hot, outside CI. `SEEDS_CORNER=typical` or
   `SEEDS_CORNER=slow_cold` runs the other corners. The fast_hot results
