@@ -3,10 +3,13 @@ Output stage and pin filter
 
 The amplifier's second stage drives an internal node, out, which feeds the
 trim divider and closes the loop. A two-section RC filter (bgr_filter) runs
-from out to the vref pin. The first section is 1.04 Mohm of rhigh with 12 pF
-of MIM (12.5 us), the second 4.14 Mohm with 2.4 pF (10 us). The pin drives MOS
+from out to the vref pin. The first section is 0.52 Mohm of rhigh with 12 pF
+of MIM (6.2 us), the second 6.21 Mohm with 4.8 pF (30 us). The pin drives MOS
 gates only, so the filter carries no DC current. A DC load of 1 nA at the pin
-would move vref by 5.2 mV.
+would move vref by 6.7 mV. The sections were 1.04 Mohm with 12 pF and
+4.14 Mohm with 2.4 pF until the filter bypass came in, and the figures of
+this note that name an earlier run are from that filter. The start-up note
+gives the reason for the change and the figures after it.
 
 The second stage is XM8 with a 0.3 uA sink. XM11, a PMOS whose gate is on ld2,
 sits in XM8's source and passes at most six times the ld2 current. The cascode
