@@ -39,10 +39,13 @@ XGH det sense hys vss sg13_hv_nmos w=1u l=16u  ; a few percent of XGN, holds the
 XGS hys ready vss vss sg13_hv_nmos w=0.5u l=1u
 
 * OUTPUTS
+* The release at -40 C can chatter for about 1 us while the long devices form their channels,
+* and ready then turns back from about 1.3 V. XI2 switches well above that, so such a glitch
+* never releases out and the core does not start and collapse again.
 XI1P ready det vdd vdd sg13_hv_pmos w=0.5u l=4u  ; long, so the slow edge of det costs little crowbar current
 XI1N ready det vss vss sg13_hv_nmos w=0.5u l=4u
 XI2P hold ready vdd vdd sg13_hv_pmos w=0.5u l=4u
-XI2N hold ready vss vss sg13_hv_nmos w=0.5u l=4u
+XI2N hold ready vss vss sg13_hv_nmos w=0.3u l=100u  ; weak, so out is released only once ready is near vdd
 
 * HOLD SWITCH
 XHOLD out hold vss vss sg13_hv_nmos w=2u l=1u  ; keeps out within tens of mV of vss against the limited second stage

@@ -172,16 +172,51 @@ delay is about 8 us at slow_cold (170.8 us against 163 us).
 Failures in the table
 ~~~~~~~~~~~~~~~~~~~~~
 
-Two runs printed no figure. The 10 ms ramp at code 31 stops at
+Two runs printed no figure. The 10 ms ramp at code 31 stopped at
 fast_cold_high (5.3 ms) and slow_cold_high (6.3 ms) with a time step too
-small in the first Q2 unit. Both times are where the supply passes the
-release level of that corner, so the core starts abruptly at -40 C from the
-zero-current state. The same ramp at codes 0 and 16, and at code 31 at the
-other corners, runs through. The linestep bench stops the same way at
-fast_cold_high, 5 us after its 10 us power-up ramp to 2.4 V, while it runs
-through at the other six corners (signoff sim on the crossings,
-2026-12-26). These three cases stay open. A softer release of out, for
-example a slow edge on the gate of XHOLD, is the next thing to try.
+small in the first Q2 unit, and the linestep bench stopped the same way at
+fast_cold_high, 5 us after its 10 us power-up ramp. These runs were made
+on the circuit of the tables above.
+
+On the integrated circuit (commit 86423b9) the fast_cold_high ramp and the
+fast_cold_high line step run through, and so does the slow_cold_high ramp
+at the bare pin. The slow_cold_high ramp with 10 pF at the pin still stopped
+at 6.26 ms (``signoff sim benches/ramps.toml powerup --corner
+slow_cold_high --samples 0 --at ramp=10m --at code=31``, 2026-12-26). The
+waveforms of that run show the cause:
+
+- At -40 C the release chatters. ready rises to about 1.3 V, turns back
+  within about 0.6 us and rises for good about 10 us later, because the long
+  devices draw charge from the strings as they go back into series.
+- The second inverter switched at about 1 V of ready, so the glitch released
+  out. The core started, and out reached 1.44 V in 0.5 us.
+- XHOLD then took out back to vss within about 50 ns. The base fell to
+  -0.07 V and the Q2 emitter to -0.33 V, and the solver stalled at the next
+  release.
+
+The pull-down of the second inverter (XI2N) is now a weak 0.3 um by 100 um
+device, so the inverter switches close to vdd. A glitch of ready no longer
+releases out, and out is released once, at the release that holds. The
+chatter of ready itself remains, while the bypass is still closed and its
+timer is held. The solver settings were not changed. The second inverter
+carries no static current and lies after ready, so the levels and the
+hold's current stay as in the levels table (``signoff sim benches/hold.toml
+hold_levels --samples 0``: release 1.356 V, falling 1.254 V and 61.0 nA at
+fast_hot, 2.261 V, 1.975 V and 26.0 nA at slow_cold, 2026-12-26).
+
+With this change the three cases run through (signoff sim, 2026-12-26,
+schematic blocks with the extracted core):
+
+==================================  ==========================================
+Run                                 Result
+==================================  ==========================================
+ramps powerup, ramp=10m, code=31,   runs through at the bare pin and with
+fast_cold_high                      10 pF
+ramps powerup, ramp=10m, code=31,   runs through at the bare pin and with
+slow_cold_high                      10 pF
+crossings linestep, fast_cold_high  22.94 mV (9.10 mV with 10 pF), bypass
+                                    gate 0.11 mV
+==================================  ==========================================
 
 The brown-out to 1.0 V for 20 us does not trip the hold. In a copy of the
 power-up bench that saves ready, ready stays at the supply through the
@@ -193,34 +228,52 @@ only. An earlier version without the fast mode and the MIM tripped at every
 corner and released on the return, but took 174 us to release after a
 10 us ramp. A trip path that does not rely on the slow strings, for example
 a short device that pulls det up once the supply has fallen below about
-1.2 V, is still needed, and this requirement stays open.
+1.2 V, is still needed, and this requirement stays open. On the integrated
+circuit the fault is unchanged. In a copy of the typical brown-out run of
+``signoff sim signoff/cuarzo_ref.toml powerup --at brownout_v=1.0`` that
+saves ready and det, ready stays at 1.0 V and det rises to 66 mV at most
+during the dip (2026-12-26, schematic blocks with the extracted core). No
+trip path was tried on it yet. Note that a path that reacts to the size of
+the supply edge alone cannot serve, because the line step from 3.6 V to
+2.4 V (1.2 V) must not trip the hold while a brown-out from 2.4 V to 1.0 V
+(1.4 V) must. The edge can only start a
+decision that the strings then make against a level.
 
 Rows with the hold
 ------------------
 
-The locked rows that the hold can move were run again with it in place, at
-the three sign-off corners (signoff sim, 2026-12-26, schematic blocks with
-the extracted core):
+The rows that the hold can move were run again on the integrated circuit
+with the weak XI2N, at the three sign-off corners (signoff sim on
+signoff/cuarzo_ref.toml, 2026-12-26, schematic blocks with the extracted
+core). Power-up and its rows ran with ``--samples 30`` at each corner, dead
+start with ``--samples 30`` at slow_cold, and the line step, loop and PSRR
+benches with ``--samples 0``.
 
-================  ==========================================================
-Row               Result
-================  ==========================================================
-startup           170.8 us at slow_cold, 110.3 us at typical, 60.5 us at
-                  fast_hot (at most 200 us)
-overshoot         at most 0.00025% over 30 seeds at each corner
-supply_current    7.50 uA at fast_hot, 7.15 to 7.58 uA over its 30 seeds
-vref_untrimmed    1.1753 to 1.2223 V over the 90 runs
-injector_off      at most 4.3e-4 nA
-line_step         45.6 mV at typical, 28.7 mV at slow_cold
-psrr              44.2 dB at slow_cold
-phase_margin      70.5 degrees at fast_hot, 60.7 degrees at the slow_hot_low
-                  crossing
-dead_start        1.1753 to 1.2223 V over 30 seeds at each corner, with the
-                  hold started on
-================  ==========================================================
+===================  ========================================================
+Row                  Result
+===================  ========================================================
+startup              82.7 us at slow_cold, 56.7 us at typical, 32.1 us at
+                     fast_hot (at most 200 us)
+startup_route        117.8 us at slow_cold, 80.9 us at typical, 46.5 us at
+                     fast_hot
+slow_ramp_overshoot  at most 0.0009% on the 1 ms ramp
+overshoot            at most 0.0025% over 30 seeds at each corner
+supply_current       7.50 uA at fast_hot, 7.14 to 7.59 uA over its 30 seeds
+vref_untrimmed       1.1755 to 1.2215 V over the 90 runs
+injector_off         at most 4.3e-4 nA
+line_step            22.6 mV at most (slow_cold), 8.9 mV with 10 pF, bypass
+                     gate at most 0.21 mV
+psrr                 65.2 dB at slow_cold, lowest rejection 49.4 to 51.6 dB
+                     over the six runs
+phase_margin         at least 75.6 degrees (fast_hot), also with the bypass
+                     closed and with 10 pF
+dead_start           1.1825 to 1.2124 V over 30 seeds at slow_cold
+===================  ========================================================
 
-The loop figures come from a copy of the loop bench whose probed top level
-carries the hold as cuarzo_ref does.
+The highest supply current over the seeds (7.592 uA, fast_hot sample 5) is
+the same with the earlier XI2N. It was read from the run logs of the sample
+runs, and it lies 12 nA above the 7.58 uA of the earlier run of this
+table, which was made before the hold was integrated.
 
 Design failures
 ---------------
@@ -252,6 +305,20 @@ Design failures
   1 um by 8 um and 12 um by 8 um pair gives about 0.1 V of spread.
 - Three of 90 level runs stopped with a time step too small at the moment
   of release. Wire loads on ready and on the switch nodes removed it.
+- The time step stall on the 10 ms ramp at slow_cold_high with 10 pF came
+  from a release glitch that freed out and re-clamped it. Tries on a copy
+  of that run's deck (2026-12-26, schematic blocks with the extracted core)
+  were:
+
+  - Both devices of the second inverter at 0.3 um by 40 um, for slow edges
+    on the gate of XHOLD both ways. The run went through, but the glitch
+    still released out and the re-clamp took the emitter to -0.33 V.
+  - XGH twice as wide, for more hysteresis during the glitch. ready chattered
+    five times instead of three, and out was still released and re-clamped.
+  - XI2N alone at 0.3 um by 40 um. The glitch still released part of out,
+    and the emitter fell to -0.15 V.
+  - XI2N at 0.3 um by 100 um. The glitch no longer reached out, the emitter
+    stayed above -1 mV, and this size was kept.
 
 Before the hold
 ---------------
