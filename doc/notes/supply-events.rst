@@ -232,8 +232,12 @@ a short device that pulls det up once the supply has fallen below about
 circuit the fault is unchanged. In a copy of the typical brown-out run of
 ``signoff sim signoff/cuarzo_ref.toml powerup --at brownout_v=1.0`` that
 saves ready and det, ready stays at 1.0 V and det rises to 66 mV at most
-during the dip (2026-12-26, schematic blocks with the extracted core). No
-trip path was tried on it yet. Note that a path that reacts to the size of
+during the dip (2026-12-26, schematic blocks with the extracted core). One
+try was made on that copy. The MIM was joined to det through an NMOS diode,
+so it still lifts det on a rising supply but no longer pulls it down on the
+fall. The hold then tripped at slow_cold and the bypass closed again, but at
+typical det still rose to 89 mV at most and ready stayed at 1.0 V, because
+the slow strings alone remain too weak at 1.0 V. It was not kept. Note that a path that reacts to the size of
 the supply edge alone cannot serve, because the line step from 3.6 V to
 2.4 V (1.2 V) must not trip the hold while a brown-out from 2.4 V to 1.0 V
 (1.4 V) must. The edge can only start a
