@@ -2,7 +2,10 @@ cuarzo-ref start from the zero-current state at full supply
 
 .include cells/cuarzo_ref.spice
 .include benches/ldo_load.spice
-.option reltol=1e-4
+* SOLVER
+* Gear integration, because with the trapezoidal rule one fast_hot seed stopped with a time step too
+* small in the first Q2 unit at the moment the filter bypass opened, long after vref had settled.
+.option reltol=1e-4 method=gear
 
 * SUPPLY
 Vsup src 0 dc {vdd}

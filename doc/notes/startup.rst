@@ -346,3 +346,11 @@ Failures on the way
   inverter) the timer starts from three quarters of vdd, and the bypass
   was still closed at the end of the 400 us run at slow_cold and at the
   cold crossings at 3.6 V. The capacitors went to 1.7 and 0.55 pF.
+- After the hold's second inverter got its weak pull-down, the signoff run
+  of 2026-12-26 lost one of the 90 dead-start runs: fast_hot seed 28
+  stopped with a time step too small in the first Q2 unit at 93 us, just as
+  the bypass opened, with vref settled at 1.198 V since about 30 us. The
+  same run passes with the earlier inverter and with Gear integration, so
+  the deadstart bench now integrates with Gear, and all 90 runs end within
+  1.1755 to 1.2215 V (signoff sim of the three corners with 30 seeds,
+  2026-12-26).
