@@ -13,7 +13,7 @@ extracted core, which ended in SIGNOFF PASS, and a "make crossings" figure
 is from that target's run of the same day on the extracted core. From DR22
 on, a "signoff run" figure is from ``signoff run signoff/cuarzo_ref.toml``
 of 2026-12-26 on the circuit with the under-voltage hold, the filter bypass
-and the balanced amplifier (SIGNOFF PASS, extracted core, other blocks as
+and the balanced amplifier (commit 1ecde31, extracted core, other blocks as
 schematics), whose figures for the older rows the README lists. The directed
 runs and the error model's runs of 2026-12-26 are on the extracted core too,
 as their notes say. The make targets are described in the notes named
@@ -234,9 +234,9 @@ Findings
        start-up note)
      - own row startup_route (powerup with 10 pF, every corner); the locked
        startup row over 30 seeds; powerup prints the opening time and step
-     - With 10 pF 80.8, 117.8 and 46.2 us at typical, slow_cold and
-       fast_hot; bare pin 56.7, 82.7 and 31.9 us, 30 seeds within 31.8 to
-       83.7 us. The bypass opens at 172, 241 and 93 us with a step of -0.35,
+     - With 10 pF 80.9, 117.8 and 46.5 us at typical, slow_cold and
+       fast_hot; bare pin 56.7, 82.7 and 32.1 us, 30 seeds within 32.1 to
+       83.7 us. The bypass opens at 172, 241 and 94 us with a step of -0.35,
        -0.19 and -0.55 mV at the bare pin, and the closed switch leaks
        0.075 pA at fast_hot (signoff run). Met
    * - DR23
@@ -305,7 +305,7 @@ Findings
      - linestep prints the switch gate (bypass_gate_v), bare and with 10 pF
        (own row line_step_route); the brown-out case of make ramps
      - Gate under 0.22 mV through both steps at every corner; step 14.5,
-       22.5 and 6.3 mV bare and 5.3, 8.9 and 2.1 mV with 10 pF (signoff
+       22.6 and 6.3 mV bare and 5.3, 8.9 and 2.1 mV with 10 pF (signoff
        run). A 20 us brown-out to 1.0 V does not trip the hold, so the
        bypass is not re-armed there, and the pin returns in 170 us at most
        with 10 pF (start-up note, open in signoff/pending). Met for line

@@ -3,29 +3,52 @@ Crossings
 
 The specification's ranges allow combinations that the three sign-off
 corners do not reach. benches/crossings.toml adds four of them as corners,
-and ``make crossings`` runs powerup, loop and psrr at each, without mismatch.
-The psrr bench runs at 2.4 and 3.6 V whatever the corner's own supply.
-Figures are from make crossings of 2026-12-25, code 16, with the extracted
-core and the other blocks as schematics.
+and ``make crossings`` runs powerup, loop, psrr and linestep at each, without
+mismatch, with every row of signoff/cuarzo_ref.toml that these benches feed
+(so powerup also runs with 10 pF at the pin and on a 1 ms ramp, and
+linestep with 10 pF). The psrr bench runs at 2.4 and 3.6 V whatever the
+corner's own supply. Figures are from make crossings of 2026-12-26 on
+commit 1ecde31 (the hold, the bypass and the balanced amplifier in), code
+16, with the extracted core and the other blocks as schematics.
 
-==============  =======  =====  ======  ==========  ======  =========  =======  =========  ========
-Crossing        Process  vdd    Temp    Vref (V)    Settle  Injector   Lowest   Phase      PSRR at
-                                (C)                 (us)    (nA)       VCE (V)  margin     2.4 V
-==============  =======  =====  ======  ==========  ======  =========  =======  =========  ========
-fast_cold_high  ff, wcs  3.6    -40     1.2011      157.6   2.7e-10    0.714    105.3      44.0 dB
-slow_cold_high  ss, wcs  3.6    -40     1.2012      158.2   1.4e-11    0.716    105.7      44.2 dB
-fast_hot_low    ff, bcs  2.4    125     1.2018      63.0    4.3e-4     0.415    66.1       56.9 dB
-slow_hot_low    ss, bcs  2.4    125     1.2020      63.2    8.3e-5     0.353    60.7       58.4 dB
-==============  =======  =====  ======  ==========  ======  =========  =======  =========  ========
+==============  =======  =====  ======  ========  ===============  =========  =======  =============
+Crossing        Process  vdd    Temp    Vref (V)  Settle, bare /   Injector   Lowest   Phase margin,
+                                (C)               10 pF (us)       (nA)       VCE (V)  open / closed
+==============  =======  =====  ======  ========  ===============  =========  =======  =============
+fast_cold_high  ff, wcs  3.6    -40     1.2008    75.0 / 110.5     2.7e-10    0.714    103.2 / 103.1
+slow_cold_high  ss, wcs  3.6    -40     1.2009    76.0 / 111.5     1.4e-11    0.716    103.5 / 103.5
+fast_hot_low    ff, bcs  2.4    125     1.2018    48.5 / 62.9      4.3e-4     0.415    69.8 / 69.9
+slow_hot_low    ss, bcs  2.4    125     1.2020    52.0 / 66.5      8.3e-5     0.353    63.2 / 63.3
+==============  =======  =====  ======  ========  ===============  =========  =======  =============
 
+==============  ===============  ===============  ================
+Crossing        PSRR at 1 kHz,   Lowest PSRR,     Line step, bare
+                2.4 / 3.6 V      2.4 / 3.6 V      / 10 pF (mV)
+                (dB)             (dB)
+==============  ===============  ===============  ================
+fast_cold_high  65.1 / 65.3      49.6 / 49.7      22.9 / 9.1
+slow_cold_high  65.2 / 65.5      49.8 / 49.9      22.5 / 8.9
+fast_hot_low    66.4 / 74.9      49.4 / 51.6      6.3 / 2.1
+slow_hot_low    59.3 / 75.0      44.2 / 51.8      6.0 / 2.0
+==============  ===============  ===============  ================
+
+- Every row that these benches judge is met at every crossing, the own rows
+  of the pin included. The overshoot on the 1 ms ramp is 0 at each, and the
+  bypass switch gate stays under 0.25 mV through the line steps.
 - The start-up turns the injector fully off at both cold crossings at 3.6 V,
   which the design review asked for (DR4).
-- Every row that these benches judge is met at every crossing. The
-  overshoot at power-up is under 0.001% at each, and the margin with 10 pF
-  at the pin equals the margin without it.
+- The margins with the bypass closed and with 10 pF at the pin are within
+  0.2 degree of the open margin at every crossing. slow_hot_low, at 63.2
+  degrees, is the lowest of all corners and crossings.
+- slow_hot_low has the lowest rejection, 59.3 dB at 1 kHz and 44.2 dB at its
+  dip, both at 2.4 V. The amplifier's balance gains least there (see the
+  supply-split note).
 - With a 1.0 pF Miller capacitor the margin at slow_hot_low was 54.3
   degrees, under the row. The capacitor is now 1.2 pF (see the output-stage
   note).
+- The first make crossings, of 2026-12-25, gave settling of 157.6 to 63.2
+  us, margins of 60.7 to 105.7 degrees and 44.0 to 58.4 dB at 1 kHz on the
+  circuit before the hold, the bypass and the balance.
 - At slow_hot_low the core's cascodes keep only 0.082 V of VDS at 2.4 V and
   the lowest VCE falls to 0.353 V, below the 0.4 V that DR11 aims for. The
   cascode gate follows the base voltage, while the load diodes' VSG grows

@@ -89,8 +89,13 @@ gives every figure of the reference with its source.
 
 Every figure below is from `signoff run signoff/cuarzo_ref.toml` of
 2026-12-26 on the circuit with the under-voltage hold, the filter bypass and
-the balanced amplifier (commit 86423b9), which ended in SIGNOFF PASS, at
-code 16 unless it is the trimmed value. The seed ranges of settling and
+the balanced amplifier (commit 1ecde31), at code 16 unless it is the trimmed
+value. That run met 25 of its 26 spec items. One of the 90 dead-start runs
+(fast_hot, seed 28) stopped in the solver as the filter bypass opened, so
+the deadstart bench now integrates with Gear, and its 90 runs were repeated
+with `signoff sim signoff/cuarzo_ref.toml deadstart` at the three corners,
+all within the row. The run before the hold's last change (commit 86423b9)
+ended in SIGNOFF PASS with the same figures to within 0.3 us and 0.1 mV. The seed ranges of settling and
 supply current are read from the same run's powerup logs, and the model's
 sigma, its coefficient after trim and the noise integral from its model and
 noise logs and `make budget`. Every bench simulated the extracted core (the
@@ -112,8 +117,8 @@ alone, from `signoff run signoff/bgr_core.toml --release` of the same day
 | PSRR at 1 kHz, 50 dB aim (own row) | at least 50 dB | 68.9 | 65.2 | 66.4 | psrr |
 | Lowest PSRR, 10 Hz to 10 MHz, worse supply | unjudged | 50.5 at 45 kHz | 49.8 at 28 kHz | 49.4 at 28 kHz | psrr |
 | PSRR at 100 kHz, worse of 2.4 and 3.6 V | unjudged | 52.4 | 55.9 | 51.3 | psrr |
-| Settling after a 10 us ramp, within 1%, 30 seeds | at most 200 us | 55.9 to 57.6 | 82.5 to 83.7 | 31.8 to 32.1 | powerup |
-| Settling with 10 pF at vref (own row) | at most 200 us | 80.8 | 117.8 | 46.2 | powerup |
+| Settling after a 10 us ramp, within 1%, 30 seeds | at most 200 us | 56.0 to 57.6 | 82.5 to 83.7 | 32.1 to 32.4 | powerup |
+| Settling with 10 pF at vref (own row) | at most 200 us | 80.9 | 117.8 | 46.5 | powerup |
 | Phase margin | at least 55 deg | 95.7 | 102.7 | 75.7 | loop |
 | Phase margin, bypass closed, 0 and 10 pF (own rows) | at least 55 deg | 95.7, 95.7 | 102.7, 102.6 | 75.7, 75.8 | loop |
 | Crossover, loop gain at 1 kHz | unjudged | 278 kHz, 47.2 dB | 140 kHz, 42.0 dB | 583 kHz, 54.0 dB | loop |
@@ -121,12 +126,12 @@ alone, from `signoff run signoff/bgr_core.toml --release` of the same day
 | Temperature coefficient at typical (stretch) | at most 30 ppm/C | 17.0 | | | tempco |
 | Overshoot at power-up, 30 seeds (own row) | at most 5% | under 0.001 | under 0.003 | under 0.001 | powerup |
 | Overshoot on a 1 ms ramp (own row) | at most 5% | 0 | 0.001 | 0 | powerup |
-| Line step 2.4 to 3.6 V and back, 1 us edges (own row) | at most 60 mV | 14.5 | 22.5 | 6.3 | linestep |
+| Line step 2.4 to 3.6 V and back, 1 us edges (own row) | at most 60 mV | 14.5 | 22.6 | 6.3 | linestep |
 | Line step with 10 pF at vref (own row) | at most 60 mV | 5.3 | 8.9 | 2.1 | linestep |
 | Phase margin with 10 pF at vref (own row) | at least 55 deg | 95.7 | 102.7 | 75.7 | loop |
 | Start from the zero-current state, 30 seeds (own row) | 1.104 to 1.296 V | 1.178 to 1.213 | 1.182 to 1.212 | 1.175 to 1.222 | deadstart |
 | Injector current at 400 us (own row) | at most 1 nA | 1.5e-7 | 1.4e-11 | 4.3e-4 | powerup |
-| Bypass opens at, and its step at the bare pin | unjudged | 172 us, -0.35 mV | 241 us, -0.19 mV | 93 us, -0.55 mV | powerup |
+| Bypass opens at, and its step at the bare pin | unjudged | 172 us, -0.35 mV | 241 us, -0.19 mV | 94 us, -0.55 mV | powerup |
 | Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.693 to 0.727 | 0.695 to 0.721 | 0.689 to 0.742 | ladder |
 | Vref at code 0 and code 31 (own rows) | at most 1.111, at least 1.304 V | 1.065, 1.326 | 1.066, 1.328 | 1.067, 1.328 | ladder |
 | Model against transistors, -40 to 125 C | at most 2 mV | 0.046 | 0.049 | 0.054 | model |
@@ -165,7 +170,7 @@ the hold, the bypass and the amplifier's balance:
 | `signoff run signoff/bgr_core.toml --release` | SIGNOFF PASS | 77 s | lock, drc, lvs, pex, spec 2 of 2, faults 1 of 1 |
 | `signoff run signoff/cuarzo_ref.toml --release` | SIGNOFF PASS | 868 s | lock, spec 20 of 20, goals 11 of 11, faults 3 of 3 |
 
-On the current circuit `signoff run signoff/cuarzo_ref.toml` (without
+On commit 86423b9 `signoff run signoff/cuarzo_ref.toml` (without
 --release) ended in SIGNOFF PASS with spec 26 of 26, goals 17 of 17 and
 faults 3 of 3. It notes that the loop bench's first operating point, at a
 supply of 0 V before its power-up transient, converged only by ngspice's
