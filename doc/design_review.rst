@@ -13,7 +13,7 @@ extracted core, which ended in SIGNOFF PASS, and a "make crossings" figure
 is from that target's run of the same day on the extracted core. From DR22
 on, a "signoff run" figure is from ``signoff run signoff/cuarzo_ref.toml``
 of 2026-12-26 on the circuit with the under-voltage hold, the filter bypass
-and the balanced amplifier (commit 1ecde31, extracted core, other blocks as
+and the balanced amplifier (commit 66c7a7d, extracted core, other blocks as
 schematics), whose figures for the older rows the README lists. The directed
 runs and the error model's runs of 2026-12-26 are on the extracted core too,
 as their notes say. The make targets are described in the notes named
@@ -249,12 +249,11 @@ Findings
      - own row slow_ramp_overshoot (powerup on a 1 ms ramp, every corner);
        make ramps at codes 0, 16 and 31 and with 10 pF, at the corners and
        crossings; the hold's levels over 30 seeds (benches/hold.toml)
-     - Overshoot on the 1 ms ramp 0, 0.001 and 0% (signoff run). make ramps
-       gives at most 0.31% over every case that ran. The release level lies
-       between 1.26 and 2.30 V over the corners and seeds, under 1.9 V at
-       typical and at the hot corners, and the 10 ms ramp at code 31 stops
-       in the solver at the two cold crossings at 3.6 V (open in
-       signoff/pending). Row met
+     - Overshoot on the 1 ms ramp 0, 0.001 and 0% (signoff run), and 0 at
+       the four crossings (make crossings). make ramps runs every case at
+       every corner and crossing (supply-events note). The release level
+       lies between 1.26 and 2.30 V over the corners and seeds, under 1.9 V
+       at typical and at the hot corners (open in signoff/pending). Row met
    * - DR24
      - PSRR at 1 kHz has 4.2 dB of margin at slow_cold and dips to 32.4 dB
        between 9 and 25 kHz

@@ -200,3 +200,31 @@ and after trim 2.6% of parts at typical, 13.9% at slow_cold and 1.3% at
 fast_hot exceed it, by the model. A value trim at one temperature cannot
 remove a slope; that would take a second trim of R1 at a second temperature.
 signoff/pending keeps the reduction open.
+
+With the balanced amplifier
+---------------------------
+
+The amplifier's common-mode balance adds seven rhigh units and a MIM to every
+copy of the amplifier in the model bench's mismatch decks. The seeds are
+drawn in instance order, so every block's sampled spread moved, although no
+device of the core changed. The signoff run of 2026-12-26 on commit 66c7a7d
+gives:
+
+============================  =========  =========  =========
+Spread (1 sigma)              typical    slow_cold  fast_hot
+============================  =========  =========  =========
+npn13G2 unit area             9.76%      9.75%      9.77%
+rhigh 1u x 6u (R1, R2)        2.33%      2.33%      2.31%
+rhigh 1u x 22.5u (Ra, Rb)     1.03%      1.03%      1.03%
+Amplifier offset              0.68 mV    0.68 mV    0.69 mV
+Core load pair ratio          0.25%      0.37%      0.16%
+============================  =========  =========  =========
+
+A spread estimated from 100 draws is itself uncertain by about 7% of its
+value, which covers every move in the table. With these spreads the model's
+sigma of Vref at code 16 is 0.702%, 0.568% and 0.917% against 0.673%, 0.534%
+and 0.896% over the 30 transistor seeds (``make budget``, ratios 1.04, 1.06
+and 1.02), and the coefficient after trim (mean plus three sigma) is 71.5,
+100.8 and 66.6 ppm/C. After trim 2.9%, 14.7% and 2.0% of the model's parts
+exceed 60 ppm/C. The order of the sources is unchanged, with the HBT arrays
+first (0.498% of Vref at typical) and the R1:R2 units second (0.441%).

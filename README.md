@@ -89,13 +89,8 @@ gives every figure of the reference with its source.
 
 Every figure below is from `signoff run signoff/cuarzo_ref.toml` of
 2026-12-26 on the circuit with the under-voltage hold, the filter bypass and
-the balanced amplifier (commit 1ecde31), at code 16 unless it is the trimmed
-value. That run met 25 of its 26 spec items. One of the 90 dead-start runs
-(fast_hot, seed 28) stopped in the solver as the filter bypass opened, so
-the deadstart bench now integrates with Gear, and its 90 runs were repeated
-with `signoff sim signoff/cuarzo_ref.toml deadstart` at the three corners,
-all within the row. The run before the hold's last change (commit 86423b9)
-ended in SIGNOFF PASS with the same figures to within 0.3 us and 0.1 mV. The seed ranges of settling and
+the balanced amplifier (commit 66c7a7d), which ended in SIGNOFF PASS, at
+code 16 unless it is the trimmed value. The seed ranges of settling and
 supply current are read from the same run's powerup logs, and the model's
 sigma, its coefficient after trim and the noise integral from its model and
 noise logs and `make budget`. Every bench simulated the extracted core (the
@@ -170,7 +165,7 @@ the hold, the bypass and the amplifier's balance:
 | `signoff run signoff/bgr_core.toml --release` | SIGNOFF PASS | 77 s | lock, drc, lvs, pex, spec 2 of 2, faults 1 of 1 |
 | `signoff run signoff/cuarzo_ref.toml --release` | SIGNOFF PASS | 868 s | lock, spec 20 of 20, goals 11 of 11, faults 3 of 3 |
 
-On commit 86423b9 `signoff run signoff/cuarzo_ref.toml` (without
+On commit 66c7a7d `signoff run signoff/cuarzo_ref.toml` (without
 --release) ended in SIGNOFF PASS with spec 26 of 26, goals 17 of 17 and
 faults 3 of 3. It notes that the loop bench's first operating point, at a
 supply of 0 V before its power-up transient, converged only by ngspice's
