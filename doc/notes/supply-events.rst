@@ -103,10 +103,11 @@ value. Settling counts from the start of the ramp or of the return edge, so
 it includes the ramp itself. The startup row is written for the 10 us ramp
 at a bare pin and does not apply to these runs.
 
-The figures are from ``python3 -m cuarzo.ramps --jobs 3`` of 2026-12-26
-(140 runs in 1415 s), schematic blocks with the extracted core. The run used
-a copy of the configuration that lists bgr_hold among the cells, because
-signoff/cuarzo_ref.toml does not list it yet.
+The figures are from ``python3 -m cuarzo.ramps --jobs 3`` of 2026-12-26 on
+commit 1ecde31, the circuit with the hold (its weak second inverter
+included), the bypass and the balanced amplifier (140 runs in 3791 s, beside
+other runs), schematic blocks with the extracted core. Every one of the 140
+runs printed its figures.
 
 Overshoot at the pin in percent, the highest of codes 0, 16 and 31 at a
 bare pin:
@@ -114,13 +115,13 @@ bare pin:
 ================  =========  =========  =========  =========  =========
 Corner            1 us       100 us     1 ms       10 ms      Brown-out
 ================  =========  =========  =========  =========  =========
-typical           0.00       0.00       0.14       0.02       0.00
-slow_cold         0.00       0.00       0.00       0.02       0.00
-fast_hot          0.00       0.00       0.08       0.06       0.00
-fast_cold_high    0.00       0.00       0.30       FAIL       0.00
-slow_cold_high    0.00       0.00       0.30       FAIL       0.00
-fast_hot_low      0.00       0.00       0.06       0.06       0.00
-slow_hot_low      0.00       0.00       0.05       0.05       0.00
+typical           0.00       0.00       0.00       0.00       0.00
+slow_cold         0.00       0.00       0.00       0.00       0.00
+fast_hot          0.00       0.00       0.00       0.05       0.00
+fast_cold_high    0.00       0.01       0.00       0.00       0.00
+slow_cold_high    0.01       0.01       0.00       0.00       0.00
+fast_hot_low      0.00       0.00       0.00       0.05       0.00
+slow_hot_low      0.00       0.00       0.00       0.04       0.00
 ================  =========  =========  =========  =========  =========
 
 Overshoot with 10 pF at the pin, code 16:
@@ -128,46 +129,59 @@ Overshoot with 10 pF at the pin, code 16:
 ================  =========  =========  =========  =========  =========
 Corner            1 us       100 us     1 ms       10 ms      Brown-out
 ================  =========  =========  =========  =========  =========
-typical           0.07       0.04       0.00       0.01       0.01
-slow_cold         0.31       0.26       0.14       0.00       0.05
-fast_hot          0.00       0.00       0.08       0.02       0.00
-fast_cold_high    0.28       0.18       0.00       0.03       0.04
-slow_cold_high    0.28       0.19       0.01       0.03       0.04
+typical           0.00       0.00       0.00       0.00       0.02
+slow_cold         0.00       0.00       0.00       0.00       0.03
+fast_hot          0.00       0.00       0.00       0.01       0.00
+fast_cold_high    0.00       0.01       0.00       0.00       0.02
+slow_cold_high    0.00       0.01       0.00       0.00       0.02
 fast_hot_low      0.00       0.00       0.00       0.01       0.00
-slow_hot_low      0.00       0.00       0.00       0.01       0.00
+slow_hot_low      0.00       0.00       0.00       0.00       0.00
 ================  =========  =========  =========  =========  =========
-
-No run that printed a figure rises more than 0.31% above its settled value,
-against the 5% allowed, and every run ends with the injector off (under
-5e-4 nA). The reference recovers from the brown-out without overshoot, but
-the hold does not trip during it (see below). With 10 pF at the pin the end
-value after a fast event is still up to 3% low at the cold corners, because
-the second filter section has not settled within the run (DR22). The
-overshoot there is taken against that value, and the pin rises towards its
-final value from below.
 
 Settling within 1% in us, code 16, bare pin:
 
 ================  =========  =========  =========  =========  =========
 Corner            1 us       100 us     1 ms       10 ms      Brown-out
 ================  =========  =========  =========  =========  =========
-typical           106        168        726        6344       73
-slow_cold         168        250        1093       9543       103
-fast_hot          54         124        559        5439       43
-fast_cold_high    155        208        681        5481       92
-slow_cold_high    158        216        774        6410       94
-fast_hot_low      63         152        830        8152       40
-slow_hot_low      75         171        883        8687       39
+typical           52         115        676        6324       106
+slow_cold         79         163        1007       9474       155
+fast_hot          26         109        621        5450       73
+fast_cold_high    68         125        603        5401       136
+slow_cold_high    69         132        695        6346       140
+fast_hot_low      44         138        893        8161       57
+slow_hot_low      55         149        963        8709       59
 ================  =========  =========  =========  =========  =========
 
-Codes 0 and 31 settle within 10 us of code 16 in every case that ran.
+Settling within 1% in us, code 16, 10 pF at the pin:
 
-The hold costs start-up time on fast ramps, because the loop now starts
-from a held out once the supply has passed the release level, where before
-it started during the ramp. Against the run without the hold, the 1 us ramp
-settles 9 us later at typical and 13 us later at slow_cold, and the 100 us
-ramp 30 us and 35 us later. After the 10 us ramp of the startup row the
-delay is about 8 us at slow_cold (170.8 us against 163 us).
+================  =========  =========  =========  =========  =========
+Corner            1 us       100 us     1 ms       10 ms      Brown-out
+================  =========  =========  =========  =========  =========
+typical           76         139        700        6404       186
+slow_cold         114        198        1042       9510       207
+fast_hot          41         122        635        5532       167
+fast_cold_high    103        159        638        5438       174
+slow_cold_high    104        167        730        6372       181
+fast_hot_low      59         152        908        8232       122
+slow_hot_low      69         164        978        8813       128
+================  =========  =========  =========  =========  =========
+
+
+No run rises more than 0.05% above its settled value, against the 5%
+allowed, and every run ends with the injector off (under 5e-4 nA). Codes 0
+and 31 settle within a few us of code 16. The brown-out does not trip the
+hold (see below), so the bypass is not re-armed, and with 10 pF the pin
+returns through R2 with the route. At slow_cold that takes 207 us, and the
+end value there is still 0.4% low at the end of the run.
+
+The hold costs start-up time on fast ramps, because the loop starts from a
+held out once the supply has passed the release level. The bypass more than
+makes up for it: the 10 us ramp of the startup row settles in 82.7 us at
+slow_cold against 163 us before both.
+
+The first make ramps with the hold, of the same day (140 runs in 1415 s, on
+the hold alone without the bypass), gave at most 0.31% of overshoot and
+left the two runs below without a figure.
 
 Failures in the table
 ~~~~~~~~~~~~~~~~~~~~~
