@@ -8,7 +8,7 @@ mismatch, with every row of signoff/cuarzo_ref.toml that these benches feed
 (so powerup also runs with 10 pF at the pin and on a 1 ms ramp, and
 linestep with 10 pF). The psrr bench runs at 2.4 and 3.6 V whatever the
 corner's own supply. Figures are from make crossings of 2026-12-26 on
-commit 66c7a7d (the hold, the bypass and the balanced amplifier in), code
+commit 1ecde31 (the hold, the bypass and the balanced amplifier in), code
 16, with the extracted core and the other blocks as schematics.
 
 ==============  =======  =====  ======  ========  ===============  =========  =======  =============
