@@ -69,10 +69,10 @@ def missing(values):
 
 # RUNS
 
-def simulate(case, corner_names, jobs, config):
+def simulate(case, corner_names, jobs):
     """Runs powerup for one case at every corner, leaves the output in build/ramps and returns it."""
     out = BUILD / folder(case)
-    command = ["signoff", "sim", config, "powerup", "--corner", ",".join(corner_names), "--samples", "0"]
+    command = ["signoff", "sim", CONFIG, "powerup", "--corner", ",".join(corner_names), "--samples", "0"]
     for setting in case.split():
         command += ["--at", setting]
     command += ["-j", str(jobs), "--out", str(out.relative_to(ROOT))]
@@ -114,7 +114,6 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="cores for each signoff sim")
     parser.add_argument("--cases", default=",".join(CASES), help="--at settings, spaces within a case and commas between cases")
     parser.add_argument("--corners", default=",".join(corners()))
-    parser.add_argument("--config", default=CONFIG, help="configuration that holds powerup and the corners")
     parser.add_argument("--table", action="store_true", help="print the table from the logs of the last runs")
     args = parser.parse_args(argv)
     cases = args.cases.split(",")
@@ -127,7 +126,7 @@ def main(argv=None):
             log = BUILD / f"{folder(case)}.log"
             text = log.read_text() if log.exists() else ""
         else:
-            text = simulate(case, corner_names, args.jobs, args.config)
+            text = simulate(case, corner_names, args.jobs)
         results[case] = parse(text, case)
         if not args.table:
             print(f"{case}: {len(results[case][0])} of {len(corner_names)} corners printed figures", flush=True)
