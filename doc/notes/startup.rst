@@ -183,10 +183,12 @@ Results
 
 The figures below are from ``signoff sim`` runs of 2026-12-26 without
 mismatch, code 16, on the extracted core with the other blocks as
-schematics, the hold included. signoff/cuarzo_ref.toml does not list
-bgr_hold and bgr_bypass yet, so these runs used a copy of it under build/
-that adds both to the cells. The crossings are those of
-benches/crossings.toml.
+schematics, the hold included. They were made before the amplifier's
+common-mode balance and before signoff/cuarzo_ref.toml listed bgr_hold and
+bgr_bypass, with a copy of that configuration that added both to the cells.
+The crossings are those of benches/crossings.toml. The README, the
+crossings note and the design review give the figures of the circuit with
+the balance, from the signoff run and make crossings.
 
 Settling within 1% after the 10 us ramp (powerup bench, ``--at route=0``,
 ``3p`` and ``10p``), the time at which the bypass opens (bare pin), and the
