@@ -19,6 +19,7 @@ XSTART vdd_startup vss ld1 ld2 nbias bgr_startup
 XFILT out mid vref vss bgr_filter
 XHOLD vdd_hold vss out ready bgr_hold
 XBYP vdd_bypass vss ready nbias mid vref bgr_bypass
+XCURV vss base ld2 bgr_curv
 VSPLIT_CORE vdd_core vdd dc 0 ac 0
 VSPLIT_BIAS vdd_bias vdd dc 0 ac 0
 VSPLIT_AMP vdd_amp vdd dc 0 ac 0

@@ -41,6 +41,13 @@ Vvsg ldgate 0 {vdd-1.0}
 XMLA ldgate ldgate ldsrc ldsrc sg13_hv_pmos w=4u l=16u ng=1
 XMLB ldgate ldgate ldsrc ldsrc sg13_hv_pmos w=4u l=16u ng=1
 
+* CURVATURE SINK
+* The cell itself, its ld2 pin at the load's level and its base pin swept over the range that
+* the base voltage takes at every corner.
+Vsinkd sinkld2 0 {vdd-1.0}
+Vsinkg sinkbase 0 1.0
+XCURV 0 sinkbase sinkld2 bgr_curv
+
 .control
 foreach celsius @TEMPS@
   option temp=$celsius
@@ -65,6 +72,12 @@ foreach celsius @TEMPS@
   let vsg = v(ldsrc) - v(ldgate)
   let iload = -i(Vload)
   wrdata load.txt temp_c vsg iload
+
+  * Curvature sink against its gate
+  dc Vsinkg 0.95 1.10 0.001
+  let temp_c = 0 * v(sinkbase) + ($celsius)
+  let isink = -i(Vsinkd)
+  wrdata sink.txt temp_c isink
   destroy all
 end
 .endc
