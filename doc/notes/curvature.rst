@@ -1,0 +1,183 @@
+Curvature correction
+====================
+
+bgr_curv is one long sg13_hv NMOS (0.3u x 300u) from ld2 to vss with its
+gate on the base node. The base node holds about 1.02 V at every temperature,
+so the sink carries a current that rises far slower than the core's, which
+follows about T^1.69. The amplifier holds ld1 at ld2, so the sink shifts the
+collector-current ratio of the arrays, and the base voltage moves by about
+0.49 V per unit of that ratio. That sensitivity is itself proportional to
+absolute temperature, because it is made of VT and dVBE terms, so the shift is
+the sink's share of the core current times T. That product peaks inside the
+range and falls at both ends, which is the concave shape that cancels the
+convex bow of the core's base voltage.
+
+The cell needs no npn13G2 unit of its own. The VT ln term comes from the
+core's arrays, whose dVBE = VT ln(8 IC1 / IC2) follows the ratio that the sink
+sets, and from the change of Q1's emitter current in R2.
+
+The gate draws no current, so nothing is injected at the divider tap and the
+correction is the same at every trim code. The sink has no loop of its own
+and is off while the base is low, so it adds no equilibrium to the start-up.
+
+Ports
+-----
+
+=====  =========  ========================================
+Port   Direction  Connection
+=====  =========  ========================================
+vss    ground     substrate and the sink's source
+base   input      core base node, gate only
+ld2    sink       the Q2 load node, 4 to 11 nA into the cell
+=====  =========  ========================================
+
+What the core leaves
+--------------------
+
+The base voltage of the reference before this cell, fitted over -40 to 125 C
+as a + b (T - 300 K) + m (k/q) T ln(T / 300 K), has nearly the same bow at
+every corner but not the same tilt:
+
+==========  ===============  ==========  =========================
+Corner      b (uV/K)         m           box coefficient (ppm/C)
+==========  ===============  ==========  =========================
+typical     -23.2            0.210       3.93
+slow_cold   -16.4            0.212       3.02
+fast_hot    -19.4            0.224       1.82
+==========  ===============  ==========  =========================
+
+The curve is convex at every corner (falling at typical, rising at
+slow_cold, U-shaped at fast_hot), so the correction must be concave. The m
+term has a slope of m k/q, about 18 uV/K, at 300 K, so the net slope there is
+-5.1, +1.9 and -0.1 uV/K at typical, slow_cold and fast_hot. That 7 uV/K
+spread between typical and slow_cold comes from the VBE shift of the HBT
+corners with R2:R1 fixed, and no term with the same weight at every corner can
+remove it. A correction that removes the bow therefore leaves about 5 ppm/C
+at typical or at slow_cold, and the sink's size trades one corner against
+the other.
+
+Results
+-------
+
+The private bench ``base_tc`` of benches/directed/curvature.toml runs the
+tempco bench's sweep and prints the box coefficient of the base node beside
+that of vref. With the arrays' base current cancelled, vref would show the
+base node's figure, because the divider ratio does not move with
+temperature. vref itself still carries the uncancelled base current. Every
+figure below is from the schematic blocks with the extracted core, at code 16,
+without mismatch.
+
+==========  =====================  =====================  ====================
+Corner      base node (ppm/C)      vref (ppm/C)           vref (ppm/C)
+            with bgr_curv          with bgr_curv          before bgr_curv
+==========  =====================  =====================  ====================
+typical     1.80                   19.05                  16.98
+slow_cold   6.89                   42.48                  38.58
+fast_hot    1.49                   13.63                  13.34
+==========  =====================  =====================  ====================
+
+The aims were 5 ppm/C at typical and 10 ppm/C at every corner for vref with
+the base current cancelled. Both are met on the base node, with 3.2 ppm/C to
+spare at typical and 3.1 ppm/C at slow_cold. The vref figures rise by 2 to
+4 ppm/C, because the sink adds a positive tilt to the rising base-current
+term. That term goes once the base current is cancelled.
+
+The error model carries the sink as a current out of the ld2 load, taken from
+a sweep of the cell itself against its gate at each temperature (sink.txt of
+the model bench), at the solved base voltage:
+
+==========  ==============  ==============  ==========================
+Corner      vref_error_mv   model vref (V)  sink at -40 / 27 / 125 C
+==========  ==============  ==============  ==========================
+typical     0.048           1.2032          5.3 / 6.8 / 8.6 nA
+slow_cold   0.051           1.2043          3.8 / 5.2 / 7.0 nA
+fast_hot    0.058           1.2053          7.2 / 8.8 / 10.6 nA
+==========  ==============  ==============  ==========================
+
+The supply pays the sink's current twice, since the ld1 load follows ld2, so
+bgr_curv costs about 21 nA at fast_hot and 125 C. The sink also lifts the
+untrimmed vref by about 4 mV at code 16.
+
+Commands, at commit 71fb1fe:
+
+- ``signoff sim benches/directed/curvature.toml base_tc --corner typical,slow_cold,fast_hot -j 2``
+- ``signoff sim signoff/cuarzo_ref.toml tempco --corner typical,slow_cold,fast_hot -j 2``
+- ``signoff sim signoff/cuarzo_ref.toml model --corner typical,slow_cold,fast_hot -j 2``
+
+The figures before the cell are from the same commands on commit 989923c with
+only the base_tc bench added.
+
+Other benches
+-------------
+
+The cell's gate adds about 0.1 pF to the base node and its drain a few fF to
+ld2. Every row below is met. The runs are ``signoff sim
+signoff/cuarzo_ref.toml BENCH --corner typical,slow_cold,fast_hot -j 2`` at
+commit 71fb1fe, with the rows' own 30 seeds for powerup (overshoot and
+vref_untrimmed at all three corners) and ``--samples 0`` for deadstart. The
+column before the cell is the datasheet's characteristics table (signoff run of
+66c7a7d).
+
+=====================  ==========================  =========================
+Figure                 with bgr_curv               before
+                       typical / slow_cold /
+                       fast_hot
+=====================  ==========================  =========================
+settle_us              56.5 / 82.4 / 32.2          56.7 / 82.7 / 32.1
+settle_us, 10 pF       80.9 / 117.5 / 46.6         80.9 / 117.8 / 46.5
+idd_ua                 3.53 / 1.96 / 7.55          3.50 at typical
+idd_ua, 30 seeds       3.36 to 3.59 / 1.86 to      not recorded
+                       2.00 / 7.19 to 7.64
+overshoot_pct, seeds   at most 0.0024              at most 0.0025
+slow ramp overshoot    at most 0.00091             at most 0.00092
+vref_untrimmed, seeds  1.1789 to 1.2254 V          1.1755 to 1.2215 V
+deadstart vref_v       1.2031 / 1.2042 / 1.2053,   1.1755 to 1.2215 V,
+                       no seeds                    30 seeds
+pm_deg                 95.7 / 102.7 / 75.8         95.7 / 102.7 / 75.7
+pm_closed_route_deg    95.7 / 102.7 / 75.9         95.7 / 102.7 / 75.8
+psrr_db, 2.4 / 3.6 V   68.8 / 69.2, 65.2 / 65.4,   65.2 to 74.9
+                       66.0 / 74.9
+psrr_min_db            49.0 at fast_hot, 2.4 V     49.4
+step_mv                12.8 / 20.3 / 6.2           14.5 / 22.6 / 6.3
+step_mv, 10 pF         4.6 / 8.0 / 2.1             5.3 / 8.9 / 2.1
+vn_uvrms               57.1 / 50.3 / 66.1          56.6 / 49.7 / 65.6
+=====================  ==========================  =========================
+
+The largest supply current over the seeds at fast_hot is 7.64 uA, 0.36 uA
+under the 8 uA limit, and the sink accounts for about 21 nA of it.
+
+Attempts
+--------
+
+1. A sink of the same kind on ld1 (0.4u x 100u, 25 nA at 27 C) with a long
+   PMOS diode beside the ld2 load (0.3u x 110u) to take back its tilt. The
+   base node's coefficient rose to 11.0, 10.8 and 3.6 ppm/C. A sink on ld1
+   lowers the base voltage, and the product of its share and T is concave,
+   so the shift was convex and added to the bow (m went from 0.21 to 0.67).
+   The PMOS was meant to raise the tilt but lowered it by about 1.3 uV/K,
+   because the share of a narrow long PMOS falls with temperature. Fix: the
+   sink on ld2, without the PMOS.
+2. The sink on ld2 at 0.3u x 180u: 1.12, 9.37 and 1.50 ppm/C. The bow went
+   (m of -0.08, -0.09 and -0.03) but slow_cold kept a +16.8 uV/K tilt and
+   missed the 10 ppm/C aim by only 0.6 ppm/C. From the two runs we took the
+   corner figures as linear in the sink's size and in an added uniform tilt.
+   The best balance of the two aims is 0.6 of this size with no added tilt.
+3. The sink on ld2 at 0.3u x 300u, as built: 1.80, 6.89 and 1.49 ppm/C.
+
+Mismatch
+--------
+
+The sink's own mismatch is left out of the model's parts. Its current is
+under 1% of a branch, so a 5% error in it, several times what we expect of
+a 90 um2 gate, moves the base voltage by about 0.15 mV at 27 C. That shift
+follows the sink's share times T, which is nearly flat, so it tilts the curve
+by well under 1 ppm/C. The arrays and R1:R2 give
+about 15 and 12 ppm/C at 1 sigma. No mismatch run of the cell was made.
+
+Open
+----
+
+- The slope spread between typical and slow_cold stays. A term that follows
+  the HBT corner, not the base voltage's bow, would be needed to remove it.
+- The coefficient after trim at 3 sigma, from the same model runs, is 74.0,
+  105.5 and 66.8 ppm/C. It still carries the base current.
