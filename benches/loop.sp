@@ -1,6 +1,7 @@
 cuarzo-ref loop gain, broken at the base node
 
 .include cells/bgr_core.spice
+.include cells/bgr_replica.spice
 .include cells/bgr_bias.spice
 .include cells/bgr_amp.spice
 .include cells/bgr_trim.spice
@@ -18,6 +19,7 @@ cuarzo-ref loop gain, broken at the base node
 
 .subckt cuarzo_ref_probed vdd vss vref trim0 trim1 trim2 trim3 trim4
 XCORE vdd vss base vcas ld1 ld2 bgr_core
+XREP vdd vss base ld2 nbias bgr_replica
 XBIAS vdd vss ld2 base vcas nbias ncas bgr_bias
 XAMP vdd vss ld1 ld2 out nbias ncas bgr_amp
 XTRIM out tap vss trim0 trim1 trim2 trim3 trim4 bgr_trim

@@ -23,6 +23,7 @@
 + guess27=2.4 guess28=0 guess29=0 guess30=0.6 guess31=1.4 guess32=2.0 guess33=2.0 guess34=1.2
 + guess35=0
 + guess36=0 guess37=2.4 guess38=0
++ guess39=2.45 guess40=2.47 guess41=1.89 guess42=1.95
 .nodeset v(vref)={guess1} v(xdut.base)={guess2} v(xdut.ld1)={guess3} v(xdut.ld2)={guess4}
 + v(xdut.vcas)={guess5} v(xdut.nbias)={guess6} v(xdut.ncas)={guess7}
 + v(xdut.xamp.a1)={guess8} v(xdut.xamp.a2)={guess9} v(xdut.xamp.tail)={guess10}
@@ -36,6 +37,7 @@
 + v(xdut.xhold.sense)={guess30} v(xdut.xhold.pd)={guess31} v(xdut.xhold.pa)={guess32}
 + v(xdut.xhold.pb)={guess33} v(xdut.xhold.pdf)={guess34} v(xdut.xhold.hys)={guess35}
 + v(xdut.xbyp.timer)={guess36} v(xdut.xbyp.done)={guess37} v(xdut.xbyp.close)={guess38}
++ v(xdut.xrep.coll)={guess39} v(xdut.xrep.bias)={guess40} v(xdut.xrep.e1)={guess41} v(xdut.xrep.e2)={guess42}
 
 .control
 tran 0.2u 300u 0 0.1u
@@ -45,7 +47,7 @@ let last = length(time) - 1
 let final = v(src)[last]
 alterparam supply_dc = $&final
 let index = 0
-foreach node vref xdut.base xdut.ld1 xdut.ld2 xdut.vcas xdut.nbias xdut.ncas xdut.xamp.a1 xdut.xamp.a2 xdut.xamp.tail xdut.xamp.x1 xdut.xamp.x2 xdut.xbias.copy xdut.xbias.shift xdut.xstart.sense xdut.xstart.gate xldo.nb xldo.tail xdut.xcore.c1 xdut.xcore.c2 xdut.xcore.e xdut.xcore.e2 xdut.out xdut.mid xdut.xamp.lim xdut.xstart.aon xdut.ready xdut.xhold.det xdut.xhold.hold xdut.xhold.sense xdut.xhold.pd xdut.xhold.pa xdut.xhold.pb xdut.xhold.pdf xdut.xhold.hys xdut.xbyp.timer xdut.xbyp.done xdut.xbyp.close
+foreach node vref xdut.base xdut.ld1 xdut.ld2 xdut.vcas xdut.nbias xdut.ncas xdut.xamp.a1 xdut.xamp.a2 xdut.xamp.tail xdut.xamp.x1 xdut.xamp.x2 xdut.xbias.copy xdut.xbias.shift xdut.xstart.sense xdut.xstart.gate xldo.nb xldo.tail xdut.xcore.c1 xdut.xcore.c2 xdut.xcore.e xdut.xcore.e2 xdut.out xdut.mid xdut.xamp.lim xdut.xstart.aon xdut.ready xdut.xhold.det xdut.xhold.hold xdut.xhold.sense xdut.xhold.pd xdut.xhold.pa xdut.xhold.pb xdut.xhold.pdf xdut.xhold.hys xdut.xbyp.timer xdut.xbyp.done xdut.xbyp.close xdut.xrep.coll xdut.xrep.bias xdut.xrep.e1 xdut.xrep.e2
   let index = index + 1
   let final = v($node)[last]
   alterparam guess$&index = $&final

@@ -12,6 +12,7 @@ cuarzo-ref supply rejection split by block supply
 * tied to vdd, and VSPLIT_TRIM carries its path.
 .subckt cuarzo_ref_split vdd vss vref trim0 trim1 trim2 trim3 trim4
 XCORE vdd_core vss base vcas ld1 ld2 bgr_core
+XREP vdd_replica vss base ld2 nbias bgr_replica
 XBIAS vdd_bias vss ld2 base vcas nbias ncas bgr_bias
 XAMP vdd_amp vss ld1 ld2 out nbias ncas bgr_amp
 XTRIM out base vss trim0 trim1 trim2 trim3 trim4_trim bgr_trim
@@ -20,6 +21,7 @@ XFILT out mid vref vss bgr_filter
 XHOLD vdd_hold vss out ready bgr_hold
 XBYP vdd_bypass vss ready nbias mid vref bgr_bypass
 VSPLIT_CORE vdd_core vdd dc 0 ac 0
+VSPLIT_REPLICA vdd_replica vdd dc 0 ac 0
 VSPLIT_BIAS vdd_bias vdd dc 0 ac 0
 VSPLIT_AMP vdd_amp vdd dc 0 ac 0
 VSPLIT_STARTUP vdd_startup vdd dc 0 ac 0
@@ -43,7 +45,7 @@ XLDO vref 0 vldo fb ldo_load
 .include benches/op_state.inc
 
 .control
-set blocks = ( core bias amp startup trim hold bypass )
+set blocks = ( core replica bias amp startup trim hold bypass )
 
 op
 let branch_total = v(xdut.xcore.e) / 0.044

@@ -1,6 +1,7 @@
 cuarzo-ref output over temperature, box method
 
 .include cells/cuarzo_ref.spice
+.include cells/bgr_replica.spice
 .include cells/bgr_bias.spice
 .include cells/bgr_amp.spice
 .include cells/bgr_trim.spice

@@ -17,6 +17,8 @@ SOURCES = [
     ("Ra:Rb units", "r22_sigma"),
     ("amplifier offset", "offset_sigma"),
     ("core load pair", "load_sigma"),
+    ("replica emitter sinks", "sink_sigma"),
+    ("replica mirror", "mirror_sigma"),
 ]
 # Reductions inside the architecture, as changes of the drawn spreads: twice as many npn units
 # in both arrays, and R1 and R2 units of four times the area (Pelgrom).
@@ -50,6 +52,7 @@ def load(folder):
     folder = Path(folder)
     devices = model.Devices.from_records(folder / "npn.txt", folder / "load.txt")
     devices.offset = model.read_offsets(folder / "amplifier.log", devices.temps)
+    devices.sink, devices.mirror = model.read_replica(folder / "replica.log", devices.temps)
     return devices, model.read_spreads(folder / "spreads.txt")
 
 
@@ -80,6 +83,7 @@ def terms(devices):
     nominal = model.vref(devices, model.nominal_parts())[:, 0, 0]
     without = {
         "base current through Ra": replace(devices, ib=0 * devices.ib),
+        "replica into the tap": replace(devices, mirror=0 * devices.mirror),
         "collector leakage after the dummies": replace(devices, ic=devices.ic - devices.isub, idummy=0 * devices.idummy),
         "trim switch on-resistance": replace(devices, ron=1e-9 + 0 * devices.ron),
         "amplifier systematic offset": replace(devices, offset=0 * devices.offset),

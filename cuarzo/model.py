@@ -26,6 +26,10 @@ UNTRIMMED = 16
 TARGET = 1.200  # V
 WINDOW = 0.006  # V, the trimmed window
 TRIM_TEMP = 27.0  # C
+REPLICA_UNITS = (1, 8)  # npn13G2 units on the Q1 and Q2 sinks of bgr_replica
+MIRROR_RATIO = 24  # output fingers of the replica mirror for its one diode finger
+SINK = (1.0, 19.0)  # um, W and L of one emitter sink of bgr_replica
+MIRROR_FINGER = (1.0, 4.0)  # um, W and L of the replica mirror's diode and of each output finger
 
 # CHARACTERISATION GRID
 TEMPS = np.array(sorted(set(range(-40, 126, 5)) | {27}), dtype=float)
@@ -113,6 +117,8 @@ class Devices:
     vsg: np.ndarray  # V, the load sweep
     iload: np.ndarray  # A, one core load (two 4u/16u units), [temp, vsg]
     offset: np.ndarray = None  # V, amplifier systematic offset v(ld1) - v(ld2), [temp]
+    sink: np.ndarray = None  # one replica emitter sink's current per unit of the ld2 current, [temp]
+    mirror: np.ndarray = None  # replica mirror output per unit of input, per output finger, [temp]
 
     @classmethod
     def from_records(cls, npn_path, load_path):
@@ -180,6 +186,10 @@ class Parts:
     r22_units: np.ndarray  # [part, unit] factor on r22(T): Rb, Ra0, then segments 1, 2, 4, 8, 16
     offset: np.ndarray  # V, random amplifier offset added to the systematic one
     load_ratio: np.ndarray  # I(ld1) / I(ld2) - 1 at equal VSG
+    replica_a1: np.ndarray  # replica units in Q1's density, in units
+    replica_a2: np.ndarray
+    sink: np.ndarray  # factor on the replica's emitter sinks
+    mirror: np.ndarray  # factor on the replica mirror's gain
 
     @property
     def count(self):
@@ -195,6 +205,10 @@ def nominal_parts(count=1):
         r22_units=np.ones((count, RB_UNITS + RA0_UNITS + sum(SEGMENT_UNITS))),
         offset=0 * ones,
         load_ratio=0 * ones,
+        replica_a1=REPLICA_UNITS[0] * ones,
+        replica_a2=REPLICA_UNITS[1] * ones,
+        sink=ones,
+        mirror=ones,
     )
 
 
@@ -233,7 +247,11 @@ def ladder(ra0, segments, ron, code):
 #     Vb   = VBE1 + (IE1 + IE2) R2
 #     IL1  = IC1 + 168 Idummy,  IL2 = IC2
 #     IL1  = (1 + load_ratio) Iload(VSG2 - Vos),  IL2 = Iload(VSG2)
-#     Vref = Vb + (Vb / Rb + IB1 + IB2) Ra
+#     IER1 = IER2 = sink IL2,  IR = 24 mirror (IBR1 + IBR2)
+#     Vref = Vb + (Vb / Rb + IB1 + IB2 - IR) Ra
+#
+# Each replica emitter sink runs from nbias, which copies IL2, and feeds one Q1 unit or eight
+# Q2 units. Their base current comes through the mirror diode and returns 24 times into the tap.
 
 def gummel(devices, index, name):
     start = devices.start[index]
@@ -272,6 +290,7 @@ class Core:
     ib: np.ndarray  # both arrays' base current, drawn from the divider tap
     vb: np.ndarray
     il2: np.ndarray
+    replica: np.ndarray  # the replica's current into the tap
 
 
 def solve_core(devices, index, parts, r1, r2, offset):
@@ -302,7 +321,18 @@ def solve_core(devices, index, parts, r1, r2, offset):
     ie1 = parts.a1 * unit_current(devices, index, "ie", vbe1)
     ib = parts.a1 * unit_current(devices, index, "ib", vbe1) + parts.a2 * unit_current(devices, index, "ib", vbe2)
     il2 = parts.a2 * unit_current(devices, index, "ic", vbe2)
-    return Core(vbe1, vbe2, ie1, ie2, ib, vbe1 + (ie1 + ie2) * r2, il2)
+    return Core(vbe1, vbe2, ie1, ie2, ib, vbe1 + (ie1 + ie2) * r2, il2, replica_current(devices, index, parts, il2))
+
+
+def replica_current(devices, index, parts, il2):
+    if devices.sink is None or devices.mirror is None:
+        return 0 * il2
+    emitter = parts.sink * devices.sink[index] * il2
+    base = 0 * il2
+    for area in (parts.replica_a1, parts.replica_a2):
+        vbe = unit_vbe(devices, index, emitter / area)
+        base = base + area * unit_current(devices, index, "ib", vbe)
+    return MIRROR_RATIO * parts.mirror * devices.mirror[index] * base
 
 
 def solved(devices, index, parts):
@@ -321,7 +351,7 @@ def vref(devices, parts, codes=(UNTRIMMED,), temps=None):
         core, rb, ra0, segments = solved(devices, index, parts)
         for column, code in enumerate(codes):
             ra = ladder(ra0, segments, devices.ron[index], int(code))
-            result[row, :, column] = core.vb + (core.vb / rb + core.ib) * ra
+            result[row, :, column] = core.vb + (core.vb / rb + core.ib - core.replica) * ra
     return result
 
 
@@ -347,6 +377,10 @@ class Spreads:
     offset_sigma: float
     load_mean: float  # load pair current ratio less one
     load_sigma: float
+    sink_mean: float  # replica emitter sink against nominal
+    sink_sigma: float
+    mirror_mean: float  # replica mirror gain against nominal
+    mirror_sigma: float
 
 
 def draw_parts(spreads, count=PARTS, seed=NUMPY_SEED):
@@ -363,6 +397,10 @@ def draw_parts(spreads, count=PARTS, seed=NUMPY_SEED):
         r22_units=units(spreads.r22_mean, spreads.r22_sigma, nominal.r22_units.shape),
         offset=units(spreads.offset_mean, spreads.offset_sigma, count),
         load_ratio=units(spreads.load_mean, spreads.load_sigma, count),
+        replica_a1=units(spreads.area_mean, spreads.area_sigma, (count, REPLICA_UNITS[0])).sum(axis=1),
+        replica_a2=units(spreads.area_mean, spreads.area_sigma, (count, REPLICA_UNITS[1])).sum(axis=1),
+        sink=units(spreads.sink_mean, spreads.sink_sigma, count),
+        mirror=units(spreads.mirror_mean, spreads.mirror_sigma, count),
     )
 
 
@@ -493,6 +531,43 @@ def mismatch_body(gate, vbe, current, base):
     return "\n".join(lines + [".nodeset"] + nodesets + control)
 
 
+def replica_body(copies):
+    """Copies of the bias with one replica emitter sink and one replica mirror each."""
+    width, length = MIRROR_FINGER
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        "Vgate gate 0 2",
+        "Vbase base 0 1",
+        "Vemit emit 0 2",
+    ]
+    for copy in range(copies):
+        lines += [
+            f"Xbias{copy} vdd 0 gate base vcas{copy} nbias{copy} ncas{copy} bgr_bias",
+            f"XMS{copy} sink{copy} nbias{copy} 0 0 sg13_hv_nmos w={SINK[0]:g}u l={SINK[1]:g}u ng=1",
+            f"Vsink{copy} emit sink{copy} 0",
+            f"Idrive{copy} diode{copy} 0 1e-10",
+            f"XMD{copy} diode{copy} diode{copy} vdd vdd sg13_hv_pmos w={width:g}u l={length:g}u ng=1",
+            f"XMO{copy} out{copy} diode{copy} vdd vdd sg13_hv_pmos w={MIRROR_RATIO * width:g}u l={length:g}u ng={MIRROR_RATIO}",
+            f"Vout{copy} out{copy} 0 1",
+        ]
+    return "\n".join(lines)
+
+
+def replica_settings(devices, index, vdd, copies):
+    """Gate, base, emitter and mirror drive of the replica run at the model's nominal state."""
+    current, base = branch(devices, devices.temps[index])
+    gate = vdd - float(load_vsg(devices, index, current))
+    drive, vbe = 0.0, 0.0
+    for units in REPLICA_UNITS:
+        vbe = float(unit_vbe(devices, index, current / Q1_UNITS / units))
+        drive += units * float(unit_current(devices, index, "ib", np.array([vbe]))[0])
+    emitter = vdd - 0.5 - vbe  # the mirror diode's VSG and the replica's VBE below vdd
+    lines = [f"alter Vgate dc={gate:.6f}", f"alter Vbase dc={base:.6f}", f"alter Vemit dc={emitter:.6f}"]
+    for copy in range(copies):
+        lines += [f"alter Idrive{copy} dc={drive:.6e}", f"alter Vout{copy} dc={base:.6f}"]
+    return lines, current, drive
+
+
 class Bench:
     def __init__(self, header, netlist, folder, vdd, temp):
         self.header = Path(header).resolve()
@@ -560,6 +635,53 @@ class Bench:
             raise ModelError(f"amplifier: the servo left out {worst * 1e3:.2f} mV from 1.2 V")
         return offsets
 
+    # REPLICA
+    # One emitter sink against the ld2 current, and the mirror's gain for one output finger, at
+    # each temperature. The mirror runs at the base current that the model gives the replica.
+    def replica(self, devices):
+        steps = []
+        for index, temp in enumerate(devices.temps):
+            settings, current, drive = replica_settings(devices, index, self.vdd, 1)
+            steps += [f"option temp={temp:g}"] + settings + [
+                "op",
+                f"let sink = i(Vsink0) / {current:.6e}",
+                f"let mirror = i(Vout0) / {MIRROR_RATIO * drive:.6e}",
+                f'echo "sink {temp:g} $&sink"',
+                f'echo "mirror {temp:g} $&mirror"',
+                "destroy all",
+            ]
+        body = "\n".join([replica_body(1), ".control", "option method=gear reltol=1e-6 rshunt=1e13"] + steps + [".endc"])
+        self.run("replica", body)
+        return read_replica(self.folder / "replica.log", devices.temps)
+
+    def replica_mismatch(self, devices):
+        index = devices.at(self.temp)
+        settings, current, drive = replica_settings(devices, index, self.vdd, COPIES)
+        control = [".control", "option method=gear rshunt=1e13"] + settings + ["op"]
+        for copy in range(COPIES):
+            control += [
+                f"let x = i(Vsink{copy}) / {current:.6e} / {devices.sink[index]:.6e}",
+                f'echo "sink {copy} $&x"',
+                f"let x = i(Vout{copy}) / {MIRROR_RATIO * drive:.6e} / {devices.mirror[index]:.6e}",
+                f'echo "mirror {copy} $&x"',
+            ]
+        body = "\n".join([replica_body(COPIES)] + control + [".endc"])
+        found = {"sink": [], "mirror": []}
+        for batch in range(BATCHES):
+            header = self.folder / f"replica{batch}_header.spice"
+            header.write_text(mismatch_header(self.header.read_text(), FIRST_SEED + BATCHES + batch))
+            log = self.run(f"replica{batch}", body, header=header)
+            for name, values in found.items():
+                sample = echoed(log, name)
+                if len(sample) != COPIES:
+                    raise ModelError(f"replica{batch}: {len(sample)} {name} values, expected {COPIES}")
+                values += [sample[key] for key in sorted(sample)]
+        sinks, mirrors = np.array(found["sink"]), np.array(found["mirror"])
+        return {
+            "sink_mean": float(sinks.mean()), "sink_sigma": float(sinks.std(ddof=1)),
+            "mirror_mean": float(mirrors.mean()), "mirror_sigma": float(mirrors.std(ddof=1)),
+        }
+
     # MISMATCH RUN
     # Ten decks of ten copies at their own seeds, because one deck of a hundred copies takes
     # Newton minutes where ten small ones take seconds.
@@ -592,6 +714,7 @@ class Bench:
             r22_mean=float(r22.mean()), r22_sigma=float(r22.std(ddof=1)),
             offset_mean=float(offsets.mean() - systematic), offset_sigma=float(offsets.std(ddof=1)),
             load_mean=float(loads.mean()), load_sigma=float(loads.std(ddof=1)),
+            **self.replica_mismatch(devices),
         )
 
     # WHOLE CIRCUIT
@@ -647,6 +770,20 @@ def read_spreads(path):
     return Spreads(**values)
 
 
+def read_replica(path, temps):
+    log = Path(path).read_text() if Path(path).is_file() else ""
+    found = []
+    for name in ("sink", "mirror"):
+        values = echoed(log, name)
+        missing = [temp for temp in temps if temp not in values]
+        if missing:
+            raise ModelError(f"{Path(path).name}: no replica {name} at {', '.join(f'{temp:g}' for temp in missing[:3])} C")
+        found.append(np.array([values[temp] for temp in temps]))
+    if np.any(found[0] <= 0) or np.any(found[1] <= 0):
+        raise ModelError(f"{Path(path).name}: a replica sink or mirror gain is not positive")
+    return found
+
+
 def read_offsets(path, temps):
     offsets = echoed(Path(path).read_text(), "offset")
     missing = [temp for temp in temps if temp not in offsets]
@@ -672,6 +809,7 @@ def main(argv=None):
         bench = Bench(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_TEMP"))
         devices = bench.devices()
         devices.offset = bench.amplifier(devices)
+        devices.sink, devices.mirror = bench.replica(devices)
         spreads = bench.mismatch(devices)
         circuit = bench.circuit()
         model = vref(devices, nominal_parts())[:, 0, 0]
@@ -694,6 +832,9 @@ def main(argv=None):
         "offset_systematic_uv": 1e6 * float(devices.offset[devices.at(bench.temp)]),
         "offset_sigma_mv": 1e3 * spreads.offset_sigma,
         "load_sigma_pct": 100 * spreads.load_sigma,
+        "replica_na": 1e9 * float(solved(devices, devices.at(bench.temp), nominal_parts())[0].replica[0]),
+        "sink_sigma_pct": 100 * spreads.sink_sigma,
+        "mirror_sigma_pct": 100 * spreads.mirror_sigma,
         "area_sigma_pct": 100 * spreads.area_sigma,
         "r6_sigma_pct": 100 * spreads.r6_sigma,
         "r22_sigma_pct": 100 * spreads.r22_sigma,

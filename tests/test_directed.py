@@ -10,7 +10,7 @@ import pytest
 from cuarzo import directed
 from cuarzo.header import spiceinit
 
-CELLS = ["bgr_core", "bgr_bias", "bgr_amp", "bgr_trim", "bgr_startup", "bgr_filter", "bgr_hold", "bgr_bypass"]
+CELLS = ["bgr_core", "bgr_replica", "bgr_bias", "bgr_amp", "bgr_trim", "bgr_startup", "bgr_filter", "bgr_hold", "bgr_bypass"]
 
 
 def schematic_netlist():
