@@ -33,7 +33,8 @@ XLDO vref 0 vldo fb ldo_load
 + v(xdut.xcore.e)={zero_e} v(xdut.xcore.e2)={zero_e2} v(xdut.out)={zero_out}
 + v(xdut.mid)={zero_mid} v(xdut.xhold.det)={zero_hold_det} v(xdut.ready)={zero_ready}
 + v(xdut.xhold.hold)={zero_hold} v(xdut.xbyp.timer)={zero_timer} v(xdut.xbyp.done)={zero_done}
-+ v(xdut.xbyp.close)={zero_close}
++ v(xdut.xbyp.close)={zero_close} v(xdut.xrep.bias)={zero_rep_bias} v(xdut.xrep.coll)={zero_rep_coll}
++ v(xdut.xrep.e1)={zero_rep_e1} v(xdut.xrep.e2)={zero_rep_e2}
 
 .save v(vref) v(xdut.xcore.e) v(xdut.xcore.e2)
 

@@ -9,3 +9,4 @@
 + zero_sense={vdd} zero_gate=0 zero_ldo_nb=0.72 zero_ldo_tail=0.48 zero_c1=0.37 zero_c2=0.37
 + zero_e=0 zero_e2=0 zero_out=0 zero_mid=0
 + zero_hold_det={vdd} zero_ready=0 zero_hold={vdd} zero_timer={vdd} zero_done=0 zero_close={vdd}
++ zero_rep_bias={vdd-0.31} zero_rep_coll={vdd-0.13} zero_rep_e1={vdd-0.67} zero_rep_e2={vdd-0.6}

@@ -1,6 +1,8 @@
 import math
+import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -47,14 +49,15 @@ def hand_vb(celsius, scale):
     return vbe1 + 2 * (24 / 6) * vt * math.log(8)
 
 
-def records(folder, scale, temps=model.TEMPS, emitter_factor=1.0, sign=1.0):
+def records(folder, scale, temps=model.TEMPS, emitter_factor=1.0, sign=1.0, beta=None):
     folder.mkdir(parents=True, exist_ok=True)
     npn_lines, load_lines = [], []
     for celsius in temps:
         kelvin = celsius + 273.15
         emitter = sign * emitter_factor * saturation(kelvin, scale) * np.exp(VBE / (K_Q * kelvin))
-        for vbe, current in zip(VBE, emitter):
-            values = [celsius, current, current, 0.0, 0.0, 0.0, R6, R22, 1e-6]
+        base = 0 * emitter if beta is None else emitter / (beta + 1)
+        for vbe, current, base_current in zip(VBE, emitter, base):
+            values = [celsius, current - base_current, current, base_current, 0.0, 0.0, R6, R22, 1e-6]
             npn_lines.append(" ".join(f"{vbe:.4f} {value:.12e}" for value in values))
         load = 1e-7 * np.exp((VSG - 1.5) / 0.05)
         for vsg, current in zip(VSG, load):
@@ -145,11 +148,20 @@ def test_area_moves_vb_as_worked_by_hand(ideal):
 # MISMATCH DRAWS
 
 def test_draws_are_fixed():
-    spreads = model.Spreads(1.0, 0.1, 1.0, 0.02, 1.0, 0.01, 0.0, 1e-3, 0.0, 3e-3)
+    spreads = model.Spreads(1.0, 0.1, 1.0, 0.02, 1.0, 0.01, 0.0, 1e-3, 0.0, 3e-3, 1.0, 0.04, 1.0, 0.06)
     first = model.draw_parts(spreads, count=20)
     second = model.draw_parts(spreads, count=20)
     assert np.array_equal(first.a1, second.a1)
     assert first.a1.std() == pytest.approx(0.1 * math.sqrt(24), rel=0.5)
+
+
+def test_replica_draws_follow_the_spreads():
+    spreads = model.Spreads(1.0, 0.1, 1.0, 0.02, 1.0, 0.01, 0.0, 1e-3, 0.0, 3e-3, 1.02, 0.04, 0.97, 0.06)
+    parts = model.draw_parts(spreads, count=4000)
+    assert parts.replica_a1.mean() == pytest.approx(1.0, abs=0.01)
+    assert parts.replica_a2.std() == pytest.approx(0.1 * math.sqrt(8), rel=0.1)
+    assert parts.sink.mean() == pytest.approx(1.02, abs=0.005)
+    assert parts.mirror.std() == pytest.approx(0.06, rel=0.1)
 
 
 def test_trim_picks_the_nearest_code(ideal):
@@ -160,6 +172,94 @@ def test_trim_picks_the_nearest_code(ideal):
     for part in range(3):
         assert codes[part] == int(np.argmin(np.abs(table[part] - 1.2)))
     assert codes[1] > codes[0] > codes[2]
+
+
+# BASE-CURRENT REPLICA
+# With a constant beta the base current of every unit is IE / (beta + 1), whatever its density.
+# The core's two arrays then draw 2 I / (beta + 1) from the tap, and the replica, on sinks of
+# IL2 / 24 = I beta / (beta + 1) / 24, returns 24 times its own share of that, which falls
+# short by the factor beta / (beta + 1).
+
+BETA = 100.0
+
+
+@pytest.fixture(scope="module")
+def leaky(tmp_path_factory):
+    devices = Devices.from_records(*records(tmp_path_factory.mktemp("leaky"), flat_scale(), beta=BETA))
+    devices.sink = np.full(devices.temps.size, 1 / model.Q1_UNITS)
+    devices.mirror = np.ones(devices.temps.size)
+    return devices
+
+
+def without_replica(devices):
+    return replace(devices, sink=None, mirror=None)
+
+
+def test_replica_cancels_the_base_current(leaky):
+    bare = model.vref(without_replica(leaky), model.nominal_parts())[:, 0, 0]
+    cancelled = model.vref(leaky, model.nominal_parts())[:, 0, 0]
+    term = bare - model.vref(replace(leaky, ib=0 * leaky.ib), model.nominal_parts())[:, 0, 0]
+    assert np.all(term > 1e-4)
+    assert cancelled - (bare - term) == pytest.approx(term / (BETA + 1), rel=0.02)
+
+
+def test_replica_mirror_of_twice_the_gain_overshoots(leaky):
+    parts = model.nominal_parts()
+    parts.mirror = np.array([2.0])
+    bare = model.vref(without_replica(leaky), model.nominal_parts())[:, 0, 0]
+    term = bare - model.vref(replace(leaky, ib=0 * leaky.ib), model.nominal_parts())[:, 0, 0]
+    doubled = model.vref(leaky, parts)[:, 0, 0]
+    assert doubled - bare == pytest.approx(-2 * term * BETA / (BETA + 1), rel=0.02)
+
+
+def test_replica_current_of_one_part(leaky):
+    index = leaky.at(27.0)
+    core = model.solved(leaky, index, model.nominal_parts())[0]
+    emitter = core.il2[0] / model.Q1_UNITS
+    expected = model.MIRROR_RATIO * 2 * emitter / (BETA + 1)
+    assert core.replica[0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_replica_sizes_match_the_cell():
+    text = (ROOT / "cells" / "bgr_replica.spice").read_text()
+
+    def sizes(name):
+        found = re.search(rf"^{name} .*? w=([\d.]+)u l=([\d.]+)u ng=(\d+)", text, re.MULTILINE)
+        assert found, name
+        return float(found[1]), float(found[2]), int(found[3])
+
+    assert sizes("XMS1") == sizes("XMS2") == (*model.SINK, 1)
+    assert sizes("XMD") == (*model.MIRROR_FINGER, 1)
+    assert sizes("XMO") == (model.MIRROR_RATIO * model.MIRROR_FINGER[0], model.MIRROR_FINGER[1], model.MIRROR_RATIO)
+    units = re.findall(r"^XQR\S* coll bias (e1|e2) vss npn13G2 Nx=1 selft=0$", text, re.MULTILINE)
+    assert (units.count("e1"), units.count("e2")) == model.REPLICA_UNITS
+    assert len(re.findall(r"npn13G2", text)) == sum(model.REPLICA_UNITS)
+
+
+def replica_log(path, temps, sink="0.0417", mirror="1.01"):
+    lines = [f"sink {temp:g} {sink}" for temp in temps] + [f"mirror {temp:g} {mirror}" for temp in temps]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_replica_record_is_read(tmp_path):
+    sink, mirror = model.read_replica(replica_log(tmp_path / "replica.log", [-40.0, 27.0]), np.array([-40.0, 27.0]))
+    assert list(sink) == [0.0417, 0.0417] and list(mirror) == [1.01, 1.01]
+
+
+@pytest.mark.parametrize("temps, sink, message", [
+    ([27.0], "0.0417", "no replica sink at -40"),
+    ([-40.0, 27.0], "-0.0417", "not positive"),
+])
+def test_bad_replica_record(tmp_path, temps, sink, message):
+    path = replica_log(tmp_path / "replica.log", temps, sink=sink)
+    with pytest.raises(ModelError, match=message):
+        model.read_replica(path, np.array([-40.0, 27.0]))
+
+
+def test_missing_replica_record(tmp_path):
+    with pytest.raises(ModelError, match="no replica sink"):
+        model.read_replica(tmp_path / "absent.log", np.array([27.0]))
 
 
 # FAILING RECORDS
