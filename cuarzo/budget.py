@@ -77,12 +77,13 @@ def split(devices, spreads, temp, parts=model.PARTS):
 
 # TERMS INSIDE THE EQUATION
 # Each term's share of Vref at code 16 on the nominal part: the model with the term and
-# without it.
+# without it. The replica copies the arrays' base current, so without any base current it
+# returns nothing either, and the first term is what the replica leaves.
 
 def terms(devices):
     nominal = model.vref(devices, model.nominal_parts())[:, 0, 0]
     without = {
-        "base current through Ra": replace(devices, ib=0 * devices.ib),
+        "base current less the replica": replace(devices, ib=0 * devices.ib),
         "replica into the tap": replace(devices, mirror=0 * devices.mirror),
         "collector leakage after the dummies": replace(devices, ic=devices.ic - devices.isub, idummy=0 * devices.idummy),
         "trim switch on-resistance": replace(devices, ron=1e-9 + 0 * devices.ron),
@@ -139,9 +140,10 @@ def main(argv=None):
             print(f"after trim {over:.1f}% of the model's {model.PARTS} parts exceed {limit:g} ppm/C")
 
             print(f"TERMS AT {folder.name}, share of Vref at code 16 in mV")
-            print(f"{'term':38s} {'-40 C':>7s} {'27 C':>7s} {'125 C':>7s}")
+            print(f"{'term':38s} {'-40 C':>7s} {'27 C':>7s} {'125 C':>7s} {'range':>7s}")
             for label, share in terms(devices).items():
-                print(f"{label:38s} " + " ".join(f"{1e3 * share[devices.at(temp)]:7.3f}" for temp in (-40.0, 27.0, 125.0)))
+                values = [1e3 * share[devices.at(temp)] for temp in (-40.0, 27.0, 125.0)] + [1e3 * float(np.ptp(share))]
+                print(f"{label:38s} " + " ".join(f"{value:7.3f}" for value in values))
 
             seeds = seed_sigma(args.run / "spec" / "values.csv", folder.name)
             ratio = table[0]["sigma_pct"] / seeds
