@@ -83,7 +83,7 @@ spare at typical and 3.1 ppm/C at slow_cold. The vref figures rise by 2 to
 term. That term goes once the base current is cancelled.
 
 The error model carries the sink as a current out of the ld2 load, taken from
-a sweep of the cell itself against its gate at each temperature (sink.txt of
+a sweep of the cell itself against its gate at each temperature (curvature.txt of
 the model bench), at the solved base voltage:
 
 ==========  ==============  ==============  ==========================
@@ -106,6 +106,39 @@ Commands, at commit 71fb1fe:
 
 The figures before the cell are from the same commands on commit 989923c with
 only the base_tc bench added.
+
+With the base-current replica
+-----------------------------
+
+The replica cancels most of the arrays' base current, so vref now shows
+nearly the base node's figure. The runs below are ``signoff sim
+benches/directed/curvature.toml base_tc --corner typical,slow_cold,fast_hot -j
+2`` on the schematic blocks with the extracted core, at code 16, without
+mismatch. The first column is commit 7baeedc (main merged into this branch)
+with bgr_curv emptied for the run, the second is commit 7baeedc as it stands.
+
+==========  ======================  ======================
+Corner      vref (ppm/C),           vref (ppm/C),
+            replica only            replica and bgr_curv
+==========  ======================  ======================
+typical     2.35                    0.40
+slow_cold   5.70                    9.51
+fast_hot    2.29                    2.57
+==========  ======================  ======================
+
+With the replica in, the sink no longer improves the worst corner. Taking
+the vref curves as linear in the sink's size (our estimate from these two
+runs, not a run at each size), slow_cold rises from 5.70 to 9.51 ppm/C as the
+sink goes from nothing to its built size, and typical falls from 2.35 to
+0.40 ppm/C. No size of this sink lowers the largest figure below the 5.70
+ppm/C of the replica alone. The built size keeps every corner under
+10 ppm/C and typical under 5 ppm/C, with 0.49 ppm/C to spare at slow_cold.
+
+The error model carries both terms after the merge. ``signoff sim
+signoff/cuarzo_ref.toml model --corner typical,slow_cold,fast_hot -j 2`` at
+commit 7baeedc gives a vref_error_mv of 0.086, 0.050 and 0.129, and a
+coefficient after trim at 3 sigma of 62.7, 67.1 and 61.3 ppm/C at typical,
+slow_cold and fast_hot.
 
 Other benches
 -------------
@@ -164,6 +197,40 @@ Attempts
    The best balance of the two aims is 0.6 of this size with no added tilt.
 3. The sink on ld2 at 0.3u x 300u, as built: 1.80, 6.89 and 1.49 ppm/C.
 
+4. An npn pair in place of the sink (Widlar form). A flat current from the
+   sink's NMOS (0.3u x 300u, gate on the base node) through a 1:1 PMOS
+   mirror biases one diode-connected npn13G2 unit at node B. Six units with
+   their bases on B and their emitters through about 3.6 Mohm of rhigh
+   (w=1u, l=50u, 48 segments) to vss sink Ip from ld2 through an NMOS cascode on
+   vcas (0.3u x 20u). Vref came out at 9.12, 18.15 and 12.16 ppm/C. The
+   correction was nearly linear, 4.50, 5.48 and 6.74 mV at -40, 27 and 125 C
+   at typical, so it added about +13 uV/K and took m only from 0.25 to 0.15.
+   The cause is that Ip sets its own emitter voltage. With
+   L = ln(Ic Ap / (Ip Ac)) and Ip = VT L / Rc, L falls with temperature only
+   as (gc - 1.69) L / (1 + L) per unit of ln T, where gc is the exponent of
+   Ic in T. The NMOS on the base node gives gc of about 0.9, so L fell only
+   from 1.51 to 1.28 over the range (emitter node 30 to 44 mV at typical),
+   and the added tilt always exceeds the bow it removes. A concave term with
+   no net tilt needs 1 + L = 1.69 - gc, which is only possible for a current
+   that is flat or falls with temperature.
+5. The same pair with Ic falling with temperature. The NMOS gate moved to
+   vcas (2.05 V, flat within 15 mV at typical), where a 0.3u x 3000u device
+   carries 108, 95 and 78 nA at -40, 27 and 125 C on its own (gc about
+   -0.6), and the PMOS mirror divides it by two. Rc was about 2.8 Mohm
+   (w=1u, l=50u, 38 segments) and Qp eight units. The correction now peaked inside
+   the range (6.00, 6.02 and 5.90 mV at 0, 27 and 125 C at typical) and m
+   fell from 0.25 to 0.07, but vref gave 2.31 ppm/C at typical and 6.60 ppm/C
+   at slow_cold, against 2.35 and 5.70 for the replica alone. The Newton
+   solution at fast_hot failed from the power-up state, also with the cell's
+   nodes added to the starting guess, so no fast_hot figure exists. The
+   3000 um gate also puts about 4.5 pF on vcas, which its 0.05 uA tap charges
+   in about 90 us. Not kept.
+
+Neither npn variant reached the model, the full set of benches or the
+mismatch run. Both were sized by hand and judged only by the base_tc bench
+(commands as above, cell edited on top of commit 7baeedc, runs not
+committed).
+
 Mismatch
 --------
 
@@ -181,3 +248,10 @@ Open
   the HBT corner, not the base voltage's bow, would be needed to remove it.
 - The coefficient after trim at 3 sigma, from the same model runs, is 74.0,
   105.5 and 66.8 ppm/C. It still carries the base current.
+- The correction with its own npn units is not built. It needs a bias
+  current that is flat or falls with temperature, from a small device with
+  little load on vcas, and a way to give slow_cold a lower tilt than
+  typical. Until then bgr_curv stays the sink of the first cut.
+- With the replica in, the sink trades typical (0.40 ppm/C) against
+  slow_cold (9.51 ppm/C), and removing it would give the lowest worst
+  corner (5.70 ppm/C at slow_cold). Whether the sink stays is open.
