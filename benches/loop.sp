@@ -9,7 +9,6 @@ cuarzo-ref loop gain, broken at the base node
 .include cells/bgr_filter.spice
 .include cells/bgr_hold.spice
 .include cells/bgr_bypass.spice
-.include cells/bgr_curv.spice
 .include benches/ldo_load.spice
 
 * REFERENCE WITH THE PROBE
@@ -28,7 +27,6 @@ XSTART vdd vss ld1 ld2 nbias bgr_startup
 XFILT out mid vref vss bgr_filter
 XHOLD vdd vss out ready bgr_hold
 XBYP vdd vss ready nbias mid vref bgr_bypass
-XCURV vss base ld2 bgr_curv
 VPROBE tap base dc 0 ac 1
 IPROBE vss tap dc 0 ac 0
 .ends cuarzo_ref_probed

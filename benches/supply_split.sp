@@ -20,7 +20,6 @@ XSTART vdd_startup vss ld1 ld2 nbias bgr_startup
 XFILT out mid vref vss bgr_filter
 XHOLD vdd_hold vss out ready bgr_hold
 XBYP vdd_bypass vss ready nbias mid vref bgr_bypass
-XCURV vss base ld2 bgr_curv
 VSPLIT_CORE vdd_core vdd dc 0 ac 0
 VSPLIT_REPLICA vdd_replica vdd dc 0 ac 0
 VSPLIT_BIAS vdd_bias vdd dc 0 ac 0

@@ -9,7 +9,6 @@ cuarzo-ref output over temperature, box method
 .include cells/bgr_filter.spice
 .include cells/bgr_hold.spice
 .include cells/bgr_bypass.spice
-.include cells/bgr_curv.spice
 .include benches/ldo_load.spice
 
 * SUPPLY

@@ -8,5 +8,4 @@ XSTART vdd vss ld1 ld2 nbias bgr_startup
 XFILT out mid vref vss bgr_filter
 XHOLD vdd vss out ready bgr_hold
 XBYP vdd vss ready nbias mid vref bgr_bypass
-XCURV vss base ld2 bgr_curv
 .ends cuarzo_ref

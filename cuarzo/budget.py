@@ -50,7 +50,7 @@ def tempco_limit():
 
 def load(folder):
     folder = Path(folder)
-    devices = model.Devices.from_records(folder / "npn.txt", folder / "load.txt", folder / "curvature.txt")
+    devices = model.Devices.from_records(folder / "npn.txt", folder / "load.txt")
     devices.offset = model.read_offsets(folder / "amplifier.log", devices.temps)
     devices.sink, devices.mirror = model.read_replica(folder / "replica.log", devices.temps)
     return devices, model.read_spreads(folder / "spreads.txt")

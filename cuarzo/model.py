@@ -116,24 +116,18 @@ class Devices:
     ron: np.ndarray  # ohm, trim switch on
     vsg: np.ndarray  # V, the load sweep
     iload: np.ndarray  # A, one core load (two 4u/16u units), [temp, vsg]
-    vgate: np.ndarray  # V, the sweep of bgr_curv's base pin
-    curvature: np.ndarray  # A, bgr_curv's current out of ld2, [temp, vgate]
     offset: np.ndarray = None  # V, amplifier systematic offset v(ld1) - v(ld2), [temp]
     sink: np.ndarray = None  # one replica emitter sink's current per unit of the ld2 current, [temp]
     mirror: np.ndarray = None  # replica mirror output per unit of input, per output finger, [temp]
 
     @classmethod
-    def from_records(cls, npn_path, load_path, curvature_path):
+    def from_records(cls, npn_path, load_path):
         npn = read_record(npn_path, ["temp_c", "ic", "ie", "ib", "isub", "idummy", "r6", "r22", "ron"], scale="vbe")
         load = read_record(load_path, ["temp_c", "vsg", "iload"])
-        curvature = read_record(curvature_path, ["temp_c", "curvature"], scale="vgate")
         temps, blocks = by_temperature(npn, "vbe")
         load_temps, load_blocks = by_temperature(load, "vsg")
-        curvature_temps, curvature_blocks = by_temperature(curvature, "vgate")
         if not np.array_equal(temps, load_temps):
             raise ModelError("the npn and load records cover different temperatures")
-        if not np.array_equal(temps, curvature_temps):
-            raise ModelError("the npn and curvature records cover different temperatures")
         for block in blocks:
             if np.median(block["ie"]) <= 0:
                 raise ModelError(f"the emitter current is not positive at {block['temp_c'][0]:g} C, a swapped sign")
@@ -153,9 +147,6 @@ class Devices:
         for block in load_blocks:
             if np.any(block["iload"] <= 0) or np.any(np.diff(block["iload"]) <= 0):
                 raise ModelError(f"the load current does not rise with VSG at {block['temp_c'][0]:g} C")
-        for block in curvature_blocks:
-            if np.any(block["curvature"] <= 0) or np.any(np.diff(block["curvature"]) <= 0):
-                raise ModelError(f"the curvature current does not rise with its gate at {block['temp_c'][0]:g} C, a swapped sign")
         first = lambda name: np.array([block[name][0] for block in blocks])  # noqa: E731
         for name in ("r6", "r22", "ron"):
             if np.any(first(name) <= 0):
@@ -174,8 +165,6 @@ class Devices:
             ron=first("ron"),
             vsg=load_blocks[0]["vsg"],
             iload=np.array([block["iload"] for block in load_blocks]),
-            vgate=curvature_blocks[0]["vgate"],
-            curvature=np.array([block["curvature"] for block in curvature_blocks]),
         )
 
     def at(self, temp):
@@ -252,12 +241,11 @@ def ladder(ra0, segments, ron, code):
 # CORE
 # Q2's emitter current through R1 sets dVBE, both emitter currents through R2 lift the
 # emitters, and the amplifier holds the load currents in the ratio that its offset and the
-# load pair's mismatch allow. The dummies' leakage adds to Q1's collector, and bgr_curv's
-# current, driven by the base voltage, to the ld2 load.
+# load pair's mismatch allow. The dummies' leakage adds to Q1's collector.
 #
 #     VBE1 = VBE2 + IE2 R1
 #     Vb   = VBE1 + (IE1 + IE2) R2
-#     IL1  = IC1 + 168 Idummy,  IL2 = IC2 + Icurv(Vb)
+#     IL1  = IC1 + 168 Idummy,  IL2 = IC2
 #     IL1  = (1 + load_ratio) Iload(VSG2 - Vos),  IL2 = Iload(VSG2)
 #     IER1 = IER2 = sink IL2,  IR = 24 mirror (IBR1 + IBR2)
 #     Vref = Vb + (Vb / Rb + IB1 + IB2 - IR) Ra
@@ -293,14 +281,6 @@ def load_vsg(devices, index, current):
     return np.interp(np.log(current), np.log(devices.iload[index]), devices.vsg)
 
 
-def curvature_current(devices, index, vb, checked=True):
-    # The bisection passes through base voltages far outside the working range, where the
-    # sweep's end values serve. Only the solution itself must lie inside the sweep.
-    if checked and (np.any(vb < devices.vgate[0]) or np.any(vb > devices.vgate[-1])):
-        raise ModelError(f"a base voltage of {float(np.min(vb)):.4f} to {float(np.max(vb)):.4f} V lies outside the curvature cell's sweep at {devices.temps[index]:g} C")
-    return np.exp(np.interp(vb, devices.vgate, np.log(devices.curvature[index])))
-
-
 @dataclass
 class Core:
     vbe1: np.ndarray
@@ -309,7 +289,7 @@ class Core:
     ie2: np.ndarray
     ib: np.ndarray  # both arrays' base current, drawn from the divider tap
     vb: np.ndarray
-    il2: np.ndarray  # the ld2 load's current, Q2's collectors and bgr_curv
+    il2: np.ndarray
     replica: np.ndarray  # the replica's current into the tap
 
 
@@ -317,9 +297,8 @@ def solve_core(devices, index, parts, r1, r2, offset):
     def residual(vbe2):
         ie2 = parts.a2 * unit_current(devices, index, "ie", vbe2)
         vbe1 = vbe2 + ie2 * r1
-        vb = vbe1 + (parts.a1 * unit_current(devices, index, "ie", vbe1) + ie2) * r2
         il1 = parts.a1 * unit_current(devices, index, "ic", vbe1) + DUMMY_UNITS * devices.idummy[index]
-        il2 = parts.a2 * unit_current(devices, index, "ic", vbe2) + curvature_current(devices, index, vb, checked=False)
+        il2 = parts.a2 * unit_current(devices, index, "ic", vbe2)
         vsg2 = load_vsg(devices, index, il2)
         return il1 - (1 + parts.load_ratio) * load_current(devices, index, vsg2 - offset)
 
@@ -341,9 +320,8 @@ def solve_core(devices, index, parts, r1, r2, offset):
     vbe1 = vbe2 + ie2 * r1
     ie1 = parts.a1 * unit_current(devices, index, "ie", vbe1)
     ib = parts.a1 * unit_current(devices, index, "ib", vbe1) + parts.a2 * unit_current(devices, index, "ib", vbe2)
-    vb = vbe1 + (ie1 + ie2) * r2
-    il2 = parts.a2 * unit_current(devices, index, "ic", vbe2) + curvature_current(devices, index, vb)
-    return Core(vbe1, vbe2, ie1, ie2, ib, vb, il2, replica_current(devices, index, parts, il2))
+    il2 = parts.a2 * unit_current(devices, index, "ic", vbe2)
+    return Core(vbe1, vbe2, ie1, ie2, ib, vbe1 + (ie1 + ie2) * r2, il2, replica_current(devices, index, parts, il2))
 
 
 def replica_current(devices, index, parts, il2):
@@ -629,8 +607,8 @@ class Bench:
         body = (DECKS / "devices.sp").read_text()
         body = body.replace("@TEMPS@", " ".join(f"{temp:g}" for temp in TEMPS))
         body = body.replace("@GATE_HIGH@", f"{self.vdd - 0.8:g}").replace("@GATE_LOW@", f"{self.vdd - 2.2:g}")
-        self.run("devices", body, outputs=("npn.txt", "load.txt", "curvature.txt"))
-        return Devices.from_records(self.folder / "npn.txt", self.folder / "load.txt", self.folder / "curvature.txt")
+        self.run("devices", body, outputs=("npn.txt", "load.txt"))
+        return Devices.from_records(self.folder / "npn.txt", self.folder / "load.txt")
 
     # AMPLIFIER
     def amplifier(self, devices):

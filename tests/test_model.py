@@ -27,7 +27,6 @@ R22 = 33400.0
 T_ZERO = 300.0  # K, where the synthetic Vb is flat
 VBE = np.arange(0.1, 1.0005, 0.001)
 VSG = np.arange(0.8, 2.2005, 0.001)
-VGATE = np.arange(0.95, 1.1005, 0.001)
 
 
 def saturation(kelvin, scale):
@@ -50,9 +49,9 @@ def hand_vb(celsius, scale):
     return vbe1 + 2 * (24 / 6) * vt * math.log(8)
 
 
-def records(folder, scale, temps=model.TEMPS, emitter_factor=1.0, sign=1.0, beta=None, curvature=1e-18):
+def records(folder, scale, temps=model.TEMPS, emitter_factor=1.0, sign=1.0, beta=None):
     folder.mkdir(parents=True, exist_ok=True)
-    npn_lines, load_lines, curvature_lines = [], [], []
+    npn_lines, load_lines = [], []
     for celsius in temps:
         kelvin = celsius + 273.15
         emitter = sign * emitter_factor * saturation(kelvin, scale) * np.exp(VBE / (K_Q * kelvin))
@@ -63,13 +62,9 @@ def records(folder, scale, temps=model.TEMPS, emitter_factor=1.0, sign=1.0, beta
         load = 1e-7 * np.exp((VSG - 1.5) / 0.05)
         for vsg, current in zip(VSG, load):
             load_lines.append(" ".join(f"{vsg:.4f} {value:.12e}" for value in (celsius, vsg, current)))
-        for vgate in VGATE:
-            current = curvature * (celsius + 273.15) / T_ZERO * (1 + (vgate - 1.0))
-            curvature_lines.append(" ".join(f"{vgate:.4f} {value:.12e}" for value in (celsius, current)))
     (folder / "npn.txt").write_text("\n".join(npn_lines) + "\n")
     (folder / "load.txt").write_text("\n".join(load_lines) + "\n")
-    (folder / "curvature.txt").write_text("\n".join(curvature_lines) + "\n")
-    return folder / "npn.txt", folder / "load.txt", folder / "curvature.txt"
+    return folder / "npn.txt", folder / "load.txt"
 
 
 @pytest.fixture(scope="module")
@@ -148,64 +143,6 @@ def test_area_moves_vb_as_worked_by_hand(ideal):
     shift = vb_of(ideal, a1=25.0) - vb_of(ideal)
     expected = K_Q * kelvin * (math.log(math.log(192 / 25) / math.log(8)) - 9 * math.log(25 / 24))
     assert shift == pytest.approx(expected, abs=5e-6)
-
-
-# CURVATURE SINK
-# A sink of Is on ld2 makes the ld1 load carry IC2 + Is as well, so IE1 = IE2 + Is with the ideal
-# junction. Then VT ln(8 (IE2 + Is) / IE2) = IE2 R1 and Vb = VBE1 + (2 IE2 + Is) R2.
-
-def hand_vb_with_sink(celsius, scale, sink):
-    kelvin = celsius + 273.15
-    vt = K_Q * kelvin
-    r1, r2 = 6 * R6, 24 * R6
-    low, high = 1e-9, 1e-5
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        if vt * math.log(8 * (middle + sink) / middle) > middle * r1:
-            low = middle
-        else:
-            high = middle
-    emitter2 = 0.5 * (low + high)
-    vbe1 = vt * math.log((emitter2 + sink) / 24 / saturation(kelvin, scale))
-    return vbe1 + (2 * emitter2 + sink) * r2
-
-
-def test_sink_moves_vb_as_worked_by_hand(tmp_path):
-    sinking = Devices.from_records(*records(tmp_path, flat_scale(), curvature=10e-9))
-    found = vb_of(sinking)
-    for celsius, value in zip(sinking.temps, found):
-        # The record's sink rises by 1% per 10 mV of gate, and its gate is Vb itself.
-        vb = 1.0
-        for _ in range(10):
-            sink = 10e-9 * (celsius + 273.15) / T_ZERO * (1 + (vb - 1.0))
-            vb = hand_vb_with_sink(celsius, flat_scale(), sink)
-        assert value == pytest.approx(vb, abs=5e-6)
-
-
-def test_sink_raises_vb_and_doubles(tmp_path):
-    # About 0.49 V per unit of ratio error at 1 uA a branch: 10 nA lifts Vb by about 5 mV.
-    single = vb_of(Devices.from_records(*records(tmp_path / "single", flat_scale(), curvature=10e-9))) - vb_of(Devices.from_records(*records(tmp_path / "none", flat_scale())))
-    double = vb_of(Devices.from_records(*records(tmp_path / "double", flat_scale(), curvature=20e-9))) - vb_of(Devices.from_records(*records(tmp_path / "none", flat_scale())))
-    assert np.all(single > 2e-3) and np.all(single < 8e-3)
-    assert double == pytest.approx(2 * single, rel=0.05)
-
-
-def test_swapped_sink_fails(tmp_path):
-    with pytest.raises(ModelError, match="curvature current does not rise"):
-        Devices.from_records(*records(tmp_path, flat_scale(), curvature=-10e-9))
-
-
-def test_sink_outside_its_sweep_fails(tmp_path):
-    devices = Devices.from_records(*records(tmp_path, flat_scale(), curvature=10e-9))
-    with pytest.raises(ModelError, match="outside the curvature cell's sweep"):
-        model.curvature_current(devices, devices.at(27.0), np.array([1.2]))
-
-
-def test_sink_temperatures_must_match(tmp_path):
-    npn, load, _ = records(tmp_path / "a", flat_scale(), temps=[27.0, 30.0])
-    _, _, curvature = records(tmp_path / "b", flat_scale(), temps=[27.0])
-    with pytest.raises(ModelError, match="curvature records cover different temperatures"):
-        Devices.from_records(npn, load, curvature)
 
 
 # MISMATCH DRAWS
@@ -334,22 +271,22 @@ def test_missing_replica_record(tmp_path):
     ("model_nan.txt", "not finite"),
 ])
 def test_bad_npn_record(tmp_path, name, message):
-    _, load, curvature = records(tmp_path, flat_scale(), temps=[27.0])
+    _, load = records(tmp_path, flat_scale(), temps=[27.0])
     with pytest.raises(ModelError, match=message):
-        Devices.from_records(CASES / name, load, curvature)
+        Devices.from_records(CASES / name, load)
 
 
 def test_missing_record(tmp_path):
-    npn, _, curvature = records(tmp_path, flat_scale(), temps=[27.0])
+    npn, _ = records(tmp_path, flat_scale(), temps=[27.0])
     with pytest.raises(ModelError, match="no such record"):
-        Devices.from_records(npn, tmp_path / "absent.txt", curvature)
+        Devices.from_records(npn, tmp_path / "absent.txt")
 
 
 def test_temperatures_must_match(tmp_path):
-    npn, _, curvature = records(tmp_path / "a", flat_scale(), temps=[27.0, 30.0])
-    _, load, _ = records(tmp_path / "b", flat_scale(), temps=[27.0])
+    npn, _ = records(tmp_path / "a", flat_scale(), temps=[27.0, 30.0])
+    _, load = records(tmp_path / "b", flat_scale(), temps=[27.0])
     with pytest.raises(ModelError, match="different temperatures"):
-        Devices.from_records(npn, load, curvature)
+        Devices.from_records(npn, load)
 
 
 def test_uncharacterised_temperature(ideal):

@@ -41,13 +41,6 @@ Vvsg ldgate 0 {vdd-1.0}
 XMLA ldgate ldgate ldsrc ldsrc sg13_hv_pmos w=4u l=16u ng=1
 XMLB ldgate ldgate ldsrc ldsrc sg13_hv_pmos w=4u l=16u ng=1
 
-* CURVATURE CELL
-* The cell itself, its ld2 pin at the load's level and its base pin swept over the range that
-* the base voltage takes at every corner.
-Vcurvd curvld2 0 {vdd-1.0}
-Vcurvg curvbase 0 1.0
-XCURV 0 curvbase curvld2 bgr_curv
-
 .control
 foreach celsius @TEMPS@
   option temp=$celsius
@@ -72,12 +65,6 @@ foreach celsius @TEMPS@
   let vsg = v(ldsrc) - v(ldgate)
   let iload = -i(Vload)
   wrdata load.txt temp_c vsg iload
-
-  * Curvature cell against its gate
-  dc Vcurvg 0.95 1.10 0.001
-  let temp_c = 0 * v(curvbase) + ($celsius)
-  let curvature = -i(Vcurvd)
-  wrdata curvature.txt temp_c curvature
   destroy all
 end
 .endc

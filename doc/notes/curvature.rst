@@ -1,35 +1,18 @@
 Curvature correction
 ====================
 
-bgr_curv is one long sg13_hv NMOS (0.3u x 300u) from ld2 to vss with its
-gate on the base node. The base node holds about 1.02 V at every temperature,
-so the sink carries a current that rises far slower than the core's, which
-follows about T^1.69. The amplifier holds ld1 at ld2, so the sink shifts the
-collector-current ratio of the arrays, and the base voltage moves by about
-0.49 V per unit of that ratio. That sensitivity is itself proportional to
-absolute temperature, because it is made of VT and dVBE terms, so the shift is
-the sink's share of the core current times T. That product peaks inside the
-range and falls at both ends, which is the concave shape that cancels the
-convex bow of the core's base voltage.
+The reference has no curvature correction. We built and ran five versions
+of one, a cell named bgr_curv, and with the base-current replica in place
+every version raised the largest coefficient over the three corners. We
+took the cell out of the top level (the commit after the merge of these
+trials), and the correction stays open in signoff/pending.
 
-The cell needs no npn13G2 unit of its own. The VT ln term comes from the
-core's arrays, whose dVBE = VT ln(8 IC1 / IC2) follows the ratio that the sink
-sets, and from the change of Q1's emitter current in R2.
-
-The gate draws no current, so nothing is injected at the divider tap and the
-correction is the same at every trim code. The sink has no loop of its own
-and is off while the base is low, so it adds no equilibrium to the start-up.
-
-Ports
------
-
-=====  =========  ========================================
-Port   Direction  Connection
-=====  =========  ========================================
-vss    ground     substrate and the sink's source
-base   input      core base node, gate only
-ld2    sink       the Q2 load node, 4 to 11 nA into the cell
-=====  =========  ========================================
+The reason is that the core's bow is small against its tilt, and the tilt
+differs between the HBT corners. The replica alone gives 2.35, 5.70 and
+2.29 ppm/C at typical, slow_cold and fast_hot. A correction of the same
+weight at every corner removes about 1 ppm/C of bow and adds a tilt that
+helps one corner and hurts another. The lever for the worst corner is the
+tilt spread between HBT corners, which the value trim cannot reach.
 
 What the core leaves
 --------------------
@@ -56,8 +39,18 @@ remove it. A correction that removes the bow therefore leaves about 5 ppm/C
 at typical or at slow_cold, and the sink's size trades one corner against
 the other.
 
-Results
--------
+First cut, a sink on ld2
+------------------------
+
+The first cut was one long sg13_hv NMOS (0.3u x 300u) from ld2 to vss with
+its gate on the base node. The base node holds about 1.02 V at every
+temperature, so the sink's current rises far slower than the core's, which
+follows about T^1.69. The amplifier holds ld1 at ld2, so the sink shifts the
+arrays' collector-current ratio, and the base voltage moves by about 0.49 V
+per unit of that ratio, a sensitivity that is itself proportional to T. The
+gate draws no current, so the correction is the same at every trim code.
+The sink had no npn unit of its own, and its weight followed the MOS
+threshold and mobility, so it was not the planned CTAT-current correction.
 
 The private bench ``base_tc`` of benches/directed/curvature.toml runs the
 tempco bench's sweep and prints the box coefficient of the base node beside
@@ -231,27 +224,14 @@ mismatch run. Both were sized by hand and judged only by the base_tc bench
 (commands as above, cell edited on top of commit 7baeedc, runs not
 committed).
 
-Mismatch
---------
-
-The sink's own mismatch is left out of the model's parts. Its current is
-under 1% of a branch, so a 5% error in it, several times what we expect of
-a 90 um2 gate, moves the base voltage by about 0.15 mV at 27 C. That shift
-follows the sink's share times T, which is nearly flat, so it tilts the curve
-by well under 1 ppm/C. The arrays and R1:R2 give
-about 15 and 12 ppm/C at 1 sigma. No mismatch run of the cell was made.
-
 Open
 ----
 
-- The slope spread between typical and slow_cold stays. A term that follows
-  the HBT corner, not the base voltage's bow, would be needed to remove it.
-- The coefficient after trim at 3 sigma, from the same model runs, is 74.0,
-  105.5 and 66.8 ppm/C. It still carries the base current.
-- The correction with its own npn units is not built. It needs a bias
-  current that is flat or falls with temperature, from a small device with
-  little load on vcas, and a way to give slow_cold a lower tilt than
-  typical. Until then bgr_curv stays the sink of the first cut.
-- With the replica in, the sink trades typical (0.40 ppm/C) against
-  slow_cold (9.51 ppm/C), and removing it would give the lowest worst
-  corner (5.70 ppm/C at slow_cold). Whether the sink stays is open.
+- The CTAT-current correction with its own npn units is not built. Attempt
+  5 shows that it needs a bias current that falls with temperature from a
+  small device that does not load vcas.
+- A correction only pays once the tilt spread between the HBT corners is
+  removed. That needs a term that follows the HBT corner, such as a trim of
+  the PTAT weight, which the present value trim does not have.
+- The benches of these trials (the base_tc deck and its configuration) left
+  the tree with the cell. They are in the history at commit 7baeedc.
