@@ -5,7 +5,7 @@ JOBS ?= 2
 VALUES ?= build/signoff/cuarzo_ref/spec/values.csv
 SEEDS_CORNER ?= fast_hot
 
-.PHONY: all setup typical gds extracted layout-png rules check test signoff budget bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds tempco-worst zero-current supply-split datasheet clean
+.PHONY: all setup typical gds extracted layout-png rules check test signoff budget bench directed-offset directed-ratio directed-timing crossings ramps tempco-seeds tempco-worst zero-current loop-break supply-split datasheet clean
 
 all: typical
 
@@ -92,16 +92,15 @@ ramps: extracted
 	$(PYTHON) -m cuarzo.ramps --jobs $(JOBS)
 
 # TEMPCO OVER THE SEEDS
-# The 30 mismatch seeds of benches/seeds.toml, outside CI, at fast_hot unless SEEDS_CORNER is given.
+# The 30 mismatch seeds of benches/seeds.toml, outside CI, at fast_hot unless SEEDS_CORNER is given:
+# each seed's coefficient at code 16 (tempco bench), then at the code that the trim search picks
+# at 27 C (tempco_trimmed). A seed without both figures fails the target.
 # make tempco-seeds SEEDS_CORNER=slow_cold
 tempco-seeds: extracted
-	@signoff sim benches/seeds.toml tempco --corner $(SEEDS_CORNER) --out build/seeds/$(SEEDS_CORNER) -j $(JOBS); \
+	@signoff sim benches/seeds.toml tempco tempco_trimmed --corner $(SEEDS_CORNER) --out build/seeds/$(SEEDS_CORNER) -j $(JOBS); \
 	status=$$?; \
 	echo "EVERY SEED"; \
-	for run in build/seeds/$(SEEDS_CORNER)/spec/tempco/*_sample_*; do \
-		figure=$$(grep -h '^tc_ppm' $$run/post.log 2>/dev/null); \
-		echo "$$(basename $$run): $${figure:-no figure}"; \
-	done | sort -V; \
+	$(PYTHON) -m cuarzo.seeds --report build/seeds/$(SEEDS_CORNER) || status=1; \
 	exit $$status
 
 # TEMPCO AFTER TRIM AT THE WORST SEEDS
@@ -112,15 +111,37 @@ tempco-worst: extracted
 
 # ZERO-CURRENT STATE
 # Newton from the zero-current nodeset at the three corners over the 30 seeds, outside CI.
-# Prints each run's state: 1 working, 0 zero-current, or no operating point.
+# Prints each run's state: 1 working, 0 zero-current, or no operating point. A run with no
+# operating point decides nothing about the zero-current state; make loop-break does.
 zero-current: extracted
 	@for corner in typical slow_cold fast_hot; do \
 		signoff sim benches/zero_current.toml zero_current --corner $$corner --out build/zero-current/$$corner -j $(JOBS) > /dev/null; \
 		for run in build/zero-current/$$corner/spec/zero_current/*_sample_*; do \
 			state=$$(grep -h '^core_conducting' $$run/run.log 2>/dev/null | awk '{print $$3}'); \
-			echo "$$(basename $$run): $${state:-no operating point}"; \
+			echo "$$(basename $$run): $${state:-no operating point, undecided}"; \
 		done | sort -V; \
 	done
+
+# LOOP BROKEN AT THE BASE NODE
+# The base node forced from 0 V to 1.3 V and back at the three corners, nominal and 5 seeds,
+# outside CI. Prints, for each corner and seed, the equilibria that the loop's return crosses.
+# A run without figures, or with other than one working crossing, fails the target.
+loop-break: extracted
+	@status=0; \
+	for corner in typical slow_cold fast_hot; do \
+		signoff sim benches/loop_break.toml loop_break --corner $$corner --out build/loop-break/$$corner -j $(JOBS) > /dev/null; \
+		for run in $$(ls -d build/loop-break/$$corner/spec/loop_break/* | sort -V); do \
+			log=$$run/command.log; \
+			count=$$(sed -n 's/^crossings = //p' $$log 2>/dev/null); \
+			working=$$(sed -n 's/^working_crossings = //p' $$log 2>/dev/null); \
+			values=$$(sed -n 's/^crossing[0-9]*_v = //p' $$log 2>/dev/null | tr '\n' ' '); \
+			lift=$$(sed -n 's/^lift_min_mv = //p' $$log 2>/dev/null); \
+			if [ -z "$$count" ]; then echo "$$(basename $$run): no figure, the sweep failed"; status=1; continue; fi; \
+			echo "$$(basename $$run): $$count crossing(s) at $${values}V, $$working working, lift $${lift:-none} mV"; \
+			[ "$$count" = 1 ] && [ "$$working" = 1 ] || status=1; \
+		done; \
+	done; \
+	exit $$status
 
 # SUPPLY SPLIT
 # Each block's supply pin driven alone at slow_cold and typical, outside CI, with the results in

@@ -24,6 +24,16 @@ XLDO vref 0 vldo fb ldo_load
 .include benches/op_state.inc
 
 .control
+* NEWTON START
+* Every npn13G2 unit starts Newton with its junctions at 0 V. From the default start, at a
+* forward base-emitter voltage, Newton cycles on the substrate nodes of a few mismatched units
+* and finds no operating point for most seeds at fast_hot, while the same start with the units
+* off converges to the working state. Any failure of a sweep now stops ngspice, so no record is
+* written from a partial sweep.
+set dut = xdut
+.include benches/npn_off.ctl
+set strict_errorhandling
+
 * SWEEPS
 * Each sweep starts at the corner's own temperature, where the power-up state is the starting
 * guess, and follows the solution outward one degree at a time. Each is checked on its own:
@@ -36,23 +46,25 @@ end
 set t_up = "$&t_up"
 if $temp > -40
   dc temp $temp -40 -1
+  let points = length(v(vref))
   let branch_total = minimum(v(xdut.xcore.e)) / 0.044
   let branch_two = minimum(v(xdut.xcore.e2) - v(xdut.xcore.e)) / 0.0055
-  if branch_total > 1 & branch_two > 1
+  if points = $temp + 41 & branch_total > 1 & branch_two > 1
     wrdata tempco.txt v(vref)
     set appendwrite
   else
-    echo "core not conducting below $temp C: no record written"
+    echo "core not conducting below $temp C, or the sweep is short: no record written"
   end
 end
 if $temp < 125
   dc temp $t_up 125 1
+  let points = length(v(vref))
   let branch_total = minimum(v(xdut.xcore.e)) / 0.044
   let branch_two = minimum(v(xdut.xcore.e2) - v(xdut.xcore.e)) / 0.0055
-  if branch_total > 1 & branch_two > 1
+  if points = 126 - $t_up & branch_total > 1 & branch_two > 1
     wrdata tempco.txt v(vref)
   else
-    echo "core not conducting above $temp C: no record written"
+    echo "core not conducting above $temp C, or the sweep is short: no record written"
   end
 end
 .endc
