@@ -201,18 +201,18 @@ def judge(rising, falling, peak=PEAK, step=STEP):
     states = []
     found = {}
     for name, table in (("rising", rising), ("falling", falling)):
-        forced, returned, emitter, emitter_two, out = table.T
+        forced, returned, emitter, emitter_two, _ = table.T
         conducting = (emitter / BRANCH_TOTAL > 1) & ((emitter_two - emitter) / BRANCH_TWO > 1)
         for value in crossings(forced, returned):
             nearest = np.argsort(np.abs(forced - value))[:2]
-            states.append((value, bool(np.all(conducting[nearest])), float(np.interp(value, *sorted_pair(forced, out)))))
+            states.append((value, bool(np.all(conducting[nearest]))))
         found[name] = len(crossings(forced, returned))
 
     merged = []
-    for value, conducts, out_value in sorted(states):
+    for value, conducts in sorted(states):
         if merged and value - merged[-1][0] <= SAME:
             continue
-        merged.append((value, conducts, out_value))
+        merged.append((value, conducts))
     figures = {
         "crossings": len(merged),
         "working_crossings": sum(1 for state in merged if state[1]),
@@ -221,9 +221,8 @@ def judge(rising, falling, peak=PEAK, step=STEP):
         "rising_reach_v": float(reached_up),
         "falling_reach_v": float(reached_down),
     }
-    for number, (value, _, out_value) in enumerate(merged, 1):
+    for number, (value, _) in enumerate(merged, 1):
         figures[f"crossing{number}_v"] = value
-        figures[f"crossing{number}_out_v"] = out_value
     working = [state[0] for state in merged if state[1]]
     if working:
         lifts = [table[:, 1] - table[:, 0] for table in (rising, falling)]
@@ -232,11 +231,6 @@ def judge(rising, falling, peak=PEAK, step=STEP):
         if values.size:
             figures["lift_min_mv"] = 1e3 * float(values.min())
     return figures
-
-
-def sorted_pair(forced, values):
-    order = np.argsort(forced)
-    return forced[order], values[order]
 
 
 def main(argv=None):

@@ -95,7 +95,6 @@ def test_working_state_alone():
     assert figures["crossings"] == 1
     assert figures["working_crossings"] == 1
     assert figures["crossing1_v"] == pytest.approx(1.02, abs=0.003)
-    assert figures["crossing1_out_v"] == pytest.approx(1.2)
     assert figures["lift_min_mv"] == pytest.approx(1e3 * (2.5 - 0.92), abs=6)
 
 
