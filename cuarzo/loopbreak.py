@@ -14,6 +14,7 @@ TRIM_CELL = "bgr_trim"
 PEAK = 1.3  # V, above the working base voltage at every corner
 STEP = 0.005  # V
 SAME = 0.02  # V, crossings of the two directions closer than this are one state
+SKIP = 2  # points that may stay unsolved, only where the return changes sign across them
 CLEAR = 0.1  # V, the lift is read this far below the working crossing
 BRANCH_TOTAL = 0.044  # V across R2 at a tenth of the nominal current
 BRANCH_TWO = 0.0055  # V across R1 at a tenth of the nominal current
@@ -76,9 +77,8 @@ def open_top(text):
     return "\n".join([f".subckt cuarzo_ref_open {' '.join(ports)} force", *body, *bench, ".ends cuarzo_ref_open"])
 
 
-def deck_body(top_text, direction, peak=PEAK, step=STEP):
-    start, stop, signed = (0, peak, step) if direction == "rising" else (peak, 0, -step)
-    record = f"{direction}.txt"
+def deck_body(top_text, start, stop, record, step=STEP):
+    signed = step if stop > start else -step
     return f"""{open_top(top_text)}
 .include benches/ldo_load.spice
 
@@ -110,28 +110,65 @@ echo "sweep written"
 """
 
 
-def run(header, netlist, folder, direction, top_text):
+def run(header, netlist, folder, name, start, stop, top_text):
+    """One continuation from a power-up at start, as far as it gets towards stop."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    record = folder / f"{direction}.txt"
+    record = folder / f"{name}.txt"
     record.unlink(missing_ok=True)
-    deck = folder / f"{direction}.sp"
-    deck.write_text("\n".join([f"* loop broken at the base node, {direction}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", deck_body(top_text, direction), ".end"]) + "\n")
+    deck = folder / f"{name}.sp"
+    lines = [f"* loop broken at the base node, {name}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    deck.write_text("\n".join([*lines, deck_body(top_text, start, stop, record.name), ".end"]) + "\n")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     except OSError as error:
-        raise LoopError(f"{direction}: cannot start ngspice: {error}") from None
+        raise LoopError(f"{name}: cannot start ngspice: {error}") from None
     log = result.stdout + result.stderr
-    (folder / f"{direction}.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if result.returncode not in (0, 1):
-        raise LoopError(f"{direction}: ngspice exited with {result.returncode}")
-    for line in log.splitlines():
-        if re.search(r"\b(error|ignored)\b", line, re.IGNORECASE) and not FOLD_MESSAGES.search(line):
-            raise LoopError(f"{direction}: {line.strip()}")
+        raise LoopError(f"{name}: ngspice exited with {result.returncode}")
+    others = [line.strip() for line in log.splitlines() if re.search(r"\b(error|ignored)\b", line, re.IGNORECASE) and not FOLD_MESSAGES.search(line)]
+    aborted = "dc simulation(s) aborted" in log
+
+    # A continuation that fails at its first point has nothing to write, and wrdata says so.
+    if aborted and (not record.is_file() or not record.read_text().strip()):
+        return np.empty((0, 5))
+    if others:
+        raise LoopError(f"{name}: {others[0]}")
     if "sweep written" not in log:
-        raise LoopError(f"{direction}: the control section did not finish")
+        raise LoopError(f"{name}: the control section did not finish")
     return read_record(record)
+
+
+def continuation(header, netlist, folder, direction, top_text, peak=PEAK, step=STEP):
+    """The points of one direction. Where Newton cannot follow, at a fold of the start-up's latch
+    or across the amplifier's step, the next point starts from its own power-up. Inside the
+    amplifier's step even that can fail, so up to SKIP points in a row are passed over, and judge
+    accepts the hole only where the return changes sign across it."""
+    grid = np.round(np.linspace(0, peak, int(round(peak / step)) + 1), 9)
+    if direction == "falling":
+        grid = grid[::-1]
+    tables = []
+    index = 0
+    skipped = 0
+    runs = 0
+    while index < grid.size:
+        runs += 1
+        table = run(header, netlist, folder, f"{direction}_{runs}", grid[index], grid[-1], top_text)
+        if len(table) == 0:
+            skipped += 1
+            if skipped > SKIP or index in (0, grid.size - 1):
+                raise LoopError(f"{direction}: no solution at {grid[index]:g} V, even from a power-up there")
+            index += 1
+            continue
+        solved = table[:, 0]
+        if solved.size > grid.size - index or not np.allclose(solved, grid[index : index + solved.size], atol=step / 100):
+            raise LoopError(f"{direction}_{runs}: the sweep does not follow the grid from {grid[index]:g} V")
+        tables.append(table)
+        index += solved.size
+        skipped = 0
+    return np.vstack(tables), runs
 
 
 # CROSSINGS
@@ -186,27 +223,31 @@ def distinct(values, same=SAME):
 
 
 def judge(rising, falling, peak=PEAK, step=STEP):
-    """Crossings of both continuations. Each may stop at a fold, but together they must cover the range."""
-    for name, table, start in (("rising", rising, 0.0), ("falling", falling, peak)):
+    """Crossings of the loop's return over both directions, each a complete sweep of the grid."""
+    for name, table, start, stop in (("rising", rising, 0.0, peak), ("falling", falling, peak, 0.0)):
         forced = table[:, 0]
-        if abs(forced[0] - start) > step / 10:
-            raise LoopError(f"the {name} sweep starts at {forced[0]:g} V, not {start:g} V")
-        if np.any(np.diff(forced) * (1 if name == "rising" else -1) <= 0):
+        if abs(forced[0] - start) > step / 10 or abs(forced[-1] - stop) > step / 10:
+            raise LoopError(f"the {name} sweep runs from {forced[0]:g} V to {forced[-1]:g} V, not {start:g} V to {stop:g} V")
+        steps = np.diff(forced) * (1 if name == "rising" else -1) / step
+        if np.any(steps < 0.99):
             raise LoopError(f"the {name} sweep does not run one way")
-    reached_up = rising[-1, 0]
-    reached_down = falling[-1, 0]
-    if reached_down > reached_up + step / 10:
-        raise LoopError(f"no solution between {reached_up:g} V and {reached_down:g} V: the rising sweep stops at the first, the falling one at the second")
+
+        # A hole in the grid is accepted only where the return changes sign across it.
+        gap = table[:, 1] - forced
+        for index in np.flatnonzero(steps > 1.01):
+            if steps[index] > SKIP + 1.01 or np.sign(gap[index]) == np.sign(gap[index + 1]):
+                raise LoopError(f"the {name} sweep leaves {forced[index]:g} V to {forced[index + 1]:g} V unsolved")
 
     states = []
     found = {}
     for name, table in (("rising", rising), ("falling", falling)):
         forced, returned, emitter, emitter_two, _ = table.T
         conducting = (emitter / BRANCH_TOTAL > 1) & ((emitter_two - emitter) / BRANCH_TWO > 1)
-        for value in crossings(forced, returned):
+        values = crossings(forced, returned)
+        for value in values:
             nearest = np.argsort(np.abs(forced - value))[:2]
             states.append((value, bool(np.all(conducting[nearest]))))
-        found[name] = len(crossings(forced, returned))
+        found[name] = len(values)
 
     merged = []
     for value, conducts in sorted(states):
@@ -218,16 +259,14 @@ def judge(rising, falling, peak=PEAK, step=STEP):
         "working_crossings": sum(1 for state in merged if state[1]),
         "crossings_rising": found["rising"],
         "crossings_falling": found["falling"],
-        "rising_reach_v": float(reached_up),
-        "falling_reach_v": float(reached_down),
+        "unsolved_points": int(sum(np.sum(np.round(np.abs(np.diff(table[:, 0])) / step) - 1) for table in (rising, falling))),
     }
     for number, (value, _) in enumerate(merged, 1):
         figures[f"crossing{number}_v"] = value
     working = [state[0] for state in merged if state[1]]
     if working:
-        lifts = [table[:, 1] - table[:, 0] for table in (rising, falling)]
-        below = [table[:, 0] < working[0] - CLEAR for table in (rising, falling)]
-        values = np.concatenate([lift[mask] for lift, mask in zip(lifts, below)])
+        lifts = [table[table[:, 0] < working[0] - CLEAR] for table in (rising, falling)]
+        values = np.concatenate([table[:, 1] - table[:, 0] for table in lifts])
         if values.size:
             figures["lift_min_mv"] = 1e3 * float(values.min())
     return figures
@@ -241,8 +280,9 @@ def main(argv=None):
         folder = Path(environment("SIGNOFF_DIR"))
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         top_text = TOP.read_text()
-        tables = [run(header, netlist, folder, direction, top_text) for direction in DIRECTIONS]
-        figures = judge(*tables)
+        sweeps = {direction: continuation(header, netlist, folder, direction, top_text) for direction in DIRECTIONS}
+        figures = judge(sweeps["rising"][0], sweeps["falling"][0])
+        figures.update({f"segments_{direction}": sweeps[direction][1] for direction in DIRECTIONS})
     except (OSError, ModelError, LoopError) as error:
         sys.exit(f"loopbreak: {error}")
 

@@ -109,21 +109,29 @@ def test_zero_current_equilibrium_on_the_way_down():
     assert figures["crossing1_v"] == pytest.approx(0.3, abs=0.006)
 
 
-def test_folds_that_overlap_cover_the_range():
-    figures = judge(sweep("rising", stop=0.85), sweep("falling", stop=0.6))
+def test_short_sweep_fails():
+    with pytest.raises(LoopError, match="runs from 0 V to 0.845 V"):
+        judge(sweep("rising", stop=0.845), sweep("falling"))
+
+
+def test_hole_across_the_crossing_is_accepted():
+    falling = sweep("falling")
+    keep = ~((falling[:, 0] > 1.012) & (falling[:, 0] < 1.023))
+    figures = judge(sweep("rising"), falling[keep])
     assert figures["crossings"] == 1
-    assert figures["rising_reach_v"] == pytest.approx(0.85)
-    assert figures["falling_reach_v"] == pytest.approx(0.6)
+    assert figures["unsolved_points"] == 2
 
 
-def test_gap_between_the_sweeps_fails():
-    with pytest.raises(LoopError, match="no solution between"):
-        judge(sweep("rising", stop=0.5), sweep("falling", stop=0.7))
+def test_hole_elsewhere_fails():
+    falling = sweep("falling")
+    keep = ~((falling[:, 0] > 0.5) & (falling[:, 0] < 0.51))
+    with pytest.raises(LoopError, match="leaves 0.51 V to 0.5 V unsolved"):
+        judge(sweep("rising"), falling[keep])
 
 
 def test_sweep_must_start_at_its_end():
-    with pytest.raises(LoopError, match="starts at"):
-        judge(sweep("rising")[5:], sweep("falling"))
+    with pytest.raises(LoopError, match="runs from 1.3 V to 0 V"):
+        judge(sweep("rising")[::-1], sweep("falling"))
 
 
 def test_record_round_trip(tmp_path):
@@ -154,3 +162,38 @@ def test_command_needs_its_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR is not set"):
         loopbreak.main([])
+
+
+# CONTINUATION
+
+def fake_runs(monkeypatch, stops):
+    """Each segment solves from its start up to (not past) the next value in stops."""
+    calls = []
+
+    def run(header, netlist, folder, name, start, stop, top_text):
+        calls.append((name, start))
+        full = sweep("rising")
+        limit = next((value for value in stops if value > start), None)
+        keep = (full[:, 0] >= start - 1e-9) & ((full[:, 0] < limit - 1e-9) if limit is not None else True)
+        return full[keep]
+
+    monkeypatch.setattr(loopbreak, "run", run)
+    return calls
+
+
+def test_continuation_restarts_after_a_fold(monkeypatch):
+    calls = fake_runs(monkeypatch, [0.85, 1.025])
+    table, segments = loopbreak.continuation("header", "netlist", "folder", "rising", "top")
+    assert segments == 3
+    assert [start for _, start in calls] == pytest.approx([0.0, 0.85, 1.025])
+    assert np.allclose(table, sweep("rising"))
+
+
+def test_continuation_fails_without_a_start(monkeypatch):
+    def run(header, netlist, folder, name, start, stop, top_text):
+        full = sweep("rising")
+        return full[(full[:, 0] < 0.5)] if start == 0 else np.empty((0, 5))
+
+    monkeypatch.setattr(loopbreak, "run", run)
+    with pytest.raises(LoopError, match="no solution at 0.51 V"):
+        loopbreak.continuation("header", "netlist", "folder", "rising", "top")
