@@ -104,8 +104,8 @@ tempco-seeds: extracted
 	exit $$status
 
 # TEMPCO AFTER TRIM AT THE WORST SEEDS
-# Trims the three seeds of make tempco-seeds with the largest coefficient and sweeps them again
-# at their code. Run make tempco-seeds at the same SEEDS_CORNER first.
+# Trims the three seeds of make tempco-seeds with the largest coefficient at 27 C and sweeps them
+# again at their code. Run make tempco-seeds at the same SEEDS_CORNER first.
 tempco-worst: extracted
 	signoff sim benches/worst_seeds.toml worst_seeds --corner $(SEEDS_CORNER) --out build/worst/$(SEEDS_CORNER) -j 1
 

@@ -60,14 +60,14 @@ prove that no zero-current equilibrium exists. The circuit before the repair
 also starts from this typed state, because the state is only near its
 equilibrium.
 
-``make zero-current`` looks for the equilibrium itself
+``make zero-current`` looks for the equilibrium with Newton
 (benches/zero_current.toml). Each run starts Newton from the zero-current
 nodeset of the dead_start bench, with gmin and source stepping but without
-ngspice's transient fallback. A run that finds no operating point prints
-nothing, and one that ends with the core off shows a zero-current
-equilibrium. The repaired circuit's figures are from make zero-current of
-2026-12-25, and those before the repair from the same check on the first
-circuit, the same day.
+ngspice's transient fallback. A run that ends with the core off shows a
+zero-current equilibrium. A run that finds no operating point shows
+nothing either way. The repaired circuit's figures are from make
+zero-current of 2026-12-25, and those before the repair from the same check
+on the first circuit, the same day.
 
 ==========  ======================  ======================  ======================
 Corner      Before the repair       Repaired, schematic     Repaired, extracted
@@ -81,23 +81,84 @@ fast_hot    10 / 9 / 11             11 / 0 / 19             12 / 0 / 18
 Each entry counts the runs, of 30, that end working, in the zero-current
 state, or with no operating point. The last column is from make
 zero-current of 2026-12-25 on the extracted core, whose seeds draw other
-mismatch values than the schematic's.
+mismatch values than the schematic's. There, 12 of the 90 runs end working,
+none in the zero-current state, and 78 find no operating point. Those 78
+runs decide nothing, so make zero-current is no evidence that the
+zero-current equilibrium is gone. The loop-breaking check below is.
 
-``make tempco-seeds`` runs the tempco bench over 30 seeds at fast_hot. Before
-the repair, 10 seeds printed a figure, 11 sweeps reached the zero-current
-state and 9 found no operating point. On the repaired circuit 11 seeds print a
-figure (1.3 to 80.9 ppm/C), no sweep reaches the zero-current state, and 19
-find no operating point (make tempco-seeds of 2026-12-25, schematic). On the
-extracted core 8 seeds print a figure (2.7 to 38.9 ppm/C) and 22 find no
-operating point in Newton, gmin stepping or source stepping (make
-tempco-seeds of 2026-12-25, extracted core). The seeds draw other mismatch
-values there, because the drawn core lists its devices in another order. We
-did not read the substrate nodes of those 22 runs again.
+Loop broken at the base node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-None of the 19 failures on the schematic reaches the zero-current state.
-Before the repair the same non-convergence sent gmin and source stepping into
-the zero-current state, which is how DR21 first showed. The tempco-over-seeds
-check stays open in signoff/pending with these figures.
+``make loop-break`` (benches/loop_break.toml, ``python3 -m
+cuarzo.loopbreak``) breaks the loop where the divider's tap meets the base
+node. The bench copies the top level from cells/cuarzo_ref.spice at run
+time, so a cell added there comes along, and moves only the tap of
+bgr_trim onto a node of its own. A source holds base. Every other cell
+stays on base, so the source carries the arrays' base current, and a
+current-controlled source draws the same current from the tap. The tap is
+then the loop's return, and wherever it equals the forced base the closed
+loop has an equilibrium.
+
+The forced base is swept at code 16 in 5 mV steps, in two directions,
+each starting from a power-up with base held at its first value:
+
+- rising, from 0 V, where the injector is on;
+- falling, from 1.3 V, where the core conducts and the injector is off.
+
+Newton cannot follow the sweep everywhere. The start-up's latch folds the
+solution (near 0.85 V rising, at typical), and at the working point the
+return jumps by the amplifier's whole swing within one step. Where a step
+fails, the sweep starts again at the next point from a power-up of its own
+with base held there, so every point of both directions is solved, or the
+run fails. A crossing is any change of sign of the return less the forced
+base, and one where both branches carry a tenth of their nominal current is
+the working state. Any other would be a zero-current state. The step sets
+the resolution, so a crossing is placed within 5 mV.
+
+A transient ramp of the forced base was tried first and dropped, because
+the amplifier lags a ramp of 0.43 mV/us by about 30 mV each way, so the
+two crossings of one run lay 57 mV apart at typical.
+
+The runs below are ``signoff sim benches/loop_break.toml loop_break
+--corner C`` on de34069 (extracted core), nominal with ``--samples 0`` and
+seeds with ``--samples 2``:
+
+==============  =========  ===========  =========  ==========================
+Corner, seed    Crossings  Crossing at  Lowest     Continuations (rising,
+                           (V)          lift (mV)  falling) and where they
+                                                   restart
+==============  =========  ===========  =========  ==========================
+typical, 1      1          1.021        1613       3, 4: fold at 0.84 V up and
+                                                   0.62 V down, step at 1.02 V
+typical, 2      1          1.026        1607       3, 4: the same
+slow_cold       1          1.023        1107       3, 1: fold at 0.92 V up,
+                                                   none down
+fast_hot        1          1.023        2104       2, 2: step at 1.02 V only
+==============  =========  ===========  =========  ==========================
+
+- Every run has exactly one crossing, with both branches conducting, so the
+  loop has no equilibrium besides the working state there.
+- The lift is the smallest amount by which the return exceeds the forced
+  base more than 100 mV below the crossing, over both directions. It stays
+  above 1.1 V, so no second crossing is near.
+- At typical the start-up's latch holds the injector on up to 0.84 V
+  rising and off down to 0.62 V falling. At slow_cold the falling sweep
+  keeps the injector off all the way to 0 V, and the return still stays
+  1.1 V above the forced base.
+- The typical seeds each leave one point unsolved, at 1.02 or 1.025 V,
+  inside the amplifier's step, which is the crossing.
+
+The nominal typical run and the seeds at slow_cold and fast_hot were not
+run on de34069. make loop-break runs five seeds at each corner.
+
+``make tempco-seeds`` runs the tempco bench over 30 seeds at a corner.
+Before the repair, 10 seeds printed a figure at fast_hot, 11 sweeps reached
+the zero-current state and 9 found no operating point. On the repaired
+circuit 11 seeds printed a figure (schematic) and 8 on the extracted core
+(make tempco-seeds of 2026-12-25), and the others found no operating point
+in Newton, gmin stepping or source stepping. Newton now starts every npn
+unit off, and every seed prints a figure at every corner (see the tempco
+note).
 
 Route at the pin
 ----------------
