@@ -138,7 +138,7 @@ def test_tempco_bench_starts_every_npn_off():
 
 # COMMAND BENCHES
 
-@pytest.mark.parametrize("config", ["benches/seeds.toml", "benches/loop_break.toml"])
+@pytest.mark.parametrize("config", ["benches/seeds.toml", "benches/loop_break.toml", "benches/worst_seeds.toml"])
 def test_command_benches_list_every_cell(config):
     with open(ROOT / "signoff" / "cuarzo_ref.toml", "rb") as handle:
         cells = tomllib.load(handle)["library"]["cells"]

@@ -124,16 +124,15 @@ The runs below are ``signoff sim benches/loop_break.toml loop_break
 seeds with ``--samples 2``:
 
 ==============  =========  ===========  =========  ==========================
-Corner, seed    Crossings  Crossing at  Lowest     Continuations (rising,
-                           (V)          lift (mV)  falling) and where they
-                                                   restart
+Corner, seed    Crossings  Crossing at  Lowest     Restarts from a power-up,
+                           (V)          lift (mV)  rising / falling (V)
 ==============  =========  ===========  =========  ==========================
-typical, 1      1          1.021        1613       3, 4: fold at 0.84 V up and
-                                                   0.62 V down, step at 1.02 V
-typical, 2      1          1.026        1607       3, 4: the same
-slow_cold       1          1.023        1107       3, 1: fold at 0.92 V up,
-                                                   none down
-fast_hot        1          1.023        2104       2, 2: step at 1.02 V only
+typical, 1      1          1.021        1613       0.845, 1.025 / 1.015, 0.615
+typical, 2      1          1.026        1607       0.85, 1.03 / 1.02, 0.62
+slow_cold       1          1.023        1107       0.925, 1.025 / none
+fast_hot        1          1.023        2104       1.025 / 1.02
+fast_hot, 1     1          1.028        2100       none / none
+fast_hot, 2     1          1.033        2093       none / none
 ==============  =========  ===========  =========  ==========================
 
 - Every run has exactly one crossing, with both branches conducting, so the
@@ -141,15 +140,16 @@ fast_hot        1          1.023        2104       2, 2: step at 1.02 V only
 - The lift is the smallest amount by which the return exceeds the forced
   base more than 100 mV below the crossing, over both directions. It stays
   above 1.1 V, so no second crossing is near.
-- At typical the start-up's latch holds the injector on up to 0.84 V
-  rising and off down to 0.62 V falling. At slow_cold the falling sweep
-  keeps the injector off all the way to 0 V, and the return still stays
-  1.1 V above the forced base.
+- The restarts near 1.02 V are the amplifier's step. Those at 0.845 V and
+  0.85 V rising and 0.615 V and 0.62 V falling at typical are the two ends
+  of the start-up latch's hysteresis. At slow_cold the falling sweep runs
+  to 0 V without a restart, and the return stays 1.1 V above the forced
+  base all the way.
 - The typical seeds each leave one point unsolved, at 1.02 or 1.025 V,
   inside the amplifier's step, which is the crossing.
 
-The nominal typical run and the seeds at slow_cold and fast_hot were not
-run on de34069. make loop-break runs five seeds at each corner.
+The nominal typical run and the seeds at slow_cold were not run on
+de34069. make loop-break runs five seeds at each corner.
 
 ``make tempco-seeds`` runs the tempco bench over 30 seeds at a corner.
 Before the repair, 10 seeds printed a figure at fast_hot, 11 sweeps reached
