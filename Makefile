@@ -79,7 +79,7 @@ directed-timing: extracted
 crossings: extracted
 	@status=0; \
 	for corner in fast_cold_high slow_cold_high fast_hot_low slow_hot_low; do \
-		for bench in powerup loop psrr linestep; do \
+		for bench in powerup loop psrr linestep tempco; do \
 			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 		done; \
 	done; \

@@ -10,7 +10,16 @@ that its offset and the load pair allow::
     Vb   = VBE1 + (IE1 + IE2) R2
     IL1  = IC1 + 168 Idummy,   IL2 = IC2
     IL1  = (1 + load_ratio) Iload(VSG2 - Vos),   IL2 = Iload(VSG2)
-    Vref = Vb + (Vb / Rb + IB1 + IB2) Ra(code)
+    IER1 = IER2 = sink IL2,   IR = 24 mirror (IBR1 + IBR2)
+    Vref = Vb + (Vb / Rb + IB1 + IB2 - IR) Ra(code)
+
+The last two lines are the base-current replica (bgr_replica). Each of its
+two emitter sinks runs from nbias, which copies IL2, and feeds one Q1 unit or
+eight Q2 units, whose base current comes through the mirror diode and returns
+24 times into the tap. The sink's ratio to IL2 and the mirror's gain for one
+output finger come from a run of the cell's own devices at each temperature,
+and their spreads from ten mismatch decks at seeds 111 to 120. Each part also
+draws the nine replica units' areas.
 
 The unit counts (24, 192 and 168 npn13G2, 6 and 24 units of R1 and R2, 123
 units of Rb, 5 of Ra0 and the 1, 2, 4, 8 and 16 unit segments) are the
