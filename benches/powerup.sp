@@ -2,7 +2,12 @@ cuarzo-ref power-up from a supply ramp, with an optional brown-out
 
 .include cells/cuarzo_ref.spice
 .include benches/ldo_load.spice
-.option reltol=1e-4
+
+* SOLVER
+* Gear integration, because the trapezoidal rule leaves the picosecond modes inside the npn13G2
+* units ringing from the start-up onward, and at fast_hot two seeds then stopped with a time step
+* too small when the filter bypass opened.
+.option reltol=1e-4 method=gear
 
 * SUPPLY EVENTS
 * The supply ramps from 0 V to vdd in ramp. With brownout_v below vdd it then falls to brownout_v
