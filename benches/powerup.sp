@@ -4,10 +4,10 @@ cuarzo-ref power-up from a supply ramp, with an optional brown-out
 .include benches/ldo_load.spice
 
 * SOLVER
-* Gear integration, because the trapezoidal rule leaves the picosecond modes inside the npn13G2
-* units ringing from the start-up onward, and at fast_hot two seeds then stopped with a time step
-* too small when the filter bypass opened.
-.option reltol=1e-4 method=gear
+* Trapezoidal integration with xmu at 0.4, which damps the picosecond modes inside the npn13G2
+* units. At 0.5 they ring from the start-up onward, and two fast_hot seeds stopped with a time step
+* too small as the filter bypass opened. Gear stopped two other seeds at the same edge.
+.option reltol=1e-4 method=trap xmu=0.4
 
 * SUPPLY EVENTS
 * The supply ramps from 0 V to vdd in ramp. With brownout_v below vdd it then falls to brownout_v
