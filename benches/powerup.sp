@@ -4,10 +4,11 @@ cuarzo-ref power-up from a supply ramp, with an optional brown-out
 .include benches/ldo_load.spice
 
 * SOLVER
-* Trapezoidal integration with xmu at 0.4, which damps the picosecond modes inside the npn13G2
+* Trapezoidal integration with xmu at 0.45, which damps the picosecond modes inside the npn13G2
 * units. At 0.5 they ring from the start-up onward, and two fast_hot seeds stopped with a time step
-* too small as the filter bypass opened. Gear stopped two other seeds at the same edge.
-.option reltol=1e-4 method=trap xmu=0.4
+* too small as the filter bypass opened. Gear stopped two other seeds at that edge, and 0.4 the
+* 1 ms ramp at slow_cold.
+.option reltol=1e-4 method=trap xmu=0.45
 
 * SUPPLY EVENTS
 * The supply ramps from 0 V to vdd in ramp. With brownout_v below vdd it then falls to brownout_v
