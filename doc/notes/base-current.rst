@@ -104,28 +104,49 @@ The coefficient after trim at mean plus 3 sigma, from the same runs, is
 63.1, 64.6 and 61.0 ppm/C (69.2, 98.9 and 63.9 before, design review). The
 mismatch of the arrays and of R1:R2 is what remains.
 
-Supply current, ``signoff sim signoff/cuarzo_ref.toml powerup --corner fast_hot --samples 30 -j 2``:
-7.69 uA at fast_hot without mismatch, and 7.29 to 7.75 uA over the 28 seeds
-that ran, against 7.52 and at most 7.59 uA before (design review). By the
+Power-up over the mismatch seeds, from
+``signoff sim signoff/cuarzo_ref.toml powerup --corner fast_hot,typical,slow_cold --samples 30 -j 2``
+at 4ad1c7b. Every one of the 90 seeds printed its figures.
+
+=========  =================  ==============  ================  ==============
+Corner     Vref before        Start-up (us)   Overshoot (%)     Supply (uA)
+           trim (V)
+=========  =================  ==============  ================  ==============
+typical    1.1796 to 1.2093   60.08 to 62.98  0.0001 to 0.037   3.387 to 3.614
+slow_cold  1.1865 to 1.2108   84.63 to 86.01  0.043 to 0.064    1.874 to 2.009
+fast_hot   1.1763 to 1.2175   46.69 to 49.39  0.0007 to 0.0010  7.288 to 7.745
+=========  =================  ==============  ================  ==============
+
+The supply current stays under the 8 uA limit, at most 7.75 uA at
+fast_hot against at most 7.59 uA before the replica (design review). By the
 model, the replica's two sinks carry 41 nA each at typical and it returns
 4.3 nA, about 0.09 uA in all.
 
-Power-up rows without mismatch, from
-``signoff sim signoff/cuarzo_ref.toml powerup --corner typical,slow_cold --samples 0 -j 2``
-and the fast_hot run above:
+Power-up rows without mismatch, from the same run (4ad1c7b, trapezoidal rule
+with xmu 0.45), and before it (b929ecb for typical and slow_cold, 1a46b51 for
+fast_hot, both with the plain trapezoidal rule):
 
-=========  ===========  =============  ==============  ==============  ==========
-Corner     Startup      Startup with   Overshoot,      Overshoot,      Supply
-           (us)         10 pF (us)     10 us ramp (%)  1 ms ramp (%)   (uA)
-=========  ===========  =============  ==============  ==============  ==========
-typical    60.1         83.6           0.0038          0.0001          3.58
-slow_cold  84.9         119.4          0.054           0.018           1.98
-fast_hot   47.2         57.9           0.0008          0               7.69
-=========  ===========  =============  ==============  ==============  ==========
+=========  ===============  ===============  ================  ================  ==========
+Corner     Startup (us)     Startup with     Overshoot, 10 us  Overshoot, 1 ms   Supply
+                            10 pF (us)       ramp (%)          ramp (%)          (uA)
+=========  ===============  ===============  ================  ================  ==========
+typical    60.1, 60.2       83.6, 83.7       0.0038, 0.0023    0.0001, 0.0002    3.58, 3.58
+slow_cold  84.9, 85.0       119.4, 119.4     0.054, 0.054      0.018, 0.018      1.98, 1.98
+fast_hot   47.2, 47.3       57.9, 57.9       0.0008, 0.0008    0, 0.0001         7.69, 7.69
+=========  ===============  ===============  ================  ================  ==========
 
-Over the 28 fast_hot seeds that ran, the worst overshoot is 0.001% and Vref
-before trim spans 1.1763 to 1.2175 V (powerup prints no figure for the other
-two, see below).
+Each pair is before and after the change of integration. Vref without
+mismatch is 1.1964, 1.1995 and 1.1985 V at typical, slow_cold and fast_hot,
+as before at typical and fast_hot.
+
+At fast_hot Vref still rises by 3.2 mV between 100 and 400 us, after it has
+entered the 1% band at 47 us. The ld2 coupling pulls the mirror node past its
+operating point there (67 mV below its final value at 50 us), and the node
+recovers at its own sub-nanoampere current. In a copy of the deck of
+fast_hot seed 6 with the mirror saved (Gear integration, e16476c), the
+mirror returned 24.7 nA at 50 us, 13.4 nA at 94 us and 7.37 nA at 400 us,
+against 7.34 nA from the model.
+At typical Vref moves by under 0.2 mV after 100 us.
 
 The other rows without mismatch, from
 ``signoff sim signoff/cuarzo_ref.toml deadstart loop psrr linestep noise --corner typical,slow_cold,fast_hot --samples 0 -j 2``:
@@ -171,9 +192,23 @@ Planted fault
 -------------
 
 replica_mirror_half gives the mirror output 12 fingers, so half of the base
-current comes back. The model still counts 24, and by the term table the
-error reaches about 2.7 mV at 125 C at typical and 4.6 mV at slow_cold,
-against the 2 mV of model_agreement.
+current comes back while the model still counts 24. signoff plants every
+[[fault]] in one check and has no option for a single one, so we applied the
+patch with ``patch -p1`` to a copy of the project at e16476c (with its
+extracted core) and ran
+``signoff sim signoff/cuarzo_ref.toml model --corner typical,slow_cold,fast_hot -j 2``
+in the copy:
+
+=========  ======================  ======================
+Corner     vref_error_mv, clean    vref_error_mv, fault
+=========  ======================  ======================
+typical    0.083                   2.621
+slow_cold  0.048                   4.555
+fast_hot   0.126                   1.454
+=========  ======================  ======================
+
+model_agreement (2 mV) is missed at typical and slow_cold, so the fault is
+caught. The clean figures are those of the model run above.
 
 Failures met
 ------------
@@ -193,19 +228,42 @@ Failures met
   was -12 mV at 27 C and -25 mV at 125 C. In a standalone deck at typical
   the replica then drew 7% more base current at 125 C than units biased as in
   the Gummel sweep, and the model disagreed by 0.33 mV at typical. Fix: the 64u/0.5u diode, VCB +42 to +47 mV, 0.083 mV.
-- Power-up at fast_hot, open. Seeds 6 and 28 of 30 stop with a time step too
-  small in the first Q2 unit of the core at about 94.7 us, when the filter
-  bypass opens, so vref_untrimmed and overshoot print no figure for them.
-  With the 16u collector diode the nominal fast_hot run stopped there too.
-  The same kind of stop was met before in deadstart, where Gear integration
-  cleared it. Not yet fixed.
+- Power-up at the bypass edge. At fast_hot, seeds 6 and 28 of 30 stopped
+  with a time step too small at about 94.7 us, as the filter bypass opened,
+  and ngspice named the first Q2 unit of the core. In a copy of seed 6's deck
+  with the nodes saved, the replica was quiet at that edge: in the last
+  0.4 us the mirror node moved by 0.2 mV, the collector node not at all, and
+  the current into base by under 0.01 nA. The base current of every core Q2
+  unit, however, alternated by about 0.15 nA from one time step to the next
+  from 10 us onward, which is the trapezoidal rule's undamped ringing of the
+  units' picosecond internal modes. The stop stayed with 100 Newton
+  iterations a time point. Without the replica the same seed rang at about a
+  third of that amplitude and ran through, and the dead-start run that
+  stopped in the same way at fast_hot (Start-up note) predates the replica.
+  We found no floating or fast node in the circuit, so we changed the
+  integration.
+
+  * Gear removed the ringing and ran seeds 6 and 28, but stopped seeds 17
+    and 22 at 96.0 and 94.7 us, at the same edge, without ringing and with
+    nothing moving but the bypass's own nodes. We have no cause for those two.
+  * xmu 0.4 ran all four seeds but stopped the 1 ms ramp at slow_cold at
+    948 us, during the ramp, in the replica's Q1 unit.
+  * xmu 0.45 ran all five cases. Fix: the powerup bench integrates with the
+    trapezoidal rule at xmu 0.45. Its figures are above.
+
+  The stops move from seed to seed with the integration method, so another
+  seed or corner may still stop at one of these edges.
 
 What was run and what was not
 -----------------------------
 
 Run at b929ecb: tempco, model, deadstart, loop, psrr, linestep and noise at
-the three corners without mismatch, powerup at the three corners (fast_hot
-with its 30 seeds), and ``python3 -m pytest -q tests``. Not run: powerup and
-deadstart over the 30 seeds at typical and slow_cold, deadstart over the seeds
-at fast_hot, the planted fault through signoff's fault check (its size above
-is read from the term table), the crossings and make tempco-seeds.
+the three corners without mismatch, powerup at the three corners, and
+``python3 -m pytest -q tests``. Run at 1a46b51 to 4ad1c7b: powerup at the
+three corners over 30 seeds with Gear, xmu 0.4 and xmu 0.45, powerup at
+fast_hot over 30 seeds with the plain trapezoidal rule, the model at the
+three corners on a copy with the planted fault, and ``python3 -m pytest -q tests``.
+Not run: deadstart over the 30 seeds at any corner since the replica, the
+faults check of signoff (which plants all four faults), tempco, loop, psrr,
+linestep and noise after the change of integration (their benches did not
+change), the crossings and make tempco-seeds.
