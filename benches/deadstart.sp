@@ -3,9 +3,10 @@ cuarzo-ref start from the zero-current state at full supply
 .include cells/cuarzo_ref.spice
 .include benches/ldo_load.spice
 * SOLVER
-* Gear integration, because with the trapezoidal rule one fast_hot seed stopped with a time step too
-* small in the first Q2 unit at the moment the filter bypass opened, long after vref had settled.
-.option reltol=1e-4 method=gear
+* Trapezoidal integration damped at xmu 0.45, as in the power-up bench. The plain rule stopped one
+* fast_hot seed with a time step too small in the first Q2 unit as the filter bypass opened, and
+* Gear stopped a typical and a fast_hot seed the same way once the replica was in.
+.option reltol=1e-4 method=trap xmu=0.45
 
 * SUPPLY
 Vsup src 0 dc {vdd}
