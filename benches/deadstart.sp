@@ -3,10 +3,10 @@ cuarzo-ref start from the zero-current state at full supply
 .include cells/cuarzo_ref.spice
 .include benches/ldo_load.spice
 * SOLVER
-* Trapezoidal integration damped at xmu 0.45, as in the power-up bench. The plain rule stopped one
-* fast_hot seed with a time step too small in the first Q2 unit as the filter bypass opened, and
-* Gear stopped a typical and a fast_hot seed the same way once the replica was in.
-.option reltol=1e-4 method=trap xmu=0.45
+* Trapezoidal integration damped at xmu 0.45, as in the power-up bench, at the default reltol. With the
+* replica in, a time step too small in the first Q2 unit as the filter bypass opens stopped a seed
+* or two at fast_hot under Gear, under xmu 0.45 or 0.3 at reltol 1e-4, and under the plain rule.
+.option method=trap xmu=0.45
 
 * SUPPLY
 Vsup src 0 dc {vdd}

@@ -196,17 +196,18 @@ Findings
    * - DR20
      - The value trim leaves the worst seeds over 60 ppm/C
      - major
-     - Split the spread by source with the model and reduce the largest
-     - the model's coefficient after trim (model bench), make
-       tempco-worst at the three worst seeds, make budget
-     - The model splits the spread by source. The HBT arrays lead at every
-       corner (0.487% of vref at typical) ahead of the R1:R2 units
-       (0.394%). After trim the model gives 69.2, 98.9 and 63.9 ppm/C (mean
-       plus three sigma), and the worst transistor seed at typical trims
-       from 66.1 to 63.9 ppm/C (make tempco-worst of 2026-12-26). Neither
-       leading source can be reduced without redrawing the core, so the
-       reduction stays open in signoff/pending and the error budget states
-       what the spread costs
+     - Split the spread by source with the model, flatten the nominal curve
+       (DR25), and reduce the largest source
+     - the model's coefficient after trim (model bench), make budget, make
+       tempco-seeds at the three corners with every seed trimmed on the
+       transistors
+     - With the replica the model's coefficient after trim (mean plus three
+       sigma) fell from 71.5, 100.8 and 66.6 to 63.1, 64.6 and 61.0 ppm/C
+       (signoff run, make budget). The 30 trimmed transistor seeds give
+       65.0, 68.1 and 65.4 ppm/C, with one seed of 90 over 60 ppm/C (make
+       tempco-seeds, tempco note). The arrays (46 ppm/C) and the R1:R2
+       units (41 ppm/C) lead, and either reduction of the drawn core would
+       bring every corner under 60 by the model. Open in signoff/pending
    * - DR21
      - The zero-current state is a DC equilibrium at fast_hot with mismatch
      - major
@@ -272,18 +273,29 @@ Findings
      - The base current through Ra rises from 1.56 to 5.47 mV over -40 to
        125 C at typical, more than the whole rise of Vref
      - major
-     - A replica of the arrays' base current that follows the core, mirrored
-       into the tap, with its mismatch in the model
-     - make budget's term table at every corner; tempco at the three
-       corners
-     - Open, for the temperature work (signoff/pending)
+     - bgr_replica: one Q1 unit and eight Q2 units on emitter sinks from
+       nbias, so they run at the arrays' current densities and follow the
+       core current, with their base current mirrored 24 times into the tap.
+       The model carries its term and the mismatch of its units, sinks and
+       mirror (base-current note)
+     - make budget's term table at every corner; tempco and the own rows
+       tempco_flat and tempco_flat_typical at the three corners;
+       model_agreement; the planted fault replica_mirror_half
+     - What the replica leaves of the term varies by 0.185, 0.370 and
+       0.073 mV over -40 to 125 C at typical, slow_cold and fast_hot
+       (make budget). The coefficient without mismatch went from 17.0, 38.6
+       and 13.3 to 2.35, 5.70 and 2.29 ppm/C, and model_agreement is
+       0.086, 0.048 and 0.126 mV (signoff run). Met
    * - DR26
      - make tempco-seeds prints a figure for 8 of 30 seeds at fast_hot
      - major
-     - Take each temperature's state from a transient, or hand each step the
-       last step's solution
-     - make tempco-seeds at the three corners, 30 of 30
-     - Open, for the temperature work (signoff/pending)
+     - Newton starts every npn13G2 unit of the reference off
+       (benches/npn_off.ctl, written from the cells), which breaks the
+       two-cycle on the arrays' substrate nodes. A transient state was
+       tried first and failed (tempco note)
+     - make tempco-seeds at the three corners
+     - 30 of 30 seeds print at every corner, before and after trim, and
+       the nominal figures did not move (tempco note). Met
    * - DR27
      - A bypass of the whole filter puts 14 to 24 pF on out inside the loop
      - major
@@ -317,9 +329,9 @@ Findings
        core current, budgeted at about 0.19 uA at fast_hot
      - make budget's term table with the replica; supply current over the
        seeds at fast_hot
-     - Open, for the temperature work (signoff/pending). The supply current
-       now reaches 7.59 uA at fast_hot over 30 seeds with the hold and the
-       bypass in (signoff run), which leaves about 0.41 uA
+     - The residual is under 0.5 mV over the range at every corner (DR25).
+       The supply current over 30 seeds is 7.29 to 7.75 uA at fast_hot
+       (signoff run), 0.16 uA more than before the replica. Met
    * - DR30
      - More loop gain cannot reach 50 dB at 1 kHz, because the hot corners
        fix the crossover

@@ -228,3 +228,50 @@ and 1.02), and the coefficient after trim (mean plus three sigma) is 71.5,
 100.8 and 66.6 ppm/C. After trim 2.9%, 14.7% and 2.0% of the model's parts
 exceed 60 ppm/C. The order of the sources is unchanged, with the HBT arrays
 first (0.498% of Vref at typical) and the R1:R2 units second (0.441%).
+
+With the base-current replica
+-----------------------------
+
+The replica removes the base current's slope from the nominal curve, so the
+coefficient after trim is now the mismatch alone. Its units, sinks and
+mirror are new sources in the model's parts, and the mismatch decks draw in
+instance order, so every sampled spread moved a little again. ``make
+budget`` on the signoff run of commit 75e22e0 (extracted core) gives, as box
+coefficients after trim in ppm/C, mean plus three sigma:
+
+==============================  =========  =========  =========
+Source (with the nominal curve) typical    slow_cold  fast_hot
+==============================  =========  =========  =========
+None (tempco row)               2.4        5.7        2.3
+HBT arrays                      46.0       46.8       45.3
+R1:R2 units                     40.8       40.3       38.9
+Core load pair                  13.5       19.3       7.0
+Amplifier offset                8.0        9.5        4.6
+Replica mirror                  6.7        10.5       2.4
+Replica emitter sinks           5.7        8.9        2.2
+Ra:Rb units                     3.9        4.3        1.8
+All                             63.1       64.6       61.0
+Arrays of 48 and 384 units      53.7       55.4       51.3
+R1:R2 units of 2u x 12u         52.8       54.9       50.6
+Parts over 60 ppm/C             1.2%       1.9%       1.2%
+==============================  =========  =========  =========
+
+With the nominal curve flat, the three-sigma figure fell from 71.5, 100.8
+and 66.6 ppm/C to 63.1, 64.6 and 61.0 ppm/C. It is still over 60 at every
+corner, because the arrays and the R1:R2 units alone give 46 and 41 ppm/C.
+Either reduction of the core would now bring every corner under 60 ppm/C by
+the model, and both cost a redrawn core. The replica's own mismatch adds
+little (its mirror 6.7 ppm/C at typical and 10.5 at slow_cold).
+
+The model's sigma of Vref at code 16 is 0.702%, 0.568% and 0.917% against
+0.666%, 0.531% and 0.891% over the 30 transistor seeds of the same run
+(ratios 1.06, 1.07 and 1.03). What the replica leaves of the base current
+varies by 0.185, 0.370 and 0.073 mV over -40 to 125 C at code 16, against
+3.9, 6.9 and 2.2 mV before it.
+
+The transistors agree. make tempco-seeds (both benches, commit 01c70e4,
+extracted core, every seed trimmed at 27 C on the transistors and swept
+again) gives a mean plus three sigma after trim of 65.0, 68.1 and 65.4 ppm/C
+at typical, slow_cold and fast_hot, 1.9 to 4.4 ppm/C above the model, with
+one seed of 90 over 60 ppm/C (61.8 at slow_cold). The tempco note lists
+every seed.

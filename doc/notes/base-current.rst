@@ -254,6 +254,21 @@ Failures met
   The stops move from seed to seed with the integration method, so another
   seed or corner may still stop at one of these edges.
 
+- Dead start at the bypass edge. The signoff run of commit 75e22e0 gave no
+  value for 2 of the 90 dead-start runs (typical seed 16 at 158 us and
+  fast_hot seed 1), both stopped with a time step too small in the first Q2
+  unit, under Gear. The same stop then moved to other seeds with each
+  setting we tried: xmu 0.45 at reltol 1e-4 stopped fast_hot seeds 5 and
+  26, and xmu 0.3 at reltol 1e-4 fast_hot seed 7 (signoff sim of deadstart
+  over 30 seeds at the three corners). A second tran with Gear inside the
+  deck, after a stop, ran seed 7 through, but ngspice has already reported
+  the stop, and signoff rightly counts that run as failed, so the repeat
+  was dropped. xmu 0.45 at the default reltol (1e-3) ran all five of those
+  seeds. Fix: the deadstart bench integrates with the trapezoidal rule at
+  xmu 0.45 and the default reltol, and reads vref as the mean over its last
+  20 us, which the looser tolerance moves by well under 1 mV against the
+  76 mV margin of the row. The cause inside the circuit is still unknown.
+
 What was run and what was not
 -----------------------------
 

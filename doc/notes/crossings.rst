@@ -57,3 +57,37 @@ slow_hot_low    59.3 / 75.0      44.2 / 51.8      6.0 / 2.0
   or out of the loads' overdrive, which sets the core gain. Neither the repairs at
   the pin nor the drawn core changed the core's bias, so the case stays open
   in signoff/pending.
+
+With the base-current replica
+-----------------------------
+
+The same four crossings were run again with the replica, and with the
+tempco bench beside the others: ``signoff sim benches/crossings.toml powerup
+loop psrr linestep tempco --corner fast_cold_high,slow_cold_high,fast_hot_low,slow_hot_low
+--samples 0 -j 3`` on commit 75e22e0 (extracted core), the runs of make
+crossings in one command. Every row that applies at a crossing is met.
+
+=========================  ==============  ==============  ============  ============
+Figure                     fast_cold_high  slow_cold_high  fast_hot_low  slow_hot_low
+=========================  ==============  ==============  ============  ============
+Vref at code 16 (V)        1.2006          1.2009          1.1986        1.1988
+Tempco (ppm/C)             4.68            5.12            2.74          3.07
+Supply current (uA)        2.24            2.19            7.53          7.51
+Settling, bare pin (us)    83.0            83.7            58.1          68.0
+Settling, 10 pF (us)       117.3           118.0           74.6          79.3
+Phase margin (deg)         103.1           103.5           69.4          62.8
+PSRR at 1 kHz (dB)         60.2            60.6            62.6          57.4
+Lowest PSRR (dB)           49.5            49.7            48.8          43.8
+Line step, bare, 10 pF     22.4, 9.0       22.0, 8.8       6.1, 2.0      5.7, 1.9
+=========================  ==============  ==============  ============  ============
+
+- The coefficient is 2.7 to 5.1 ppm/C at the crossings, against 2.35 to
+  5.70 at the corners. The crossings with wcs HBTs are the highest, as
+  slow_cold is, because the HBT corner sets the core's tilt (curvature
+  note).
+- The replica's mirror adds a supply path into the tap, so the rejection
+  at 1 kHz is lower than before, 57.4 dB at slow_hot_low and 2.4 V against
+  59.3 dB, still 7.4 dB over the 50 dB aim.
+- A typical-only row (tempco_flat_typical, 5 ppm/C) is reported by this
+  command at the crossings too, where it does not apply. It shows 5.12
+  ppm/C at slow_cold_high, so the command exits with 1.

@@ -6,8 +6,10 @@ The first circuit met the tempco row at typical (48.4 ppm/C) and fast_hot
 against 60 (signoff run, schematic, code 16). With the leakage dummies of the
 fourth attempt below the row is met. On the circuit with the pin filter the
 bench gives 17.0, 38.6 and 13.3 ppm/C at typical, slow_cold and fast_hot
-(signoff run with --release of 2026-12-26, extracted core). The attempts below ran on the first
-circuit.
+(signoff run with --release of 2026-12-26, extracted core), and with the
+base-current replica 2.35, 5.70 and 2.29 ppm/C (signoff run of commit
+75e22e0, extracted core, base-current note). The attempts below ran on the
+first circuit.
 
 What we know
 ------------
@@ -75,73 +77,70 @@ tempco bench alone is about 17 minutes.
 Results
 ~~~~~~~
 
-Box coefficient in ppm/C at code 16 of each seed, from ``signoff sim
-benches/seeds.toml tempco --corner C`` (the tempco bench of make
-tempco-seeds) on 5c28a2d, extracted core:
+Box coefficient in ppm/C of each seed at code 16, then in brackets the code
+that the trim search picks at 27 C and the coefficient at that code. The
+runs are ``signoff sim benches/seeds.toml tempco tempco_trimmed --corner C
+-j 2`` on commit 01c70e4 (the circuit with the base-current replica, extracted
+core), the two benches of make tempco-seeds, with ``python3 -m cuarzo.seeds
+--report`` for the summary:
 
-======  =========  =========  =========
-Seed    typical    slow_cold  fast_hot
-======  =========  =========  =========
-1       17.1       38.2       14.0
-2       29.5       50.8       26.0
-3       21.0       42.3       17.6
-4       27.5       5.7        31.2
-5       44.9       66.3       41.2
-6       20.9       41.8       17.9
-7       36.0       57.5       32.4
-8       32.1       53.7       28.3
-9       11.9       33.1       8.4
-10      19.8       42.2       15.3
-11      34.4       56.3       30.3
-12      32.5       11.1       35.7
-13      66.0       87.6       62.1
-14      10.7       10.4       13.7
-15      56.0       77.7       52.0
-16      10.0       31.4       6.7
-17      35.3       57.0       31.4
-18      22.6       43.7       19.3
-19      13.1       34.8       9.3
-20      28.6       50.2       25.0
-21      30.1       9.0        33.0
-22      59.1       80.7       55.2
-23      29.7       51.3       25.9
-24      43.0       64.5       39.3
-25      45.5       67.2       41.5
-26      6.8        28.5       3.2
-27      6.0        27.3       2.8
-28      5.0        26.5       2.0
-29      16.6       38.1       13.0
-30      30.3       51.9       26.5
-======  =========  =========  =========
+======  ===================  ===================  ===================
+Seed    typical              slow_cold            fast_hot
+        (code: after)        (code: after)        (code: after)
+======  ===================  ===================  ===================
+1         1.1 (16:   1.1)      8.2 (16:   8.2)      4.7 (16:   4.7)
+2        13.7 (16:  13.7)     21.6 (16:  21.6)     17.9 (16:  17.9)
+3         2.3 (16:   2.3)      9.1 (16:   9.1)      6.5 (16:   6.5)
+4        50.0 (19:  50.6)     42.4 (18:  42.7)     45.1 (18:  45.5)
+5        22.9 (15:  22.1)     29.9 (15:  29.2)     27.9 (15:  26.9)
+6         5.5 (16:   5.5)     13.2 (16:  13.2)     10.1 (16:  10.1)
+7        20.0 (16:  20.0)     28.3 (16:  28.3)     24.0 (16:  24.0)
+8        11.2 (16:  11.2)     19.6 (15:  18.8)     15.3 (15:  14.3)
+9         7.7 (17:   8.0)      1.3 (17:   1.2)      3.1 (17:   3.5)
+10        5.0 (17:   5.3)      3.5 (17:   3.4)      1.6 (17:   1.8)
+11       13.5 (16:  13.5)     20.9 (16:  20.9)     18.1 (16:  18.1)
+12       49.0 (18:  49.2)     40.6 (18:  40.6)     44.5 (18:  44.9)
+13       54.0 (15:  53.2)     62.5 (15:  61.8)     57.5 (15:  56.5)
+14       31.0 (17:  31.3)     23.6 (17:  23.8)     25.9 (17:  26.3)
+15       35.7 (15:  34.9)     43.0 (15:  42.3)     40.2 (15:  39.2)
+16        2.0 (17:   2.1)      6.4 (17:   6.1)      3.2 (17:   2.9)
+17       21.9 (17:  21.6)     30.3 (16:  30.3)     25.6 (16:  25.6)
+18        5.7 (16:   5.7)     13.1 (16:  13.1)     10.2 (16:  10.2)
+19        8.1 (17:   8.4)      1.3 (16:   1.3)      3.6 (17:   4.0)
+20        5.5 (15:   4.6)     13.5 (15:  12.7)     10.0 (15:   9.0)
+21       41.5 (18:  41.7)     32.4 (18:  32.4)     37.6 (18:  38.0)
+22       41.7 (15:  40.9)     50.2 (15:  49.4)     45.4 (15:  44.4)
+23       10.0 (16:  10.0)     18.1 (16:  18.1)     14.3 (16:  14.3)
+24       23.1 (15:  22.3)     31.0 (15:  30.2)     27.4 (15:  26.5)
+25       20.4 (15:  19.6)     28.2 (15:  27.4)     24.9 (15:  24.0)
+26       13.3 (17:  13.6)      5.4 (17:   5.6)      8.8 (17:   9.2)
+27       12.2 (17:  12.5)      4.7 (17:   4.9)      7.5 (17:   7.8)
+28       12.6 (17:  12.8)      3.9 (17:   4.0)      8.7 (17:   9.0)
+29        3.2 (16:   3.2)      5.0 (16:   5.0)      1.7 (16:   1.7)
+30       17.1 (16:  17.1)     24.9 (16:  24.9)     21.1 (16:  21.1)
+======  ===================  ===================  ===================
 
-==========  =============  =====  =====  =========  =======  ===============
-Corner      Range (ppm/C)  Mean   Sigma  Mean plus  Over 60  Model, mean plus
-                                         3 sigma             3 sigma, before /
-                                                             after trim
-==========  =============  =====  =====  =========  =======  ===============
-typical     5.0 to 66.0    28.1   15.8   75.5       1        73.9 / 71.5
-slow_cold   5.7 to 87.6    44.6   21.0   107.6      6        105.5 / 100.9
-fast_hot    2.0 to 62.1    25.3   15.6   72.2       1        68.5 / 66.6
-==========  =============  =====  =====  =========  =======  ===============
+==========  ===========  ====================  ====================  =========  ==========
+Corner      Seeds        Code 16, mean /       After trim, mean /    Over 60    Model after
+            printed      sigma / mean plus 3   sigma / mean plus 3   after      trim, mean
+                         sigma                 sigma                 trim       plus 3 sigma
+==========  ===========  ====================  ====================  =========  ==========
+typical     30 of 30     18.7 / 15.6 / 65.4    18.6 / 15.5 / 65.0    0          63.1
+slow_cold   30 of 30     21.2 / 15.8 / 68.7    21.0 / 15.7 / 68.1    1 (61.8)   64.6
+fast_hot    30 of 30     19.8 / 15.4 / 66.1    19.6 / 15.3 / 65.4    0          61.0
+==========  ===========  ====================  ====================  =========  ==========
 
-Every seed prints a figure at every corner. The model's figures are from
-``signoff sim signoff/cuarzo_ref.toml model --corner C`` on 5c28a2d, over
-its own 1000 parts (tc_untrimmed_3sigma_ppm and tc_after_trim_3sigma_ppm).
-At code 16 the seeds' mean plus three sigma lies 1.6, 2.1 and 3.7 ppm/C
-above the model's at typical, slow_cold and fast_hot. A sigma from 30 seeds
-is uncertain by about 13%, about 6 ppm/C on mean plus three sigma, so the
-two agree at every corner. At typical the seeds give the spread that the
-error budget records under Against the transistors, from make tempco-seeds
-before this change, when typical already swept every seed.
-
-The coefficient after trim has been run on seeds 1 and 2 at typical only
-(``signoff sim benches/seeds.toml tempco_trimmed --corner typical
---samples 2 -j 1`` on 5c28a2d): seed 1 keeps code 16 (1.2020 V at 27 C,
-17.1 ppm/C, as in the table, so the command draws the same part), and seed 2 trims to code 15 (1.1978 V, 27.8 ppm/C). The full
-run over 30 seeds at the three corners, with the spread after trim against
-the model's tc_after_trim_3sigma_ppm, is still open. It takes about
-2.5 minutes a seed on one core (a trim search of four to five operating
-points and one sweep).
+- Every seed prints both figures at every corner.
+- The trim moves a seed's coefficient by at most 1 ppm/C, because the value
+  trim scales a slope rather than removing it.
+- The model's figures are tc_after_trim_3sigma_ppm of the model bench in
+  the signoff run of commit 75e22e0, over its own 1000 parts. The seeds lie
+  1.9, 3.5 and 4.4 ppm/C above it, inside the 13% uncertainty of a sigma
+  from 30 seeds (about 6 ppm/C on mean plus three sigma).
+- Before the replica (commit 5c28a2d, code 16 only) the same seeds gave a
+  mean plus three sigma of 75.5, 107.6 and 72.2 ppm/C, with 1, 6 and 1 seeds
+  over 60 ppm/C. The nominal curve then carried the base current through
+  Ra (17.0, 38.6 and 13.3 ppm/C), now cancelled (2.35, 5.70 and 2.29).
 
 Newton start
 ~~~~~~~~~~~~

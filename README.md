@@ -20,13 +20,17 @@ kit's devices, simulated in ngspice 45.
                                (holds out low,   │      (shorts R2 until
                                 drives ready) ───┼────▶ a timer after ready)
    base ◀──────────────────────────────── bgr_trim: Rb, Ra0, 5-bit ladder, Cff
+   base ◀── bgr_replica: one Q1 and eight Q2 units on sinks from nbias, base current x 24
  vss ──────┴──────────────────┴──────────────────┴───────────────────┘
 ```
 
 The amplifier holds ld1 and ld2 equal, which sets equal collector currents
 in Q1 and Q2, and drives the internal node out. bgr_trim divides out down to
-the common base node, so out = Vb (1 + Ra(code) / Rb) + Ib Ra. Code 16 is the
-untrimmed code. bgr_filter, two RC sections of 6.2 us and 30 us, carries out
+the common base node, so out = Vb (1 + Ra(code) / Rb) + (Ib - Ir) Ra. Code 16
+is the untrimmed code. bgr_replica runs one Q1 unit and eight Q2 units at the
+arrays' current densities from sinks that follow the core current, and
+mirrors their base current 24 times into the base node, so Ir cancels the
+arrays' base current Ib at every code and temperature. bgr_filter, two RC sections of 6.2 us and 30 us, carries out
 to the vref pin, so supply edges and capacitance at the pin stay outside the
 loop. A capacitor equal to the Miller capacitor, behind 1.04 Mohm on the
 amplifier's mirror side, cancels the supply current that the Miller
@@ -75,8 +79,9 @@ cuarzo/model.py computes Vref(T, code) from the design's equations, with the
 unit counts, the resistor ratios and the ladder as constants and the device
 behaviour from simulations at each corner: the Gummel table of one npn13G2
 unit, the leakage of a dummy, both rhigh unit sizes, a trim switch, a core
-load, the amplifier's systematic offset, and a mismatch run of the amplifier,
-the load pair, the npn units and the rhigh units. The model bench of
+load, the amplifier's systematic offset, the replica's sink and mirror, and
+a mismatch run of the amplifier, the load pair, the npn units, the rhigh
+units and the replica's sink and mirror. The model bench of
 signoff/cuarzo_ref.toml runs all of it on the extracted core, runs the whole
 circuit over temperature at code 16, and prints the largest difference
 (model_agreement), the trimmed yield and the coefficient after trim over the
@@ -145,15 +150,16 @@ the schematic. The seed ranges moved, while the nominal figures stayed within
 1.3 degrees and 0.2 dB of the schematic's.
 
 Runs outside CI, each recorded in its note, all on the extracted core: make
-crossings (crossings note), make tempco-seeds at fast_hot and make
-zero-current (start-up note), make tempco-seeds and make tempco-worst at
-typical (error budget), make ramps (supply-events note), make supply-split
-(supply-split note), the hold's levels over 30 seeds (benches/hold.toml,
-supply-events note), and make directed-offset, make directed-ratio and make
-directed-timing (directed-runs note). The ratio sweep steps R2 on the
-schematic beside the drawn core. The tempco run over the seeds at fast_hot,
-the spread of the coefficient after trim, the hold's level at the hot
-corners and its response to a short brown-out stay open.
+tempco-seeds at the three corners, before and after trim, and make budget
+(tempco note, error budget), make loop-break and make zero-current (start-up
+note; the 78 runs of make zero-current that find no operating point decide
+nothing), make crossings with the tempco bench (crossings note), make ramps
+(supply-events note), make supply-split (supply-split note), the hold's
+levels over 30 seeds (benches/hold.toml, supply-events note), and make
+directed-offset, make directed-ratio and make directed-timing
+(directed-runs note). The spread of the coefficient after trim, the
+curvature correction, the hold's level at the hot corners and its response
+to a short brown-out stay open.
 
 Open items are listed in signoff/pending, which CI prints.
 
