@@ -25,7 +25,8 @@ XCTD timer vss cap_cmim w=19u l=19u  ; 0.55 pF, keeps a quarter of a supply step
 XMIN done timer vss vss sg13_hv_nmos w=2u l=1u ng=1
 XMIP done timer vdd vdd sg13_hv_pmos w=0.3u l=30u ng=1  ; weak, for the low trip and a small crowbar current while the timer runs
 * The keeper is long so that it takes the timer's 2.3 pF down in about 0.2 us. At 1u/1u it did so in
-* nanoseconds, the edge reached vdd through the timer capacitor, and seeds stopped the solver there.
+* nanoseconds, the edge reached vdd through the timer capacitor, and the solver stopped at that edge
+* on some mismatch seeds.
 XMKEEP timer done keep vss sg13_hv_nmos w=1u l=10u ng=1  ; still holds the timer through a 1.2 V supply step in 1 us
 XMKEN keep ready vss vss sg13_hv_nmos w=1u l=1u ng=1
 

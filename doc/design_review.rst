@@ -14,7 +14,11 @@ is from that target's run of the same day on the extracted core. From DR22
 on, a "signoff run" figure is from ``signoff run signoff/cuarzo_ref.toml``
 of 2026-12-26 on the circuit with the under-voltage hold, the filter bypass
 and the balanced amplifier (commit 66c7a7d, extracted core, other blocks as
-schematics), whose figures for the older rows the README lists. The directed
+schematics), whose figures for the older rows the README lists. The rows
+of DR20, DR21, DR25, DR26 and DR29 take theirs from ``signoff run
+signoff/cuarzo_ref.toml`` of commit 35db7b9, the circuit with the
+base-current replica, and from the make targets named in them, run on the
+same circuit as their notes say. The directed
 runs and the error model's runs of 2026-12-26 are on the extracted core too,
 as their notes say. The make targets are described in the notes named
 beside them.
@@ -213,16 +217,17 @@ Findings
      - major
      - An always-on pull-down on sense, a long PMOS mirrored across, which
        does not depend on the core current (see the start-up note)
-     - own row dead_start (30 seeds, every corner); Newton from the
-       zero-current nodeset; make tempco-seeds
-     - dead_start met at every corner and seed (signoff run). Newton from
-       the zero-current nodeset (make zero-current, extracted core) ends in
-       the working state in 12 of 90 runs and finds no operating point in
-       the other 78, so those 78 decide nothing; none ends in the
-       zero-current state, against 15 on the first circuit. make tempco-seeds prints 8
-       of 30 seeds on the extracted core (11 on the schematic), and the
-       others fail in Newton, none in the zero-current state: open in
-       signoff/pending
+     - own row dead_start (30 seeds, every corner); make loop-break, the
+       loop broken at the base node and the forced base swept both ways
+     - dead_start gives 1.176 to 1.218 V in 88 of 90 runs, and two
+       fast_hot seeds stop the solver (open in signoff/pending, base-current
+       note). make loop-break finds exactly one crossing, the working state at 1.017 to
+       1.028 V, in each of its runs (typical, slow_cold and fast_hot, two
+       seeds each, with the replica), and the return stays at least 1.1 V
+       above the forced base below it, so no zero-current equilibrium
+       exists there (start-up note). make zero-current ends working in 12
+       of 90 runs and finds no operating point in the other 78, which
+       decide nothing. Met by make loop-break
    * - DR22
      - With 10 pF of route at the pin the 1% settling after the 10 us ramp
        is 460 us at slow_cold and 330 us at typical, because the second
@@ -279,13 +284,14 @@ Findings
        The model carries its term and the mismatch of its units, sinks and
        mirror (base-current note)
      - make budget's term table at every corner; tempco and the own rows
-       tempco_flat and tempco_flat_typical at the three corners;
+       tempco_flat (10 ppm/C, three corners) and the goal of 5 ppm/C on
+       tempco_typical;
        model_agreement; the planted fault replica_mirror_half
      - What the replica leaves of the term varies by 0.185, 0.370 and
        0.073 mV over -40 to 125 C at typical, slow_cold and fast_hot
        (make budget). The coefficient without mismatch went from 17.0, 38.6
        and 13.3 to 2.35, 5.70 and 2.29 ppm/C, and model_agreement is
-       0.086, 0.048 and 0.126 mV (signoff run). Met
+       0.083, 0.048 and 0.126 mV (signoff run). Met
    * - DR26
      - make tempco-seeds prints a figure for 8 of 30 seeds at fast_hot
      - major

@@ -236,7 +236,7 @@ The replica removes the base current's slope from the nominal curve, so the
 coefficient after trim is now the mismatch alone. Its units, sinks and
 mirror are new sources in the model's parts, and the mismatch decks draw in
 instance order, so every sampled spread moved a little again. ``make
-budget`` on the signoff run of commit 75e22e0 (extracted core) gives, as box
+budget`` on the signoff run of commit 35db7b9 (extracted core) gives, as box
 coefficients after trim in ppm/C, mean plus three sigma:
 
 ==============================  =========  =========  =========
@@ -264,7 +264,7 @@ the model, and both cost a redrawn core. The replica's own mismatch adds
 little (its mirror 6.7 ppm/C at typical and 10.5 at slow_cold).
 
 The model's sigma of Vref at code 16 is 0.702%, 0.568% and 0.917% against
-0.666%, 0.531% and 0.891% over the 30 transistor seeds of the same run
+0.665%, 0.531% and 0.891% over the 30 transistor seeds of the same run
 (ratios 1.06, 1.07 and 1.03). What the replica leaves of the base current
 varies by 0.185, 0.370 and 0.073 mV over -40 to 125 C at code 16, against
 3.9, 6.9 and 2.2 mV before it.

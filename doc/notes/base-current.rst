@@ -264,10 +264,19 @@ Failures met
   deck, after a stop, ran seed 7 through, but ngspice has already reported
   the stop, and signoff rightly counts that run as failed, so the repeat
   was dropped. xmu 0.45 at the default reltol (1e-3) ran all five of those
-  seeds. Fix: the deadstart bench integrates with the trapezoidal rule at
-  xmu 0.45 and the default reltol, and reads vref as the mean over its last
-  20 us, which the looser tolerance moves by well under 1 mV against the
-  76 mV margin of the row. The cause inside the circuit is still unknown.
+  seeds, but stopped fast_hot seed 4 (signoff sim over the 90 seeds). Every
+  stop so far fell on the bypass's latch edge, where the keeper (1u/1u) took
+  the timer's 2.3 pF to vss in nanoseconds and the edge reached vdd through
+  the timer capacitor. With the keeper at 1u/10u, which slows that edge
+  about tenfold, the six seeds that had stopped under one setting or another
+  all ran through (copies of their decks, xmu 0.45, default reltol), and
+  the cell keeps it. The signoff run of commit 35db7b9 then stopped two
+  other fast_hot seeds, 20 at 98 ns and 21 at its initial time point, long
+  before the bypass acts. Seed 21 stops there under Gear and under xmu 0.3
+  and 0.45 at reltol 1e-4 as well. This is not fixed: dead_start stays in
+  signoff/pending, and the other 88 runs give 1.176 to 1.218 V against the
+  row's 1.104 to 1.296 V. The deadstart bench keeps xmu 0.45 at the default
+  reltol, which moves its mean over the last 20 us by well under 1 mV.
 
 What was run and what was not
 -----------------------------

@@ -88,6 +88,7 @@ Line step, bare, 10 pF     22.4, 9.0       22.0, 8.8       6.1, 2.0      5.7, 1.
 - The replica's mirror adds a supply path into the tap, so the rejection
   at 1 kHz is lower than before, 57.4 dB at slow_hot_low and 2.4 V against
   59.3 dB, still 7.4 dB over the 50 dB aim.
-- A typical-only row (tempco_flat_typical, 5 ppm/C) is reported by this
-  command at the crossings too, where it does not apply. It shows 5.12
-  ppm/C at slow_cold_high, so the command exits with 1.
+- The command exited with 1, because it judged the own row of 5 ppm/C at
+  typical, which it does not restrict to typical, at the crossings as well
+  (5.12 ppm/C at slow_cold_high). That bound is now a goal on the
+  specification's row at typical, so make crossings does not judge it.

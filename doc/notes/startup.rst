@@ -151,6 +151,25 @@ fast_hot, 2     1          1.033        2093       none / none
 The nominal typical run and the seeds at slow_cold were not run on
 de34069. make loop-break runs five seeds at each corner.
 
+With the base-current replica (``signoff sim benches/loop_break.toml
+loop_break --corner C`` on commit 6010f64, extracted core, two seeds at each
+corner) every run again has one crossing, with both branches conducting:
+
+==============  =========  ===========  =========
+Corner, seed    Crossings  Crossing at  Lowest
+                           (V)          lift (mV)
+==============  =========  ===========  =========
+typical, 1      1          1.021        1615
+typical, 2      1          1.024        1615
+slow_cold, 1    1          1.017        1117
+slow_cold, 2    1          1.022        1112
+fast_hot, 1     1          1.023        2107
+fast_hot, 2     1          1.028        2102
+==============  =========  ===========  =========
+
+Under load a run took several minutes, so seeds 3 to 5 of make loop-break
+were not run on this circuit.
+
 ``make tempco-seeds`` runs the tempco bench over 30 seeds at a corner.
 Before the repair, 10 seeds printed a figure at fast_hot, 11 sweeps reached
 the zero-current state and 9 found no operating point. On the repaired

@@ -8,7 +8,7 @@ fourth attempt below the row is met. On the circuit with the pin filter the
 bench gives 17.0, 38.6 and 13.3 ppm/C at typical, slow_cold and fast_hot
 (signoff run with --release of 2026-12-26, extracted core), and with the
 base-current replica 2.35, 5.70 and 2.29 ppm/C (signoff run of commit
-75e22e0, extracted core, base-current note). The attempts below ran on the
+35db7b9, extracted core, base-current note). The attempts below ran on the
 first circuit.
 
 What we know
@@ -134,7 +134,7 @@ fast_hot    30 of 30     19.8 / 15.4 / 66.1    19.6 / 15.3 / 65.4    0          
 - The trim moves a seed's coefficient by at most 1 ppm/C, because the value
   trim scales a slope rather than removing it.
 - The model's figures are tc_after_trim_3sigma_ppm of the model bench in
-  the signoff run of commit 75e22e0, over its own 1000 parts. The seeds lie
+  the signoff run of commit 35db7b9, over its own 1000 parts. The seeds lie
   1.9, 3.5 and 4.4 ppm/C above it, inside the 13% uncertainty of a sigma
   from 30 seeds (about 6 ppm/C on mean plus three sigma).
 - Before the replica (commit 5c28a2d, code 16 only) the same seeds gave a

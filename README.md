@@ -93,52 +93,51 @@ gives every figure of the reference with its source.
 ## Results
 
 Every figure below is from `signoff run signoff/cuarzo_ref.toml` of
-2026-12-26 on the circuit with the under-voltage hold, the filter bypass and
-the balanced amplifier (commit 66c7a7d), which ended in SIGNOFF PASS, at
-code 16 unless it is the trimmed value. The seed ranges of settling and
-supply current are read from the same run's powerup logs, and the model's
-sigma, its coefficient after trim and the noise integral from its model and
-noise logs and `make budget`. Every bench simulated the extracted core (the
-named copy of `make extracted`) with the other seven blocks as schematics
-and their estimated wire loads. The temperature coefficient of the core
-alone, from `signoff run signoff/bgr_core.toml --release` of the same day
-(SIGNOFF PASS), is the same to 0.01 ppm/C. Corners are typical (tt, 3.0 V,
-27 C), slow_cold (ss, 2.4 V, -40 C, passives and HBT at wcs) and fast_hot
-(ff, 3.6 V, 125 C, at bcs).
+2026-12-26 on the circuit with the base-current replica (commit 35db7b9),
+at code 16 unless it is the trimmed value. That run ended in SIGNOFF FAIL
+on one own row alone, dead_start, because two of its 90 runs stopped the
+solver (signoff/pending, base-current note); every other row passed. The
+seed ranges of settling, supply current and dead start are read from the
+same run's powerup and deadstart logs, and the model's sigma and its
+coefficient after trim from its model logs and `make budget`. Every bench
+simulated the extracted core (the named copy of `make extracted`) with the
+other eight blocks as schematics and their estimated wire loads. Corners are
+typical (tt, 3.0 V, 27 C), slow_cold (ss, 2.4 V, -40 C, passives and HBT at
+wcs) and fast_hot (ff, 3.6 V, 125 C, at bcs).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Vref at code 16 | 1.104 to 1.296 V | 1.1995 | 1.2012 | 1.2018 | powerup |
-| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.178 to 1.213 | 1.182 to 1.212 | 1.175 to 1.222 | powerup |
-| Vref after trim (code) | 1.194 to 1.206 V at typical | 1.1995 (16) | | | trim |
-| Temperature coefficient, -40 to 125 C | at most 60 ppm/C | 17.0 | 38.6 | 13.3 | tempco |
-| Supply current, 30 seeds | at most 8 uA at typical | 3.33 to 3.56 | 1.84 to 1.98 | 7.14 to 7.59 | powerup |
-| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 68.9 | 65.2 | 66.4 | psrr |
-| PSRR at 1 kHz, 50 dB aim (own row) | at least 50 dB | 68.9 | 65.2 | 66.4 | psrr |
-| Lowest PSRR, 10 Hz to 10 MHz, worse supply | unjudged | 50.5 at 45 kHz | 49.8 at 28 kHz | 49.4 at 28 kHz | psrr |
-| PSRR at 100 kHz, worse of 2.4 and 3.6 V | unjudged | 52.4 | 55.9 | 51.3 | psrr |
-| Settling after a 10 us ramp, within 1%, 30 seeds | at most 200 us | 56.0 to 57.6 | 82.5 to 83.7 | 32.1 to 32.4 | powerup |
-| Settling with 10 pF at vref (own row) | at most 200 us | 80.9 | 117.8 | 46.5 | powerup |
-| Phase margin | at least 55 deg | 95.7 | 102.7 | 75.7 | loop |
-| Phase margin, bypass closed, 0 and 10 pF (own rows) | at least 55 deg | 95.7, 95.7 | 102.7, 102.6 | 75.7, 75.8 | loop |
-| Crossover, loop gain at 1 kHz | unjudged | 278 kHz, 47.2 dB | 140 kHz, 42.0 dB | 583 kHz, 54.0 dB | loop |
-| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 56.6 | 49.7 | 65.6 | noise |
-| Temperature coefficient at typical (stretch) | at most 30 ppm/C | 17.0 | | | tempco |
-| Overshoot at power-up, 30 seeds (own row) | at most 5% | under 0.001 | under 0.003 | under 0.001 | powerup |
-| Overshoot on a 1 ms ramp (own row) | at most 5% | 0 | 0.001 | 0 | powerup |
-| Line step 2.4 to 3.6 V and back, 1 us edges (own row) | at most 60 mV | 14.5 | 22.6 | 6.3 | linestep |
-| Line step with 10 pF at vref (own row) | at most 60 mV | 5.3 | 8.9 | 2.1 | linestep |
-| Phase margin with 10 pF at vref (own row) | at least 55 deg | 95.7 | 102.7 | 75.7 | loop |
-| Start from the zero-current state, 30 seeds (own row) | 1.104 to 1.296 V | 1.178 to 1.213 | 1.182 to 1.212 | 1.175 to 1.222 | deadstart |
+| Vref at code 16 | 1.104 to 1.296 V | 1.1964 | 1.1995 | 1.1985 | powerup |
+| Vref at code 16, 30 mismatch seeds | 1.104 to 1.296 V | 1.180 to 1.209 | 1.186 to 1.211 | 1.176 to 1.218 | powerup |
+| Vref after trim (code) | 1.194 to 1.206 V at typical | 1.1964 (16) | | | trim |
+| Temperature coefficient, -40 to 125 C | at most 60 ppm/C | 2.35 | 5.70 | 2.29 | tempco |
+| Temperature coefficient without mismatch (own row) | at most 10 ppm/C | 2.35 | 5.70 | 2.29 | tempco |
+| Temperature coefficient at typical (stretch, goal 5) | at most 30 ppm/C | 2.35 | | | tempco |
+| Supply current, 30 seeds | at most 8 uA at typical | 3.39 to 3.61 | 1.87 to 2.01 | 7.29 to 7.75 | powerup |
+| PSRR at 1 kHz, worse of 2.4 and 3.6 V | at least 40 dB | 63.1 | 60.6 | 62.6 | psrr |
+| PSRR at 1 kHz, 50 dB aim (own row) | at least 50 dB | 63.1 | 60.6 | 62.6 | psrr |
+| Lowest PSRR, 10 Hz to 10 MHz, worse supply (stretch) | at least 40 dB | 50.4 at 45 kHz | 49.7 at 28 kHz | 48.8 at 25 kHz | psrr |
+| PSRR at 100 kHz, worse of 2.4 and 3.6 V | unjudged | 52.5 | 55.9 | 51.2 | psrr |
+| Settling after a 10 us ramp, within 1%, 30 seeds | at most 200 us | 60.1 to 63.0 | 84.6 to 86.0 | 46.7 to 49.4 | powerup |
+| Settling with 10 pF at vref (own row) | at most 200 us | 83.7 | 119.4 | 57.9 | powerup |
+| Phase margin | at least 55 deg | 95.2 | 102.7 | 75.1 | loop |
+| Phase margin, bypass closed, 0 and 10 pF (own rows) | at least 55 deg | 95.2, 95.3 | 102.7, 102.7 | 75.2, 75.2 | loop |
+| Crossover, loop gain at 1 kHz | unjudged | 282 kHz, 47.2 dB | 142 kHz, 42.1 dB | 585 kHz, 54.0 dB | loop |
+| Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 56.9 | 50.0 | 65.7 | noise |
+| Overshoot at power-up, 30 seeds (own row) | at most 5% | under 0.04 | under 0.07 | under 0.002 | powerup |
+| Overshoot on a 1 ms ramp (own row) | at most 5% | 0.0002 | 0.018 | 0.0001 | powerup |
+| Line step 2.4 to 3.6 V and back, 1 us edges (own row) | at most 60 mV | 14.2 | 22.0 | 6.2 | linestep |
+| Line step with 10 pF at vref (own row) | at most 60 mV | 5.0 | 8.8 | 2.0 | linestep |
+| Phase margin with 10 pF at vref (own row) | at least 55 deg | 95.2 | 102.7 | 75.1 | loop |
+| Start from the zero-current state, 30 seeds (own row) | 1.104 to 1.296 V | 1.179 to 1.209 | 1.186 to 1.211 | 1.176 to 1.218 in 28 runs, 2 stopped (pending) | deadstart |
 | Injector current at 400 us (own row) | at most 1 nA | 1.5e-7 | 1.4e-11 | 4.3e-4 | powerup |
-| Bypass opens at, and its step at the bare pin | unjudged | 172 us, -0.35 mV | 241 us, -0.19 mV | 94 us, -0.55 mV | powerup |
-| Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.693 to 0.727 | 0.695 to 0.721 | 0.689 to 0.742 | ladder |
-| Vref at code 0 and code 31 (own rows) | at most 1.111, at least 1.304 V | 1.065, 1.326 | 1.066, 1.328 | 1.067, 1.328 | ladder |
-| Model against transistors, -40 to 125 C | at most 2 mV | 0.046 | 0.049 | 0.054 | model |
+| Bypass opens at, and its step at the bare pin | unjudged | 175 us, -0.33 mV | 243 us, -0.19 mV | 94 us, -0.48 mV | powerup |
+| Trim step, smallest to largest (own rows) | 0.5 to 0.9% | 0.681 to 0.715 | 0.684 to 0.710 | 0.677 to 0.729 | ladder |
+| Vref at code 0 and code 31 (own rows) | at most 1.111, at least 1.304 V | 1.064, 1.321 | 1.066, 1.323 | 1.066, 1.323 | ladder |
+| Model against transistors, -40 to 125 C | at most 2 mV | 0.083 | 0.048 | 0.126 | model |
 | Trimmed yield of the model's 1000 parts (stretch) | unjudged | 100% | 100% | 100% | model |
-| Coefficient after trim, model, mean plus 3 sigma | unjudged | 71.5 | 100.8 | 66.6 | model |
-| Sigma of Vref at code 16, model and 30 seeds | unjudged | 0.702%, 0.673% | 0.568%, 0.534% | 0.917%, 0.896% | model, powerup |
-| Noise by the model's integral of the spectrum | unjudged | 56.7 | 49.8 | 65.7 | noise |
+| Coefficient after trim, model, mean plus 3 sigma | unjudged | 63.1 | 64.6 | 61.0 | model |
+| Sigma of Vref at code 16, model and 30 seeds | unjudged | 0.702%, 0.665% | 0.568%, 0.531% | 0.917%, 0.891% | model, powerup |
 
 The supply current and trim rows are judged at typical only, and the supply
 current at the other corners is printed by the same powerup runs. The
