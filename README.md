@@ -195,9 +195,11 @@ make setup check
 
 `make setup` installs numpy, scipy, matplotlib, pytest and klayout from PyPI and
 checks for ngspice, signoff and the kit. `.ci/run` calls `make setup check`
-with an empty HOME. On a clean clone of commit a91720e on 2026-12-26, CI took
-911 s on 8 cores, with the drawn core, its extraction, both sign-off runs
-(each ending in SIGNOFF PASS) and `make budget`.
+with an empty HOME. On a clean clone of commit 4c46879 on 2026-12-26, CI
+took 1354 s on 8 cores, with pytest (354 passed, 1 expected failure), the
+drawn core, its extraction, both sign-off runs and `make budget`. bgr_core
+ended in SIGNOFF PASS and cuarzo_ref in SIGNOFF OPEN, with dead_start as its
+only open row (signoff/pending).
 
 `signoff` is the project's sign-off tool and must be installed. Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
