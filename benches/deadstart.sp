@@ -4,8 +4,8 @@ cuarzo-ref start from the zero-current state at full supply
 .include benches/ldo_load.spice
 * SOLVER
 * Trapezoidal integration damped at xmu 0.45, as in the power-up bench, at the default reltol. With the
-* replica in, a time step too small in the first Q2 unit as the filter bypass opens stopped a seed
-* or two at fast_hot under Gear, under xmu 0.45 or 0.3 at reltol 1e-4, and under the plain rule.
+* replica in, every setting tried (Gear, xmu 0.45 or 0.3 at reltol 1e-4, and this one) stops a seed or
+* two at fast_hot with a time step too small in the first Q2 unit, and this one still stops two.
 .option method=trap xmu=0.45
 
 * SUPPLY
