@@ -325,8 +325,10 @@ Findings
        22.6 and 6.3 mV bare and 5.3, 8.9 and 2.1 mV with 10 pF (signoff
        run). A 20 us brown-out to 1.0 V does not trip the hold, so the
        bypass is not re-armed there, and with 10 pF the pin returns in up
-       to 207 us, at slow_cold (make ramps, supply-events note, open in
-       signoff/pending). Met for line steps
+       to 207 us, at slow_cold, against vref 390 us after the return, which
+       is still 0.4% low there; against its final value it takes longer
+       (make ramps, supply-events note, open in signoff/pending). Met for
+       line steps
    * - DR29
      - A base-current replica on a flat current leaves about 2.9 mV over
        temperature

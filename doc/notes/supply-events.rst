@@ -98,10 +98,11 @@ Ramps and brown-outs
 edges), at codes 0, 16 and 31 on the bare pin and at code 16 with 10 pF at
 the pin, at the three sign-off corners and the four crossings, without
 mismatch. Each case is one ``signoff sim benches/ramps.toml powerup`` with
-``--at``. Overshoot is the highest vref after the event against the settled
-value. Settling counts from the start of the ramp or of the return edge, so
-it includes the ramp itself. The startup row is written for the 10 us ramp
-at a bare pin and does not apply to these runs.
+``--at``. Overshoot is the highest vref after the event against its value
+390 us after the ramp or the return. Settling counts from the start of the
+ramp or of the return edge, so it includes the ramp itself. The startup row
+is written for the 10 us ramp at a bare pin and does not apply to these
+runs.
 
 The figures are from ``python3 -m cuarzo.ramps --jobs 3`` of 2026-12-26 on
 commit 1ecde31, the circuit with the hold (its weak second inverter
@@ -167,12 +168,14 @@ slow_hot_low      69         164        978        8813       128
 ================  =========  =========  =========  =========  =========
 
 
-No run rises more than 0.05% above its settled value, against the 5%
-allowed, and every run ends with the injector off (under 5e-4 nA). Codes 0
-and 31 settle within a few us of code 16. The brown-out does not trip the
-hold (see below), so the bypass is not re-armed, and with 10 pF the pin
-returns through R2 with the route. At slow_cold that takes 207 us, and the
-end value there is still 0.4% low at the end of the run.
+No run rises more than 0.05% above its value 390 us after the ramp or the
+return, against the 5% allowed, and every run ends with the injector off
+(under 5e-4 nA). Codes 0 and 31 settle within a few us of code 16. The
+brown-out does not trip the hold (see below), so the bypass is not
+re-armed, and with 10 pF the pin returns through R2 with the route. At
+slow_cold that takes 207 us, and the end value there is still 0.4% low at
+the end of the run, so against its final value the settling is longer than
+207 us.
 
 The hold costs start-up time on fast ramps, because the loop starts from a
 held out once the supply has passed the release level. The bypass more than

@@ -124,8 +124,8 @@ wcs) and fast_hot (ff, 3.6 V, 125 C, at bcs).
 | Phase margin, bypass closed, 0 and 10 pF (own rows) | at least 55 deg | 95.2, 95.3 | 102.7, 102.7 | 75.2, 75.2 | loop |
 | Crossover, loop gain at 1 kHz | unjudged | 282 kHz, 47.2 dB | 142 kHz, 42.1 dB | 585 kHz, 54.0 dB | loop |
 | Noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 56.9 | 50.0 | 65.7 | noise |
-| Overshoot at power-up, 30 seeds (own row) | at most 5% | under 0.04 | under 0.07 | under 0.002 | powerup |
-| Overshoot on a 1 ms ramp (own row) | at most 5% | 0.0002 | 0.018 | 0.0001 | powerup |
+| Overshoot at power-up against vref 390 us after the ramp, 30 seeds (own row) | at most 5% | under 0.04 | under 0.07 | under 0.002 | powerup |
+| Overshoot on a 1 ms ramp against vref 390 us after the ramp (own row) | at most 5% | 0.0002 | 0.018 | 0.0001 | powerup |
 | Line step 2.4 to 3.6 V and back, 1 us edges (own row) | at most 60 mV | 14.2 | 22.0 | 6.2 | linestep |
 | Line step with 10 pF at vref (own row) | at most 60 mV | 5.0 | 8.8 | 2.0 | linestep |
 | Phase margin with 10 pF at vref (own row) | at least 55 deg | 95.2 | 102.7 | 75.1 | loop |
@@ -138,6 +138,12 @@ wcs) and fast_hot (ff, 3.6 V, 125 C, at bcs).
 | Trimmed yield of the model's 1000 parts (stretch) | unjudged | 100% | 100% | 100% | model |
 | Coefficient after trim, model, mean plus 3 sigma | unjudged | 63.1 | 64.6 | 61.0 | model |
 | Sigma of Vref at code 16, model and 30 seeds | unjudged | 0.702%, 0.665% | 0.568%, 0.531% | 0.917%, 0.891% | model, powerup |
+
+The settled value of the power-up rows is vref over the last 20 us of a run
+that ends 390 us after the last supply edge. At slow_cold vref is still
+moving then, so against its final value the overshoot is larger than the
+overshoot and slow_ramp_overshoot rows give, and the settling after a
+brown-out is longer.
 
 The supply current and trim rows are judged at typical only, and the supply
 current at the other corners is printed by the same powerup runs. The
